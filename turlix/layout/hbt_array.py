@@ -1,0 +1,156 @@
+from designs import muldiv
+from turlix import placement
+from turlix.layout import kit
+
+PITCH_X = 7.1
+PITCH_Y = 7.1
+
+# npn13G2 (Nx=1) pSD outline about its origin
+UNIT_LEFT, UNIT_RIGHT = -3.35, 3.35
+UNIT_BOTTOM, UNIT_TOP = -3.33, 3.78
+
+# via stacks on the unit terminals, local coordinates
+TERMINALS = {"C": (-0.6, 1.15, 1), "E": (0.0, 0.0, 2), "B": (0.6, -1.16, 1)}
+
+STUB = 0.3
+TRACK = 0.3
+TRACK_PITCH = 0.545
+STRAP = 0.4
+STRAP_PITCH = 0.8
+VIA_BOX = 0.29
+PAD_LENGTH = 0.52
+
+RING_GAP = 0.6
+RING_WIDTH = 0.62
+CONT_INSET = 0.23
+CONT_PITCH = 0.34
+PSD_OVER_ACTIV = 0.03
+STRAP_GAP = 0.9
+
+
+def track_nets(count):
+    """Bottom to top: bases, ground, emitters, collectors, so each stub stays short."""
+    nets = [f"B{index}" for index in range(1, count + 1)]
+    nets.append("VSS")
+    nets += [f"E{index}" for index in range(1, count + 1)]
+    nets += [f"C{index}" for index in range(1, count + 1)]
+    return nets
+
+
+def unit_nets(site):
+    if site.junction is None:
+        return {"C": "VSS", "B": "VSS", "E": "VSS"}
+    index = site.junction + 1
+    return {"C": f"C{index}", "B": f"B{index}", "E": f"E{index}"}
+
+
+def square(cell, spec, x, y, size):
+    kit.box(cell, spec, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def stack(cell, bottom, top, x, y):
+    half = VIA_BOX / 2
+    kit.via_stack(cell, bottom, top, x - half, y - half, x + half, y + half)
+
+    # landing pads grown to the minimum metal area, Metal2 along x and Metal3 along y
+    if bottom <= 2 <= top:
+        kit.box(cell, kit.METAL2, x - PAD_LENGTH / 2, y - half, x + PAD_LENGTH / 2, y + half)
+    if bottom <= 3 <= top:
+        kit.box(cell, kit.METAL3, x - half, y - PAD_LENGTH / 2, x + half, y + PAD_LENGTH / 2)
+
+
+def ring(cell, left, bottom, right, top):
+    """Closed ptap ring of p+ Activ under Metal1, contacted all round."""
+    width = RING_WIDTH
+    sides = [
+        (left, bottom, right, bottom + width),
+        (left, top - width, right, top),
+        (left, bottom + width, left + width, top - width),
+        (right - width, bottom + width, right, top - width),
+    ]
+    for x1, y1, x2, y2 in sides:
+        kit.box(cell, kit.ACTIV, x1, y1, x2, y2)
+        kit.box(cell, kit.METAL1, x1, y1, x2, y2)
+    over = PSD_OVER_ACTIV
+    kit.box(cell, kit.PSD, left - over, bottom - over, right + over, bottom + width + over)
+    kit.box(cell, kit.PSD, left - over, top - width - over, right + over, top + over)
+    kit.box(cell, kit.PSD, left - over, bottom - over, left + width + over, top + over)
+    kit.box(cell, kit.PSD, right - width - over, bottom - over, right + over, top + over)
+
+    # contacts on one pitch along each side, corners included once
+    half = kit.CONT_SIZE / 2
+    centre = width / 2
+    xs = _steps(left + centre, right - centre)
+    ys = _steps(bottom + centre + CONT_PITCH, top - centre - CONT_PITCH)
+    for x in xs:
+        for y in (bottom + centre, top - centre):
+            kit.box(cell, kit.CONT, x - half, y - half, x + half, y + half)
+    for y in ys:
+        for x in (left + centre, right - centre):
+            kit.box(cell, kit.CONT, x - half, y - half, x + half, y + half)
+
+
+def _steps(start, stop):
+    count = int((stop - start) // CONT_PITCH) + 1
+    span = (count - 1) * CONT_PITCH
+    first = (start + stop) / 2 - span / 2
+    return [kit.snap(first + index * CONT_PITCH) for index in range(count)]
+
+
+def draw(layout, name):
+    units = int(name.rsplit("_", 1)[1])
+    design = muldiv.design(units)
+    plan = placement.common_centroid(design)
+    top = layout.create_cell(name)
+    unit = kit.pcell(layout, "npn13G2", {"Nx": 1, "le": "0.9u", "we": "0.07u"})
+    nets = track_nets(len(design.junctions))
+    offsets = [(index - (len(nets) - 1) / 2) * TRACK_PITCH for index in range(len(nets))]
+
+    # units and their stubs
+    for site in plan.sites:
+        x0 = site.column * PITCH_X
+        y0 = site.row * PITCH_Y
+        top.insert(kit.instance(unit, x0, y0))
+        for terminal, net in unit_nets(site).items():
+            dx, dy, bottom = TERMINALS[terminal]
+            x, y = x0 + dx, y0 + dy
+            stack(top, bottom, 3, x, y)
+            ty = y0 + offsets[nets.index(net)]
+            kit.box(top, kit.METAL3, x - STUB / 2, min(y, ty) - VIA_BOX / 2,
+                    x + STUB / 2, max(y, ty) + VIA_BOX / 2)
+            stack(top, 3, 4, x, ty)
+
+    # substrate ring
+    array_left = UNIT_LEFT
+    array_right = (plan.columns - 1) * PITCH_X + UNIT_RIGHT
+    array_bottom = UNIT_BOTTOM
+    array_top = (plan.rows - 1) * PITCH_Y + UNIT_TOP
+    ring_left = array_left - RING_GAP - RING_WIDTH
+    ring_right = array_right + RING_GAP + RING_WIDTH
+    ring(top, ring_left, array_bottom - RING_GAP - RING_WIDTH,
+         ring_right, array_top + RING_GAP + RING_WIDTH)
+
+    # straps on both sides, fed symmetrically
+    first_left = ring_left - STRAP_GAP - STRAP / 2
+    first_right = ring_right + STRAP_GAP + STRAP / 2
+    left_x = [first_left - index * STRAP_PITCH for index in range(len(nets))]
+    right_x = [first_right + index * STRAP_PITCH for index in range(len(nets))]
+    track_left = left_x[-1] - STRAP / 2
+    track_right = right_x[-1] + STRAP / 2
+    strap_bottom = offsets[0] - TRACK / 2
+    strap_top = (plan.rows - 1) * PITCH_Y + offsets[-1] + TRACK / 2
+    for row in range(plan.rows):
+        for index, net in enumerate(nets):
+            y = row * PITCH_Y + offsets[index]
+            kit.box(top, kit.METAL4, track_left, y - TRACK / 2, track_right, y + TRACK / 2)
+            for x in (left_x[index], right_x[index]):
+                stack(top, 4, 5, x, y)
+            if net == "VSS":
+                for x in (ring_left + RING_WIDTH / 2, ring_right - RING_WIDTH / 2):
+                    stack(top, 1, 4, x, y)
+    for index, net in enumerate(nets):
+        for x in (left_x[index], right_x[index]):
+            kit.box(top, kit.METAL5, x - STRAP / 2, strap_bottom, x + STRAP / 2, strap_top)
+        x = left_x[index]
+        kit.pin(top, kit.METAL5, net, x - STRAP / 2, strap_top - 1.0, x + STRAP / 2, strap_top)
+    return top

@@ -1,0 +1,61 @@
+import argparse
+import pathlib
+import sys
+
+from turlix import placement
+
+KIT_HBT = "npn13G2"
+KIT_NMOS = "sg13_hv_nmos"
+KIT_PMOS = "sg13_hv_pmos"
+
+
+def hbt_array(name):
+    from designs import muldiv
+
+    units = int(name.rsplit("_", 1)[1])
+    design = muldiv.design(units)
+    plan = placement.common_centroid(design)
+    ports = []
+    for index, _ in enumerate(design.junctions, start=1):
+        ports += [f"C{index}", f"B{index}", f"E{index}"]
+    ports.append("VSS")
+    lines = [f".subckt {name} {' '.join(ports)}"]
+    for site in plan.sites:
+        if site.junction is None:
+            nets = "VSS VSS VSS"
+        else:
+            index = site.junction + 1
+            nets = f"C{index} B{index} E{index}"
+        lines.append(f"X{site.name} {nets} VSS {KIT_HBT} Nx=1")
+    lines.append(".ends")
+    return lines
+
+
+def mirror(name):
+    raise NotImplementedError("mirror netlists")
+
+
+WRITERS = {"hbt_array": hbt_array, "mirror_p": mirror, "mirror_n": mirror}
+
+
+def cell_lines(name):
+    for prefix, writer in WRITERS.items():
+        if name.startswith(prefix + "_"):
+            return writer(name)
+    raise ValueError(f"unknown cell {name}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write the SPICE view of a cell")
+    parser.add_argument("cell")
+    parser.add_argument("-o", "--output", required=True)
+    args = parser.parse_args(argv)
+    lines = cell_lines(args.cell)
+    text = f"* {args.cell}, written by turlix.netlist\n" + "\n".join(lines) + "\n"
+    path = pathlib.Path(args.output)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
