@@ -1,0 +1,39 @@
+# Turlix
+
+Turlix compiles translinear loops of matched npn13G2 HBTs, with their cascoded hv MOS mirrors, into analog cells on IHP SG13G2. A loop description in Python goes in, and make writes every view of each cell under build/: an ngspice netlist, a GDS drawn with klayout.db from the PDK's SG13_dev PCells, and later LEF, a Verilog-A view and a datasheet. Nothing under build/ is committed.
+
+The first release holds the primitives and the multiplier/divider `muldiv` (Iz = Ix·Iy/Iu). The design is described in doc/ and in the architecture that the project follows.
+
+## Set-up
+
+The machine must have the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout, ngspice, Magic, netgen and the `signoff` command on the path. Then:
+
+```
+python3 -m pip install -e ".[test]"
+make lock
+```
+
+`make lock` copies the locked specification into signoff/ unchanged. It needs the shared folder beside the checkout and is only run when the lock changes.
+
+## Use
+
+| command | does |
+|---|---|
+| `make` | builds every view of every cell (build/spice, build/gds, build/primitives/sizing.md) |
+| `make test` | runs the tests |
+| `make signoff` | builds, then runs `signoff run signoff/primitives.toml` |
+| `make check-guard` | runs the own guard-ring and dummy rule on hbt_array_16 |
+
+## Sign-off
+
+The project needs the `signoff` command, which runs the PDK's DRC, Magic and netgen LVS, extraction and the project's benches at every corner. Only a run whose last line reads SIGNOFF PASS is signed off. Items that are not met yet are listed, one row each with its reason, in signoff/pending, which CI prints.
+
+`.ci/run` installs what it uses, runs the tests, builds every view, runs `signoff run` on each configuration and prints signoff/pending.
+
+## Cells
+
+| cell | contents | ports |
+|---|---|---|
+| hbt_array_16 | 4 junctions of 16 npn13G2 units in a common-centroid interleave, a ring of 36 dummies and a closed ptap ring | C1 B1 E1 C2 B2 E2 C3 B3 E3 C4 B4 E4 VSS |
+| mirror_p_1to1 | cascoded sg13_hv_pmos 1:1 mirror | VDD IN OUT VC |
+| mirror_n_1to1 | cascoded sg13_hv_nmos 1:1 mirror | VSS IN OUT VC |
