@@ -29,7 +29,7 @@ Serious findings
      - At 625 units a junction the true σ of Iz is 0.86 to 0.96 %, so many 40-sample estimates read above 1 %.
      - serious
      - True σ budget of 0.79 %, 900 units a junction, each signal mirror near 0.2 %.
-     - The mirror rows ``mirror_p_sigma`` and ``mirror_n_sigma`` and the array row ``vbe_sigma`` in signoff/primitives.toml hold the per-device terms. The sizing table and mc_sigma are not built yet.
+     - The mirror rows ``mirror_p_ratio_sigma`` (at most 0.2 %) and ``mirror_n_ratio_sigma`` and the array row ``vbe_sigma`` in signoff/primitives.toml hold the per-device terms, and ``make sizing`` writes the predicted mirror σ (0.149 % for mirror_p_1to1). The 900-unit sizing and mc_sigma of muldiv are not built yet.
    * - 4
      - The locked rows ``muldiv:*`` and ``primitives:*`` excused every failing item, so a met row that broke again passed as open.
      - serious

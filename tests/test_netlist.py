@@ -62,3 +62,37 @@ def test_array_size_that_does_not_tile_fails():
 def test_garbled_array_name_fails():
     with pytest.raises(ValueError):
         netlist.cell_lines("hbt_array_sixteen")
+
+
+@pytest.mark.parametrize("name, rail, model", [
+    ("mirror_p_1to1", "VDD", "sg13_hv_pmos"),
+    ("mirror_n_1to1", "VSS", "sg13_hv_nmos"),
+])
+def test_mirror_ports_and_devices(name, rail, model):
+    from turlix import sizing
+
+    lines = netlist.cell_lines(name)
+    assert lines[0] == f".subckt {name} {rail} IN OUT VC"
+    assert lines[-1] == ".ends"
+    plan = sizing.cell_plan(name)
+    found = devices(lines)
+    assert all(d[5] == model and d[4] == rail for d in found)
+    assert not any(re.search(r"\bm\s*=", line, re.IGNORECASE) for line in lines)
+    assert len({d[0] for d in found}) == len(found)
+
+    def count(drain, gate, source, length):
+        return sum(1 for d in found if d[1:4] == [drain, gate, source] and f"l={length:g}u" in d)
+
+    # each role once an instance of its plan, and a dummy at both ends of each row
+    assert count("D1", "IN", rail, plan.mirror.length) == plan.mirror.instances
+    assert count("D2", "IN", rail, plan.mirror.length) == plan.mirror.instances
+    assert count("IN", "VC", "D1", plan.cascode.length) == plan.cascode.instances
+    assert count("OUT", "VC", "D2", plan.cascode.length) == plan.cascode.instances
+    dummies = [d for d in found if d[0].startswith("XD")]
+    assert len(dummies) == 4
+    assert all(d[1:5] == [rail] * 4 for d in dummies)
+
+
+def test_mirror_without_a_plan_fails():
+    with pytest.raises(ValueError, match="no mirror plan"):
+        netlist.cell_lines("mirror_p_2to1")

@@ -32,7 +32,20 @@ def hbt_array(name):
 
 
 def mirror(name):
-    raise NotImplementedError("mirror netlists")
+    from turlix import sizing
+
+    plan = sizing.cell_plan(name)
+    rail = "VDD" if plan.kind == "p" else "VSS"
+    lines = [f".subckt {name} {rail} IN OUT VC"]
+
+    # one instance a drawn PCell, row by row from the left, dummies included
+    for row, slots in zip(("mirror", "cascode"), sizing.mirror_rows(plan)):
+        for column, slot in enumerate(slots):
+            params = " ".join(f"{key}={value}" for key, value in slot.device.params().items())
+            nets = f"{slot.drain} {slot.gate} {slot.source} {rail}"
+            lines.append(f"X{slot.role}_{row}_{column} {nets} {slot.device.model} {params}")
+    lines.append(".ends")
+    return lines
 
 
 WRITERS = {"hbt_array": hbt_array, "mirror_p": mirror, "mirror_n": mirror}

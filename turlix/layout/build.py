@@ -7,6 +7,12 @@ sys.path.insert(0, os.getcwd())
 
 from turlix.layout import kit
 
+def fail(message):
+    # klayout ends with status 0 on SystemExit with a message, so print and exit with 1
+    print(f"build: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
 GENERATORS = {
     "hbt_array": "turlix.layout.hbt_array",
     "mirror_p": "turlix.layout.mirror",
@@ -18,13 +24,16 @@ def generator(name):
     for prefix, module in GENERATORS.items():
         if name.startswith(prefix + "_"):
             return importlib.import_module(module)
-    raise SystemExit(f"no layout generator for cell {name}")
+    fail(f"no layout generator for cell {name}")
 
 
 layout = kit.new_layout()
-generator(cell).draw(layout, cell)
+try:
+    generator(cell).draw(layout, cell)
+except ValueError as error:
+    fail(error)
 top = layout.cell(cell)
 if top is None:
-    raise SystemExit(f"generator drew no cell named {cell}")
+    fail(f"generator drew no cell named {cell}")
 os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
 layout.write(out)

@@ -1,0 +1,175 @@
+Primitives
+==========
+
+The primitives are the cells from which the translinear blocks are built. Each is its own cell with its own views, and is signed off on its own through signoff/primitives.toml.
+
+hbt_array_16
+------------
+
+The array holds the four junctions of the muldiv loop (Q1 to Q4), each of 16 npn13G2 units (Nx=1, emitter 0.07 × 0.9 µm). The 64 units sit on an 8 × 8 grid in a common-centroid interleave, in which the lower half of the grid is the upper half turned by 180°, so the centroid of every junction lies exactly at the array centre. A ring of 36 dummy units surrounds them, and a closed, contacted ptap ring surrounds the dummies. Every dummy has collector, base and emitter tied to VSS, which is the substrate ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - net
+   * - C1 to C4
+     - collector of junction 1 to 4 (Q1 to Q4 of muldiv)
+   * - B1 to B4
+     - base of junction 1 to 4
+   * - E1 to E4
+     - emitter of junction 1 to 4
+   * - VSS
+     - substrate ring, dummies and the substrate terminal of every unit
+
+The unit pitch is 7.1 µm in x and y. The pSD outline of the PCell is 6.70 µm wide, and rule pSD.b asks 0.31 µm between outlines that do not merge, so a pitch between 6.69 and 7.01 µm fails DRC. In y the outlines overlap by 0.01 µm and merge.
+
+Each unit terminal is raised to a short Metal3 stub. The stubs reach horizontal Metal4 tracks, one track a net in every row (bases at the bottom, then VSS, emitters and collectors). The tracks end on vertical Metal5 straps on both sides of the array, and the pins are labelled on the left straps. Every bus is therefore fed from both sides, so a drop along it acts as a gradient that the common centroid cancels. The VSS tracks also drop to the ring's Metal1 on both sides.
+
+The own guard-ring and dummy rule (``make check-guard``) reads the GDS and requires an occupied site on all eight sides of every active unit and a closed substrate ring around all units.
+
+Rows
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - bound
+     - reason
+   * - vbe_spread
+     - highest less lowest junction VBE, each junction diode-connected at 1 µA
+     - ≤ 0.05 mV at every corner
+     - 0.05 mV is 0.2 % of a junction current at 27 °C
+   * - vbe_sigma
+     - σ of VBE(Q1) − VBE(Q4) over 40 mismatch samples at tt
+     - ≤ 1.2 mV
+     - the PDK's area factor (σ = 10 % a unit) gives VT·0.1·√(2/16) = 0.91 mV, and a 40-sample estimate spreads by 11 %
+   * - leakage
+     - highest collector current of a junction at VBE = 0 and VCB = 1 V
+     - ≤ 2 nA at every corner
+     - about 85 pA a unit at 125 °C, 0.004 % of the muldiv full scale for 16 units
+
+Mirrors
+-------
+
+mirror_p_1to1 and mirror_n_1to1 are 1:1 low-voltage cascode mirrors of sg13_hv_pmos and sg13_hv_nmos (the pmosHV and nmosHV PCells). M1 and M2 are the mirror pair, with their gates on IN; M3 and M4 are their cascodes, with their gates on VC. The input current enters at IN, the drain of M3, which is tied to the gates of M1 and M2, and the output leaves at OUT, the drain of M4. VC is biased from outside, so that M1 and M2 keep a few hundred mV across them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - net
+   * - VDD (mirror_p) or VSS (mirror_n)
+     - sources of M1 and M2, the well or substrate ties, and the dummies
+   * - IN
+     - input: drain of M3, gates of M1 and M2
+   * - OUT
+     - output: drain of M4
+   * - VC
+     - cascode gates of M3 and M4
+
+``make sizing`` writes build/primitives/sizing.md with the sizes, gate areas, inversion levels, gm/ID, overdrives and VDS,sat of each device and the predicted ratio σ. The sizing function (turlix/sizing.py) takes the gate area from the PDK's Pelgrom constants for a ratio σ goal (0.15 % for the PMOS, 0.5 % for the NMOS) at gm/ID = 9 /V, and the aspect ratio from an EKV fit at 20 µA. It gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - M1, M2 (each)
+     - M3, M4 (each)
+     - ratio σ, predicted
+   * - mirror_p_1to1
+     - W 240 µm, L 6.4 µm, 4 instances of 2 fingers of 30 µm
+     - W 120 µm, L 1 µm, 2 instances of 2 fingers
+     - 0.149 %
+   * - mirror_n_1to1
+     - W 96 µm, L 8 µm, 2 instances of 2 fingers of 24 µm
+     - W 96 µm, L 1 µm, 2 instances of 2 fingers
+     - 0.325 %
+
+The sizing function makes the NMOS mirror pair at least 8 µm long although its σ goal is loose, because the hv NMOS has a low output resistance and the cascoded output must stay above the 10 MΩ of its row; sized by σ alone (L = 5.3 µm), the pair gave 12.9 MΩ at tt on the schematic (``signoff sim --schematic --corner tt``, 2026-12-24) against 26.2 MΩ at 8 µm, and the hot corners lie about a quarter below tt.
+
+Two checks compare the sizing with a second source. ``tests/test_sizing.py`` simulates one instance of M1, diode-connected at its share of 20 µA on the PDK's tt model, and compares gm/ID with the EKV figure within 15 % (run of 2026-12-24: 8.84 /V simulated against 8.88 /V for the PMOS, 8.98 against 9.02 for the NMOS). The 40 mismatch samples of the schematic (``signoff sim signoff/primitives.toml mirror_p --schematic``, 2026-12-24) gave a ratio σ of 0.154 % for the PMOS and 0.304 % for the NMOS, against 0.149 % and 0.325 % predicted.
+
+Layout
+~~~~~~
+
+Each cell has two rows of PCells (ng = 2, so source, drain, source strips): the mirror pair above, the cascodes below. The input and output instances are interleaved in each row, ABBABAAB for the PMOS pair and ABBA elsewhere (A the input side, B the output side), and a dummy of the same size stands at both ends of every row, with gate, drain and source on the rail. The gates of each instance are joined by a contacted poly bar above its fingers.
+
+Horizontal Metal2 tracks cross each row, one or two for every net of the row, and take up the strips of their net through Via1. The tracks run left, over the tap ring, to one vertical Metal3 column a net; the ports' columns carry the pins at their lower ends. The rail's tracks also land on the ring as they cross it.
+
+A closed tap ring (ntap in an NWell that covers the whole cell for the PMOS, ptap for the NMOS) surrounds both rows, and a tap strip runs across the ring between the rows, so that every source and drain lies within the 20 µm of LU.a and LU.b. Without the strip, drc of mirror_p_1to1 found 14 LU.a errors. Thick gate oxide covers each row with its gate bars.
+
+The cascode row is much narrower than the mirror row, so the cells are larger than they need be (mirror_p_1to1 10,882 µm², mirror_n_1to1 6,581 µm²). Folding the cascodes into the mirror row's width is left for a later issue.
+
+``tests/test_mirror_layout.py`` builds both cells and checks the pins, one PCell a netlist device, the closed ring and strip, the 20 µm reach of the taps over all device Activ, and thick oxide over every gate.
+
+Rows
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - bound
+     - reason
+   * - mirror_p_ratio_error
+     - within ±0.1 % at every corner
+     - four PMOS ratios enter Iz, small against the 3 % transfer budget
+   * - mirror_p_output_resistance
+     - ≥ 30 MΩ at every corner, OUT from 0.5 V to vdd − 0.5 V
+     - 0.6 V of supply moves the 20 µA output by at most 0.1 %
+   * - mirror_p_ratio_sigma
+     - ≤ 0.2 % over 40 samples at tt
+     - the 0.79 % loop σ leaves about 0.2 % to each of four PMOS ratios
+   * - mirror_n_ratio_error
+     - within ±0.5 % at every corner
+     - the NMOS mirror only biases followers and sinks
+   * - mirror_n_output_resistance
+     - ≥ 10 MΩ at every corner, OUT from 0.5 V to 2.0 V
+     - a 1 V move of a sink node changes its bias by at most 0.5 %
+   * - mirror_n_ratio_sigma
+     - ≤ 0.7 % over 40 samples at tt
+     - bias mirrors near 0.5 %, with the spread of a 40-sample estimate
+
+Sign-off run
+------------
+
+The whole ``signoff run signoff/primitives.toml`` of 2026-12-24, on the cells built from this tree, ended SIGNOFF PASS in 22 s on 2 cores: drc, lvs and pex pass for all three cells, both faults are caught, and every row is met on the extracted netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - worst over corners
+     - where
+   * - vbe_spread
+     - 1.5e-8 mV
+     - tt (zero to rounding: Magic gives the HBT wires no resistance)
+   * - vbe_sigma
+     - 0.911 mV (hand calculation 0.914 mV)
+     - tt, 40 samples
+   * - leakage
+     - 1.44 nA
+     - ff_bcs_hot
+   * - mirror_p_ratio_error
+     - 0.0033 %
+     - ff_bcs_hot
+   * - mirror_p_output_resistance
+     - 73.3 MΩ
+     - ss_wcs_hot
+   * - mirror_p_ratio_sigma
+     - 0.141 %
+     - tt, 40 samples
+   * - mirror_n_ratio_error
+     - 0.073 %
+     - ff_bcs_hot
+   * - mirror_n_output_resistance
+     - 19.5 MΩ
+     - ff_bcs_hot
+   * - mirror_n_ratio_sigma
+     - 0.396 %
+     - tt, 40 samples
+
+The extracted NMOS σ of 0.396 % lies 22 % above the predicted 0.325 %, about two standard errors of a 40-sample estimate; a 300-sample run has not been made.

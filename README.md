@@ -6,22 +6,22 @@ The first release holds the primitives and the multiplier/divider `muldiv` (Iz =
 
 ## Set-up
 
-The machine must have the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout, ngspice, Magic, netgen and the `signoff` command on the path. Then:
+The machine must have the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout, ngspice, Magic, netgen and the `signoff` command on the path. Two commands set up the rest:
 
 ```
+apt-get install -y make patch rsync git
 python3 -m pip install -e ".[test]"
-make lock
 ```
 
-`make lock` copies the locked specification into signoff/ unchanged. It needs the shared folder beside the checkout and is only run when the lock changes.
+The locked specification is already in signoff/. `make lock` copies it again, unchanged, from the shared folder beside the checkout; it is run only when the lock changes.
 
 ## Use
 
 | command | does |
 |---|---|
-| `make` | builds every view of every cell (build/spice, build/gds, build/primitives/sizing.md) |
+| `make signoff` | the main job: builds every view, then runs `signoff run signoff/primitives.toml` |
 | `make test` | runs the tests |
-| `make signoff` | builds, then runs `signoff run signoff/primitives.toml` |
+| `make` | builds every view of every cell (build/spice, build/gds, build/primitives/sizing.md) |
 | `make check-guard` | runs the own guard-ring and dummy rule on hbt_array_16 |
 
 ## Sign-off
@@ -35,5 +35,5 @@ The project needs the `signoff` command, which runs the PDK's DRC, Magic and net
 | cell | contents | ports |
 |---|---|---|
 | hbt_array_16 | 4 junctions of 16 npn13G2 units in a common-centroid interleave, a ring of 36 dummies and a closed ptap ring | C1 B1 E1 C2 B2 E2 C3 B3 E3 C4 B4 E4 VSS |
-| mirror_p_1to1 | cascoded sg13_hv_pmos 1:1 mirror | VDD IN OUT VC |
-| mirror_n_1to1 | cascoded sg13_hv_nmos 1:1 mirror | VSS IN OUT VC |
+| mirror_p_1to1 | 1:1 low-voltage cascode mirror of sg13_hv_pmos, interleaved, with end dummies, an ntap ring and strip | VDD IN OUT VC |
+| mirror_n_1to1 | 1:1 low-voltage cascode mirror of sg13_hv_nmos, interleaved, with end dummies, a ptap ring and strip | VSS IN OUT VC |
