@@ -28,6 +28,14 @@ Each unit terminal is raised to a short Metal3 stub. The stubs reach horizontal 
 
 The own guard-ring and dummy rule (``make check-guard``) reads the GDS and requires an occupied site on all eight sides of every active unit and a closed substrate ring around all units.
 
+The rule has known limits, found by reading its code and not yet covered by a test case:
+
+- it takes every emitter window in the cell as a unit, which will be wrong on a flat muldiv layout with other HBTs in it;
+- it checks only the emitter tie of a dummy, not its base and collector;
+- any contacted tap counts as the ring's net, and the ring's quality (one contact in all, a gap in its Metal1) is not checked;
+- isolation layers other than NWell are not looked at, so a ring cut by another such layer may pass;
+- units with Nx = 2 are reported as off the grid rather than as wrong devices, and in rare layouts it fails with "can't infer" where the array is sound.
+
 Rows
 ~~~~
 

@@ -117,3 +117,10 @@ def test_no_junctions(place):
     design = dataclasses.replace(muldiv.design(16), junctions=())
     with pytest.raises(PlacementError, match="no junctions"):
         place(design)
+
+
+@pytest.mark.parametrize("junctions", [["Q1"], [4], []])
+def test_centroid_of_no_units_fails(junctions):
+    plan = placement.common_centroid(muldiv.design(16))
+    with pytest.raises(PlacementError, match="no units"):
+        plan.centroid(junctions)

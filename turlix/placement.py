@@ -30,6 +30,8 @@ class Placement:
 
     def centroid(self, junctions):
         chosen = [site for site in self.sites if site.junction in junctions]
+        if not chosen:
+            raise PlacementError(f"no units of junctions {list(junctions)!r}; give junction indices from 0")
         return (sum(site.column for site in chosen) / len(chosen),
                 sum(site.row for site in chosen) / len(chosen))
 
