@@ -35,7 +35,7 @@ def mirror(name):
     from turlix import sizing
 
     plan = sizing.cell_plan(name)
-    rail = "VDD" if plan.kind == "p" else "VSS"
+    rail = plan.rail
     lines = [f".subckt {name} {rail} IN OUT VC"]
 
     # one instance a drawn PCell, row by row from the left, dummies included

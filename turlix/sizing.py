@@ -151,6 +151,11 @@ class MirrorPlan:
         return math.sqrt(2) * self.mirror.sigma_current
 
     @property
+    def rail(self):
+        """The sources' supply: VDD for the PMOS mirror, VSS for the NMOS."""
+        return "VDD" if self.kind == "p" else "VSS"
+
+    @property
     def headroom(self):
         """Least rail to output voltage at which both output devices saturate (V)."""
         return self.mirror.saturation_voltage + self.cascode.saturation_voltage
@@ -213,7 +218,7 @@ def mirror_rows(plan):
     In the pattern, A stands for the input side (M1, M3) and B for the output side (M2, M4).
     A dummy has drain, gate and source on the rail.
     """
-    rail = "VDD" if plan.kind == "p" else "VSS"
+    rail = plan.rail
     roles = {
         "mirror": {"A": ("M1", "D1", "IN", rail), "B": ("M2", "D2", "IN", rail)},
         "cascode": {"A": ("M3", "IN", "VC", "D1"), "B": ("M4", "OUT", "VC", "D2")},

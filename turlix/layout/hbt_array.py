@@ -59,44 +59,6 @@ def stack(cell, bottom, top, x, y):
         kit.box(cell, kit.METAL3, x - half, y - PAD_LENGTH / 2, x + half, y + PAD_LENGTH / 2)
 
 
-def ring(cell, left, bottom, right, top):
-    """Closed ptap ring of p+ Activ under Metal1, contacted all round."""
-    width = RING_WIDTH
-    sides = [
-        (left, bottom, right, bottom + width),
-        (left, top - width, right, top),
-        (left, bottom + width, left + width, top - width),
-        (right - width, bottom + width, right, top - width),
-    ]
-    for x1, y1, x2, y2 in sides:
-        kit.box(cell, kit.ACTIV, x1, y1, x2, y2)
-        kit.box(cell, kit.METAL1, x1, y1, x2, y2)
-    over = PSD_OVER_ACTIV
-    kit.box(cell, kit.PSD, left - over, bottom - over, right + over, bottom + width + over)
-    kit.box(cell, kit.PSD, left - over, top - width - over, right + over, top + over)
-    kit.box(cell, kit.PSD, left - over, bottom - over, left + width + over, top + over)
-    kit.box(cell, kit.PSD, right - width - over, bottom - over, right + over, top + over)
-
-    # contacts on one pitch along each side, corners included once
-    half = kit.CONT_SIZE / 2
-    centre = width / 2
-    xs = _steps(left + centre, right - centre)
-    ys = _steps(bottom + centre + CONT_PITCH, top - centre - CONT_PITCH)
-    for x in xs:
-        for y in (bottom + centre, top - centre):
-            kit.box(cell, kit.CONT, x - half, y - half, x + half, y + half)
-    for y in ys:
-        for x in (left + centre, right - centre):
-            kit.box(cell, kit.CONT, x - half, y - half, x + half, y + half)
-
-
-def _steps(start, stop):
-    count = int((stop - start) // CONT_PITCH) + 1
-    span = (count - 1) * CONT_PITCH
-    first = (start + stop) / 2 - span / 2
-    return [kit.snap(first + index * CONT_PITCH) for index in range(count)]
-
-
 def draw(layout, name):
     units = int(name.rsplit("_", 1)[1])
     design = muldiv.design(units)
@@ -127,8 +89,8 @@ def draw(layout, name):
     array_top = (plan.rows - 1) * PITCH_Y + UNIT_TOP
     ring_left = array_left - RING_GAP - RING_WIDTH
     ring_right = array_right + RING_GAP + RING_WIDTH
-    ring(top, ring_left, array_bottom - RING_GAP - RING_WIDTH,
-         ring_right, array_top + RING_GAP + RING_WIDTH)
+    kit.tap_ring(top, ring_left, array_bottom - RING_GAP - RING_WIDTH,
+                 ring_right, array_top + RING_GAP + RING_WIDTH, RING_WIDTH, CONT_PITCH, PSD_OVER_ACTIV)
 
     # straps on both sides, fed symmetrically
     first_left = ring_left - STRAP_GAP - STRAP / 2

@@ -122,3 +122,46 @@ def pin(cell, metal, name, x1, y1, x2, y2):
 
 def instance(cell, x, y):
     return db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(snap(x), snap(y))))
+
+
+def steps(start, stop, pitch):
+    """Centres on one pitch from start to stop, the run centred between them."""
+    count = int((stop - start) // pitch) + 1
+    span = (count - 1) * pitch
+    first = (start + stop) / 2 - span / 2
+    return [snap(first + index * pitch) for index in range(count)]
+
+
+def tap_ring(cell, left, bottom, right, top, width, pitch, psd_over=None):
+    """Closed tap ring of Activ under Metal1 with the given outer edges, contacted all round.
+
+    With psd_over, pSD covers the ring by that much on both edges (a ptap);
+    without it the Activ stays n+ (an ntap, which needs an NWell around it).
+    """
+    sides = [
+        (left, bottom, right, bottom + width),
+        (left, top - width, right, top),
+        (left, bottom + width, left + width, top - width),
+        (right - width, bottom + width, right, top - width),
+    ]
+    for x1, y1, x2, y2 in sides:
+        box(cell, ACTIV, x1, y1, x2, y2)
+        box(cell, METAL1, x1, y1, x2, y2)
+    if psd_over is not None:
+        over = psd_over
+        box(cell, PSD, left - over, bottom - over, right + over, bottom + width + over)
+        box(cell, PSD, left - over, top - width - over, right + over, top + over)
+        box(cell, PSD, left - over, bottom - over, left + width + over, top + over)
+        box(cell, PSD, right - width - over, bottom - over, right + over, top + over)
+
+    # contacts on one pitch along each side, corners included once
+    half = CONT_SIZE / 2
+    centre = width / 2
+    xs = steps(left + centre, right - centre, pitch)
+    ys = steps(bottom + centre + pitch, top - centre - pitch, pitch)
+    for x in xs:
+        for y in (bottom + centre, top - centre):
+            box(cell, CONT, x - half, y - half, x + half, y + half)
+    for y in ys:
+        for x in (left + centre, right - centre):
+            box(cell, CONT, x - half, y - half, x + half, y + half)

@@ -8,6 +8,8 @@ strips of their net; they run left, over the ring, to one Metal3 column a net,
 and the columns of the ports carry the pins at their lower ends.
 """
 
+import dataclasses
+
 from turlix import sizing
 from turlix.layout import kit
 
@@ -34,28 +36,33 @@ COLUMN_GAP = 1.0       # ring's outer edge to the nearest column
 PIN_LENGTH = 1.0
 
 
-def ordered(box):
-    return (box.left, box.bottom, box.right, box.top)
-
-
+@dataclasses.dataclass(frozen=True)
 class Instance:
-    """One placed PCell and the strips and poly that it drew, in cell coordinates."""
+    """The outline, Activ, Metal1 strips, gates and pSD of one PCell, where it is placed."""
+    outline: object
+    active: object
+    strips: list
+    gates: list
+    psd: list
 
-    def __init__(self, layout, pcell, x, y):
-        self.x, self.y = x, y
-        self.outline = pcell.dbbox().moved(x, y)
-        shapes = lambda spec: sorted(
-            (s.dbbox().moved(x, y) for s in pcell.shapes(kit.layer(layout, spec)).each() if not s.is_text()),
-            key=lambda b: b.left)
-        activ = shapes(kit.ACTIV)
-        self.active = max(activ, key=lambda b: b.area())
-        self.strips = shapes(kit.METAL1)
-        self.gates = shapes(kit.GATPOLY)
-        self.psd = shapes(kit.PSD)
-        self.oxide = shapes(kit.THICKGATEOX)
-        if len(self.strips) != 3 or len(self.gates) != 2:
+    @classmethod
+    def read(cls, layout, pcell):
+        """The PCell's shapes at its origin."""
+        def shapes(spec):
+            found = (s.dbbox() for s in pcell.shapes(kit.layer(layout, spec)).each() if not s.is_text())
+            return sorted(found, key=lambda b: b.left)
+
+        strips, gates = shapes(kit.METAL1), shapes(kit.GATPOLY)
+        if len(strips) != 3 or len(gates) != 2:
             raise RuntimeError(f"{pcell.name}: expected 3 Metal1 strips and 2 gates (ng=2), "
-                               f"found {len(self.strips)} and {len(self.gates)}")
+                               f"found {len(strips)} and {len(gates)}")
+        active = max(shapes(kit.ACTIV), key=lambda b: b.area())
+        return cls(pcell.dbbox(), active, strips, gates, shapes(kit.PSD))
+
+    def moved(self, x, y):
+        return Instance(self.outline.moved(x, y), self.active.moved(x, y),
+                        [b.moved(x, y) for b in self.strips], [b.moved(x, y) for b in self.gates],
+                        [b.moved(x, y) for b in self.psd])
 
     @property
     def top(self):
@@ -108,33 +115,6 @@ def track_layout(nets, bottom, top, repeats):
     return tracks
 
 
-def ring(cell, kind, left, bottom, right, top):
-    """Tap ring whose Activ inner edge is the given rectangle; returns its Metal1 outline."""
-    outer = (left - RING_WIDTH, bottom - RING_WIDTH, right + RING_WIDTH, top + RING_WIDTH)
-    for spec in (kit.ACTIV, kit.METAL1):
-        kit.box(cell, spec, outer[0], outer[1], left, outer[3])
-        kit.box(cell, spec, right, outer[1], outer[2], outer[3])
-        kit.box(cell, spec, left, outer[1], right, bottom)
-        kit.box(cell, spec, left, top, right, outer[3])
-    if kind == "n":
-        grow = PSD_OVER_ACTIV
-        x1, y1, x2, y2 = outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow
-        kit.box(cell, kit.PSD, x1, y1, left + grow, y2)
-        kit.box(cell, kit.PSD, right - grow, y1, x2, y2)
-        kit.box(cell, kit.PSD, left, y1, right, bottom + grow)
-        kit.box(cell, kit.PSD, left, top - grow, right, y2)
-    # one row of contacts along the middle of each side
-    mid = RING_WIDTH / 2
-    half = kit.CONT_SIZE / 2
-    for x in _steps(outer[0] + mid, outer[2] - mid):
-        for y in (outer[1] + mid, outer[3] - mid):
-            kit.box(cell, kit.CONT, x - half, y - half, x + half, y + half)
-    for y in _steps(outer[1] + mid + CONT_PITCH, outer[3] - mid - CONT_PITCH):
-        for x in (outer[0] + mid, outer[2] - mid):
-            kit.box(cell, kit.CONT, x - half, y - half, x + half, y + half)
-    return outer
-
-
 def tap_strip(cell, kind, left, bottom, right, top):
     """A tap across the ring from side to side, with one row of contacts."""
     kit.box(cell, kit.ACTIV, left, bottom, right, top)
@@ -144,19 +124,13 @@ def tap_strip(cell, kind, left, bottom, right, top):
         kit.box(cell, kit.PSD, left, bottom - grow, right, top + grow)
     half = kit.CONT_SIZE / 2
     y = (bottom + top) / 2
-    for x in _steps(left + CONT_PITCH, right - CONT_PITCH):
+    for x in kit.steps(left + CONT_PITCH, right - CONT_PITCH, CONT_PITCH):
         kit.box(cell, kit.CONT, x - half, y - half, x + half, y + half)
-
-
-def _steps(start, stop):
-    count = int((stop - start) // CONT_PITCH) + 1
-    extra = (stop - start) - (count - 1) * CONT_PITCH
-    return [start + extra / 2 + index * CONT_PITCH for index in range(count)]
 
 
 def draw(layout, name):
     plan = sizing.cell_plan(name)
-    rail = "VDD" if plan.kind == "p" else "VSS"
+    rail = plan.rail
     top_cell = layout.create_cell(name)
     rows = sizing.mirror_rows(plan)  # mirror pair first; it is drawn above the cascodes
 
@@ -166,9 +140,8 @@ def draw(layout, name):
     placed = []  # (slots, instances, core)
     floor = 0.0  # lowest y that the next row's core may reach
     for slots in reversed(rows):
-        params = {key: value for key, value in slots[0].device.params().items()}
-        pcell = kit.pcell(layout, slots[0].device.pcell, params)
-        probe = Instance(layout, pcell, 0, 0)
+        pcell = kit.pcell(layout, slots[0].device.pcell, slots[0].device.params())
+        probe = Instance.read(layout, pcell)
         pitch = probe.active.width() + INSTANCE_GAP
         total = len(slots) * pitch - INSTANCE_GAP
         x0 = kit.snap(-total / 2 - probe.active.left)
@@ -179,7 +152,7 @@ def draw(layout, name):
         for index, slot in enumerate(slots):
             x = kit.snap(x0 + index * pitch)
             top_cell.insert(kit.instance(pcell, x, y0))
-            inst = Instance(layout, pcell, x, y0)
+            inst = probe.moved(x, y0)
             instances.append(inst)
             gate_bar(top_cell, inst, slot.role == "D")
             bar = inst.outline.dup()
@@ -189,7 +162,7 @@ def draw(layout, name):
                 psd = box if psd is None else psd + box
 
         # thick oxide and, for the PMOS, pSD over the whole row and its gate bars
-        kit.box(top_cell, kit.THICKGATEOX, *ordered(core))
+        kit.box(top_cell, kit.THICKGATEOX, core.left, core.bottom, core.right, core.top)
         if plan.kind == "p":
             kit.box(top_cell, kit.PSD, psd.left, psd.bottom, psd.right, max(psd.top, core.top - CORE_MARGIN))
         placed.append((slots, instances, core))
@@ -201,7 +174,8 @@ def draw(layout, name):
     left = min(core.left for core in cores) - RING_CLEARANCE
     right = max(core.right for core in cores) + RING_CLEARANCE
     inner = (left, cores[1].bottom - RING_CLEARANCE, right, cores[0].top + RING_CLEARANCE)
-    outer = ring(top_cell, plan.kind, *inner)
+    outer = (left - RING_WIDTH, inner[1] - RING_WIDTH, right + RING_WIDTH, inner[3] + RING_WIDTH)
+    kit.tap_ring(top_cell, *outer, RING_WIDTH, CONT_PITCH, PSD_OVER_ACTIV if plan.kind == "n" else None)
     strip = cores[1].top + RING_CLEARANCE
     tap_strip(top_cell, plan.kind, left, strip, right, strip + RING_WIDTH)
     if plan.kind == "p":
