@@ -19,17 +19,17 @@ Serious findings
      - The Q4 loop was positive (a non-inverting servo sinking at C), so the block latches off at power-up while DC operating points still converge.
      - serious
      - C is driven from U by a follower against a fixed sink above the largest emitter current of Q3.
-     - Not built yet: the loop-sign test and the start-up bench come with the muldiv schematic.
+     - The loop-sign bench (rows ``loop_return``, ``loop_answer_low`` and ``loop_answer_high``) kicks K, Y and U in a copy of the netlist at mid-scale, (20, 1) and (1, 1) µA, and the start-up bench (row ``startup``) ramps VDD from 0 at the four corners of the grid, both at every corner in ``signoff run signoff/muldiv.toml``. The loop-sign test was shown to fail a copy with the positive servo at C.
    * - 2
      - The Q4 loop is least stable at Iz = 0.1 µA and 40 µA, and the Q1 loop at Ix = 20 µA with Iy = 1 µA, not at Ix = 1 µA.
      - serious
      - Each loop is compensated at its own worst pair.
-     - Not built yet: the settling bench comes with the muldiv schematic.
+     - The settling bench steps Ix, Iy and Iu by 5 % at (1, 1), (20, 20) and (20, 1) µA at every corner, with rows on the final value, the overshoot and the count of extrema outside a band (signoff/muldiv.toml).
    * - 3
      - At 625 units a junction the true σ of Iz is 0.86 to 0.96 %, so many 40-sample estimates read above 1 %.
      - serious
      - True σ budget of 0.79 %, 900 units a junction, each signal mirror near 0.2 %.
-     - The mirror rows ``mirror_p_ratio_sigma`` (at most 0.2 %) and ``mirror_n_ratio_sigma`` and the array row ``vbe_sigma`` in signoff/primitives.toml hold the per-device terms, and ``make sizing`` writes the predicted mirror σ (0.149 % for mirror_p_1to1). The 900-unit sizing and mc_sigma of muldiv are not built yet.
+     - The mirror rows ``mirror_p_ratio_sigma`` (at most 0.2 %) and ``mirror_n_ratio_sigma`` and the array row ``vbe_sigma`` in signoff/primitives.toml hold the per-device terms. build/muldiv/sizing.md (``make sizing``) prints the Monte Carlo budget for every unit count that tiles inside the emitter limit, with the HBT and mirror terms, the true σ and the probability that a 40-sample estimate reads above 1 %. At 900 units a junction the true σ is 0.73 % and that probability 0.07 %. The row ``mc_sigma`` runs 40 samples on the muldiv schematic at 16 units a junction and is missed there by design.
    * - 4
      - The locked rows ``muldiv:*`` and ``primitives:*`` excused every failing item, so a met row that broke again passed as open.
      - serious
@@ -39,17 +39,17 @@ Serious findings
      - K had no headroom at ss, wcs, −40 °C and 3.0 V, because the substrate follower carries about 0.34 V of body effect.
      - serious
      - Cascode gates of Q2 and Q3 from their own bias node, low-voltage cascode PMOS outputs, a sizing line for K, Y and U at 2.9 V.
-     - Not built yet: the headroom lines of the muldiv sizing and their comparison with an operating point.
+     - build/muldiv/sizing.md prints every headroom line at 3.0 V and at 2.9 V, and tests/test_sizing_muldiv.py compares its node voltages with an ngspice operating point at tt within 30 mV. At 16 units a junction VDD − V(K) is 0.430 V at 3.0 V and 0.329 V at 2.9 V (ss, wcs, −40 °C), so the line is missed there, and at 900 units it is 0.627 and 0.526 V. The rows ``supply_change`` and ``ripple_shift`` at ss_wcs_cold show what the miss costs (doc/muldiv.rst).
    * - 6
      - The CI budget did not close at full size.
      - serious
      - Every bench timed at full size and kept as a table, ring and pitch faults on the 16-unit primitive, fault builds that remake only what they touch.
-     - The two hbt_array faults are planted on the 16-unit primitive and remake only its GDS. The minutes table is not built yet.
+     - The two hbt_array faults are planted on the 16-unit primitive and remake only its GDS. doc/muldiv.rst keeps the minutes of every muldiv bench from the CI run at 16 units a junction. The table at full size comes with the 900-unit block.
    * - 7
      - npn13G2.bR allows at most 4,000 emitters in a chip, so 1,000 units a junction with dummies fails DRC.
      - serious
      - At most 900 units a junction (3,844 emitters with the dummy ring).
-     - drc of hbt_array_16 runs the recommended rules (100 emitters). The full-size check comes with the 900-unit block.
+     - drc of hbt_array_16 runs the recommended rules (100 emitters). The Monte Carlo table of build/muldiv/sizing.md stops at 900 units a junction (3,844 emitters with the dummy ring). The full-size drc comes with the 900-unit block.
    * - 8
      - At a 7.0 µm x pitch the 6.70 µm pSD outlines of npn13G2 leave 0.30 µm, below pSD.b.
      - serious
@@ -68,22 +68,22 @@ Minor findings
      - test or run
    * - 13 pF was put on each collector node. A unit adds about 1.5 fF of collector-substrate capacitance.
      - Numbers corrected in the plan.
-     - Not built yet: the muldiv ac and settling benches.
+     - The ac and settling benches of muldiv, on the schematic. The compensation is a cap_cmim of 40 × 40 µm at each of K, Y and U.
    * - V(A) falls to about 0.26 V at 900 units, bcs, 125 °C and Ix = 1 µA.
      - Servo at A sized for VDS,sat ≤ 0.16 V.
-     - Not built yet: muldiv sizing.
+     - The servo lines of build/muldiv/sizing.md (VDS,sat 0.159 V, 0.255 V left at 16 units and 0.111 V at 900).
    * - Shorting the output PMOS cascode moves no HBT voltage, so the VCE row could not fail.
      - The fault shorts the NMOS cascode of Q3 and keeps the hot corners.
-     - Not built yet: the muldiv faults.
+     - Not built yet: the muldiv faults come with the layout.
    * - Y and U could settle below their cascode sources at ff and 125 °C.
      - A fixed offset in each level shift.
-     - Not built yet: muldiv sizing.
+     - The cascode lines of build/muldiv/sizing.md. The worst case of Y is at ff, −40 °C and (20, 1) µA, where a 4/2 µm level shift left 4 mV. The level shift LS is therefore 10/40 µm, which leaves 0.288 V.
    * - The output diode stack needed 1.28 V or more at 2.9 V with a stacked-diode cascode.
      - A separately biased low-voltage cascode on the output diode, as in mirror_p_1to1 (cascode gate on the pin VC).
-     - Not built yet: the muldiv headroom line.
+     - The output stack line of build/muldiv/sizing.md, 0.225 V at 2.9 V at 16 units a junction.
    * - Ripple averaged over a window that is not a whole number of periods reads up to 0.5 % from edge charge.
      - Average over whole periods aligned to the edges after settling.
-     - Not built yet: the ripple bench.
+     - The ripple bench (row ``ripple_shift``) at every corner.
    * - Emitter-return drops are not extracted with parasitics = "c".
      - Star return for Q1 and Q4, symmetric buses, "rc" where Magic allows it, an own drop check where not.
      - hbt_array_16 feeds every bus from straps on both sides of the array. The drop check is not built yet.

@@ -96,3 +96,81 @@ def test_mirror_ports_and_devices(name, rail, model):
 def test_mirror_without_a_plan_fails():
     with pytest.raises(ValueError, match="no mirror plan"):
         netlist.cell_lines("mirror_p_2to1")
+
+
+# muldiv
+
+KIT_MODELS = {"npn13G2", "sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim", "rhigh", "mirror_p_1to1"}
+
+
+@pytest.fixture(scope="module")
+def muldiv_lines():
+    lines = netlist.cell_lines("muldiv")
+    return lines[:lines.index(".ends") + 1]
+
+
+def test_muldiv_ports(muldiv_lines):
+    assert muldiv_lines[0] == ".subckt muldiv VDD VSS IX IY IU IZ"
+    assert muldiv_lines[-1] == ".ends"
+
+
+def test_muldiv_brings_its_mirror_cell():
+    lines = netlist.cell_lines("muldiv")
+    assert ".subckt mirror_p_1to1 VDD IN OUT VC" in lines
+
+
+def test_muldiv_loop_units_and_dummies(muldiv_lines):
+    from designs import muldiv
+
+    found = devices(muldiv_lines)
+    for junction in muldiv.design(16).junctions:
+        nets = [junction.collector, junction.base, junction.emitter, "VSS"]
+        units = [d for d in found if d[1:5] == nets and d[5:] == ["npn13G2", "Nx=1"]]
+        assert len(units) == 16, junction.name
+    dummies = [d for d in found if d[0].startswith("XD") and d[5:] == ["npn13G2", "Nx=1"]]
+    assert len(dummies) == 36
+    assert all(d[1:5] == ["VSS"] * 4 for d in dummies)
+
+
+def test_muldiv_only_kit_devices(muldiv_lines):
+    body = muldiv_lines[1:-1]
+    assert all(line.startswith("X") for line in body)
+    for device in devices(body):
+        assert any(word in KIT_MODELS for word in device), device[0]
+    assert not any(re.search(r"\bm\s*=", line, re.IGNORECASE) for line in muldiv_lines)
+    names = [d[0] for d in devices(body)]
+    assert len(names) == len(set(names))
+
+
+def test_muldiv_every_collector_has_an_nmos_cascode(muldiv_lines):
+    from designs import muldiv
+
+    found = devices(muldiv_lines)
+    drains = {}
+    for junction in muldiv.design(16).junctions:
+        cascodes = [d for d in found if d[5] == "sg13_hv_nmos" and d[3] == junction.collector]
+        assert cascodes, junction.name
+        assert len({d[1] for d in cascodes}) == 1
+        drains[junction.name] = cascodes[0][1]
+    assert drains == {"Q1": "K", "Q2": "Y", "Q3": "Z", "Q4": "U"}
+
+
+def test_muldiv_mirrors_feed_the_loop_nodes(muldiv_lines):
+    mirrors = [d for d in devices(muldiv_lines) if d[-1] == "mirror_p_1to1"]
+    assert sorted(d[2:4] for d in mirrors) == [["IU", "U"], ["IX", "K"], ["IY", "Y"], ["Z", "IZ"]]
+    assert all(d[1] == "VDD" and d[4] == "VC" for d in mirrors)
+
+
+def test_muldiv_high_impedance_nodes_are_compensated(muldiv_lines):
+    caps = [d for d in devices(muldiv_lines) if d[3] == "cap_cmim"]
+    assert sorted(d[1] for d in caps) == ["K", "U", "Y"]
+    assert all(d[2] == "VSS" for d in caps)
+
+
+def test_muldiv_followers_and_servo(muldiv_lines):
+    found = devices(muldiv_lines)
+    nmos = [d[1:5] for d in found if d[5] == "sg13_hv_nmos"]
+    assert ["VDD", "K", "B", "VSS"] in nmos
+    assert ["VDD", "U", "C", "VSS"] in nmos
+    assert ["VDD", "Y", "S", "VSS"] in nmos
+    assert ["A", "S", "VSS", "VSS"] in nmos

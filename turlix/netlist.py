@@ -48,10 +48,42 @@ def mirror(name):
     return lines
 
 
-WRITERS = {"hbt_array": hbt_array, "mirror_p": mirror, "mirror_n": mirror}
+MULDIV_PORTS = "VDD VSS IX IY IU IZ"
+
+
+def muldiv(name, units=16):
+    from designs import muldiv as loop
+    from turlix import sizing
+
+    design = loop.design(units)
+    plan = placement.common_centroid(design)
+    lines = [f".subckt {name} {MULDIV_PORTS}"]
+
+    # loop array, one instance a unit emitter, dummies tied to the substrate
+    for site in plan.sites:
+        if site.junction is None:
+            nets = "VSS VSS VSS"
+        else:
+            junction = design.junctions[site.junction]
+            nets = f"{junction.collector} {junction.base} {junction.emitter}"
+        lines.append(f"X{site.name} {nets} VSS {KIT_HBT} Nx=1")
+
+    for role, pin, out, _ in sizing.SIGNAL_MIRRORS:
+        lines.append(f"X{role} VDD {pin} {out} VC mirror_p_1to1")
+
+    for group in sizing.muldiv_groups():
+        for index in range(1, group.count + 1):
+            lines.append(f"X{group.name}_{index} {' '.join(group.nets)} {group.model} {group.params}")
+    lines.append(".ends")
+    return lines + [""] + mirror("mirror_p_1to1")
+
+
+WRITERS = {"hbt_array": hbt_array, "mirror_p": mirror, "mirror_n": mirror, "muldiv": muldiv}
 
 
 def cell_lines(name):
+    if name in WRITERS:
+        return WRITERS[name](name)
     for prefix, writer in WRITERS.items():
         if name.startswith(prefix + "_"):
             return writer(name)

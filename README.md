@@ -19,9 +19,9 @@ The locked specification is already in signoff/. `make lock` copies it again, un
 
 | command | does |
 |---|---|
-| `make signoff` | the main job: builds every view, then runs `signoff run signoff/primitives.toml` |
+| `make signoff` | the main job: builds every view, then runs `signoff run` on signoff/primitives.toml and signoff/muldiv.toml |
 | `make test` | runs the tests |
-| `make` | builds every view of every cell (build/spice, build/gds, build/primitives/sizing.md) |
+| `make` | builds every view of every cell (build/spice, build/gds, build/primitives/sizing.md, build/muldiv/sizing.md) |
 | `make check-guard` | runs the own guard-ring and dummy rule on hbt_array_16 |
 
 ## Sign-off
@@ -37,3 +37,4 @@ The project needs the `signoff` command, which runs the PDK's DRC, Magic and net
 | hbt_array_16 | 4 junctions of 16 npn13G2 units in a common-centroid interleave, a ring of 36 dummies and a closed ptap ring | C1 B1 E1 C2 B2 E2 C3 B3 E3 C4 B4 E4 VSS |
 | mirror_p_1to1 | 1:1 low-voltage cascode mirror of sg13_hv_pmos, interleaved, with end dummies, an ntap ring and strip | VDD IN OUT VC |
 | mirror_n_1to1 | 1:1 low-voltage cascode mirror of sg13_hv_nmos, interleaved, with end dummies, a ptap ring and strip | VSS IN OUT VC |
+| muldiv | the multiplier/divider Iz = Ix·Iy/Iu at 16 units a junction, schematic only so far (doc/muldiv.rst) | VDD VSS IX IY IU IZ |
