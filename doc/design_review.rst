@@ -77,7 +77,7 @@ Minor findings
      - Not built yet: the muldiv faults come with the layout.
    * - Y and U could settle below their cascode sources at ff and 125 °C.
      - A fixed offset in each level shift.
-     - The cascode lines of build/muldiv/sizing.md. The worst case of Y is at ff, −40 °C and (20, 1) µA, where a 4/2 µm level shift left 4 mV. The level shift LS is therefore 10/40 µm, which leaves 0.288 V.
+     - The cascode lines of build/muldiv/sizing.md. The worst case of Y is at ff, −40 °C and (20, 1) µA, where a 4/2 µm level shift left 4 mV. The level shift LS is therefore 10/40 µm, loaded by a resistor, which leaves 0.271 V.
    * - The output diode stack needed 1.28 V or more at 2.9 V with a stacked-diode cascode.
      - A separately biased low-voltage cascode on the output diode, as in mirror_p_1to1 (cascode gate on the pin VC).
      - The output stack line of build/muldiv/sizing.md, 0.225 V at 2.9 V at 16 units a junction.

@@ -122,4 +122,215 @@ B sits two VBE above ground, up to 1.52 V at ss, wcs and −40 °C with Ix = Iy 
 
 An HBT follower would leave more room at K, but its collector needs an NMOS cascode to stay under 1.2 V of VCE at 3.6 V, and that cascode's gate must sit at V(B) + VCE + VGS, about 2.9 to 3.0 V at ss, −40 °C. Its bias source then runs out of headroom at 3.0 V, and the collector of the HBT follower fell to 0.27 V of VCE in the first schematic. The NMOS follower was therefore kept.
 
-The supply and ripple rows bear on this line directly. In a DC sweep at ss_wcs_cold, mid-scale Iz moved by 0.007 % between 2.9 and 3.0 V, because the PMOS mirror at K keeps its output current with its cascode at the edge of saturation.
+The supply and ripple rows show what the miss costs. At ss_wcs_cold the supply row reads 0.0050 % and the ripple row 0.56 %, the largest ripple figure of the five corners and the row with the least margin (run below). The line passes at 900 units a junction (0.627 V at 3.0 V and 0.526 V at 2.9 V in build/muldiv/sizing.md).
+
+Level shift
+-----------
+
+The servo SA at A is driven from Y through the NMOS follower LS, which must hold Y at least 0.15 V above the source of the Q2 cascode. The worst case is at ff, bcs, −40 °C and (Ix, Iy) = (20, 1) µA, where B is high and the servo's VGS at 1 µA is low. A 4/2 µm follower left 4 mV there, so LS is a 10/40 µm device in strong inversion, which leaves 0.27 V.
+
+LS is loaded by a resistor, not by a bias unit mirrored from Iu. With a 5 µA unit sink, a 5 % step of Iu moved the sink, and with it the VGS of LS, by 13 mV. The Q2 loop had to slew Y across that through its 2.4 pF, and Iz fell by 12 % for about 0.4 µs at (20, 1) µA before it settled, 140 to 200 % of the step beyond the final value. With the resistor, the same step settles with 0.19 % of overshoot at worst. The current in LS then follows V(S), about 4.5 µA at tt.
+
+Sizing
+------
+
+``make sizing`` writes build/muldiv/sizing.md from turlix/sizing.py. Node voltages come from an EKV form of each hv MOS device with body effect and from VBE of a unit, with figures fitted to single-device ngspice sweeps at every corner and temperature by turlix/fit_kit.py, which writes turlix/kit_figures.py. The report holds the device and bias tables, every headroom line at 3.0 V and at the 2.9 V ripple trough for 16 and 900 units a junction, VCE of every HBT at both ends of the grid at every corner, and the Monte Carlo budget for every unit count that tiles inside the 4,000 emitters of npn13G2.bR.
+
+tests/test_sizing_muldiv.py compares the node voltages with an ngspice operating point of the schematic at tt at (1, 1), (20, 20) and (20, 10) µA. The test fails on any line more than 30 mV off.
+
+Benches and rows
+----------------
+
+Every row of the specification is run on the schematic by ``signoff run signoff/muldiv.toml``, and the project adds its own rows for the loop-sign, start-up and settling benches and the lowest VCE. The decks write their data with wrdata, and turlix/bench/ measures them, so each figure is picked by code that has its own tests.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - what it does
+     - rows
+   * - transfer
+     - one dc sweep over the 25 grid points in a serpentine order
+     - transfer_error
+   * - drift
+     - mid-scale op at the corner's temperature and at 27 °C
+     - drift
+   * - supply
+     - dc sweep of VDD from 3.0 to 3.6 V in 10 mV steps at mid-scale
+     - supply_change
+   * - ripple
+     - 200 mV, 50 MHz square wave on VDD, mean of Iz over 10 whole periods from a rising edge after 0.6 µs
+     - ripple_shift
+   * - mid
+     - mid-scale op, 40 mismatch samples at tt
+     - mc_sigma
+   * - vce
+     - the grid sweep at VDD of 3.0, 3.3 and 3.6 V, VCE of Q1 to Q4 and QR
+     - vce_max, vce_min
+   * - isupply, ac
+     - VDD current at Ix = Iy = 20 µA, and −3 dB frequency of Iz from Ix at mid-scale
+     - supply_current, bandwidth (stretch)
+   * - startup
+     - VDD ramped from 0 over 10 µs at the four grid corners, inputs drawn by sinks with compliance
+     - startup_error
+   * - settling
+     - 5 % steps of Ix, Iy and Iu at (1, 1), (20, 20) and (20, 1) µA
+     - settling_final, settling_overshoot, settling_ringing
+   * - loopsign
+     - a kick of 1 % of the node's current into K, Y and U in a copy of the netlist, at mid-scale, (20, 1) and (1, 1) µA
+     - loop_return, loop_answer_low, loop_answer_high
+
+The vce bench takes three supply levels, because ngspice solves the first point of each inner sweep of a nested dc from scratch, and with finer supply steps one of those restarts failed at tt. Every VCE moved monotonically with VDD in a 13-level probe at tt.
+
+The loop-sign bench answers two questions. The node must return after the kick (loop_return), and Iz must move by the share of the kick that the kicked loop's own junction takes (loop_answer_low and loop_answer_high). A positive loop whose operating point lands on its latched state returns to that state, so only the second figure catches it. On a copy with the positive servo at C, loop_answer_low read −7.6.
+
+Every simulation runs with ``rshunt=1e12``, ``itl1=1000`` and ``itl2=500`` (signoff/muldiv.toml). The 36 dummy HBTs have every terminal on VSS, and their internal nodes made the operating point singular at ss_wcs_hot. The resistors draw at most 4 pA a node. The grid sweep of vce lost a step at ff_bcs_cold with the default 50 iterations a dc point.
+
+Results on the schematic
+------------------------
+
+``signoff run signoff/muldiv.toml`` on commit cdb5ad6 (eight cores, 2026-12-25) ended SIGNOFF OPEN, with every binding row met on the schematic but mc_sigma. Each row is open in signoff/pending only because the layout is not drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - bound
+     - worst of the five corners
+     - at
+   * - transfer_error
+     - ≤ 3 % of 40 µA
+     - 0.115 %
+     - ss_wcs_cold
+   * - drift
+     - ≤ 2 %
+     - 0.011 %
+     - ff_bcs_hot
+   * - supply_change
+     - ≤ 0.5 %
+     - 0.0074 %
+     - ff_bcs_hot
+   * - ripple_shift
+     - ≤ 1 %
+     - 0.56 %
+     - ss_wcs_cold
+   * - mc_sigma
+     - ≤ 1 %
+     - 4.04 % (missed, 5.0 % predicted at 16 units a junction)
+     - tt, 40 samples
+   * - vce_max
+     - ≤ 1.2 V
+     - 0.850 V
+     - ss_wcs_cold
+   * - vce_min
+     - ≥ 0.35 V
+     - 0.487 V
+     - ff_bcs_hot
+   * - supply_current (stretch)
+     - ≤ 250 µA
+     - 226.8 µA
+     - ff_bcs_hot
+   * - bandwidth (stretch)
+     - ≥ 5 MHz
+     - 1.78 MHz (missed)
+     - ss_wcs_hot
+   * - startup_error
+     - ≤ 0.5 %
+     - 0.00018 %
+     - ff_bcs_hot
+   * - settling_final
+     - ≤ 0.5 %
+     - 0.0001 %
+     - ff_bcs_hot
+   * - settling_overshoot
+     - ≤ 10 % of the step
+     - 0.19 %
+     - ss_wcs_hot
+   * - settling_ringing
+     - ≤ 1 extremum
+     - 0
+     - every corner
+   * - loop_return
+     - ≤ 10 %
+     - 0.003 %
+     - ff_bcs_hot
+   * - loop_answer_low, loop_answer_high
+     - 0.8 to 1.2
+     - 0.978 to 1.004
+     - ff_bcs_hot, ss_wcs_cold
+
+The bandwidth stretch row is missed. The gates of the 240/6.4 µm mirror pairs of mirror_p_1to1 at the IX pin and at Z are the largest capacitances on the signal path, and smaller mirrors would cost the 0.2 % ratio σ that the Monte Carlo budget needs. The poles were not simulated apart.
+
+Run time
+--------
+
+The table gives the minutes of each bench in a clean clone of commit cdb5ad6, run as CI runs it (``bash .ci/run`` with an empty HOME) on two cores held with taskset. The whole .ci/run took 21.6 minutes, of which ``signoff run signoff/muldiv.toml`` took 19.8. Each time runs from the run folder's first file to its last, one ngspice thread a run, and the budget adds 25 %. These are figures at 16 units a junction. The table at full size comes with the 900-unit block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - core-minutes
+     - longest run (min)
+     - budget with 25 % (core-minutes)
+   * - transfer
+     - 5
+     - 0.9
+     - 0.3
+     - 1.1
+   * - drift
+     - 5
+     - 1.2
+     - 0.3
+     - 1.5
+   * - supply
+     - 5
+     - 1.2
+     - 0.5
+     - 1.5
+   * - ripple
+     - 5
+     - 2.5
+     - 0.7
+     - 3.2
+   * - mid (40 samples)
+     - 40
+     - 4.7
+     - 0.2
+     - 5.8
+   * - vce
+     - 5
+     - 2.2
+     - 0.7
+     - 2.8
+   * - isupply
+     - 5
+     - 0.5
+     - 0.1
+     - 0.6
+   * - ac
+     - 5
+     - 0.6
+     - 0.1
+     - 0.7
+   * - startup
+     - 5
+     - 5.5
+     - 1.2
+     - 6.9
+   * - settling
+     - 5
+     - 12.3
+     - 2.7
+     - 15.4
+   * - loopsign
+     - 5
+     - 7.3
+     - 1.6
+     - 9.1
+   * - all
+     - 90
+     - 39.0
+     - 
+     - 48.7

@@ -3,6 +3,8 @@ import os
 import pathlib
 import sys
 
+from turlix.bench.wrdata import BenchError, column, read_table
+
 GRID = (1e-6, 2e-6, 5e-6, 10e-6, 20e-6)
 UNIT = 10e-6
 FULL_SCALE = 40e-6
@@ -15,46 +17,6 @@ HBTS = ("q1", "q2", "q3", "q4", "qr")
 # the 1 TOhm rshunt of every node takes a few pA from an input sink
 CURRENT_TOLERANCE = 1e-5
 VOLTAGE_TOLERANCE = 1e-6
-
-
-class BenchError(Exception):
-    pass
-
-
-# wrdata files
-
-def read_table(path):
-    """Columns of a wrdata file written with wr_vecnames and wr_singlescale, by vector name."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path} is missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise BenchError(f"{path} is empty")
-    names, rows = lines[0], lines[1:]
-    if len(set(names)) != len(names):
-        raise BenchError(f"{path} names a column twice: {' '.join(names)}")
-    if not rows:
-        raise BenchError(f"{path} has a header and no data")
-    columns = {name: [] for name in names}
-    for number, words in enumerate(rows, start=1):
-        if len(words) != len(names):
-            raise BenchError(f"{path}, data row {number}: {len(words)} fields where the header has {len(names)}")
-        for name, word in zip(names, words):
-            try:
-                value = float(word)
-            except ValueError:
-                raise BenchError(f"{path}, data row {number}: {word!r} in column {name} is not a number") from None
-            if not math.isfinite(value):
-                raise BenchError(f"{path}, data row {number}: column {name} is {word}")
-            columns[name].append(value)
-    return columns
-
-
-def column(table, name):
-    if name not in table:
-        raise BenchError(f"no column {name} (columns: {' '.join(table)})")
-    return table[name]
 
 
 def row_count(table, expected=None):
