@@ -138,6 +138,28 @@ def test_kit_figures_cover_every_length_and_corner():
             assert (devices.MOS_MODELS[kind], length, where.mos, where.temperature) in kit_figures.MOS
     for where in sizing.CORNERS:
         assert (where.hbt, where.temperature) in kit_figures.HBT
+    for model, params in fit_kit.resistors():
+        for where in sizing.CORNERS:
+            assert (model, params, where.hbt, where.temperature) in kit_figures.RESISTOR
+
+
+def test_level_shift_resistor_by_hand():
+    # rhigh is 1360 ohm a square on a width 40 nm narrower than drawn; the heads add a little
+    squares = 40 / (0.5 - 0.04)
+    assert sizing.resistance("RS", sizing.corner("tt")) == pytest.approx(1360 * squares, rel=0.15)
+
+
+def test_resistor_corners_straddle_typical():
+    typical = sizing.resistance("RS", sizing.corner("tt"))
+    high = kit_figures.RESISTOR[("rhigh", "w=0.5u l=40u", "wcs", 27)]
+    low = kit_figures.RESISTOR[("rhigh", "w=0.5u l=40u", "bcs", 27)]
+    assert low < typical < high
+
+
+def test_missing_resistor_figures_fail(monkeypatch):
+    monkeypatch.setattr(kit_figures, "RESISTOR", {})
+    with pytest.raises(ValueError, match="no kit figures for rhigh"):
+        sizing.resistance("RS", sizing.corner("tt"))
 
 
 @pytest.mark.parametrize("temperature, expected", [(-40, 0.673), (27, 0.556), (125, 0.374)])
