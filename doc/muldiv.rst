@@ -261,6 +261,14 @@ Results on the schematic
 
 The bandwidth stretch row is missed. The gates of the 240/6.4 µm mirror pairs of mirror_p_1to1 at the IX pin and at Z are the largest capacitances on the signal path, and smaller mirrors would cost the 0.2 % ratio σ that the Monte Carlo budget needs. The poles were not simulated apart.
 
+Known limits
+------------
+
+- The Monte Carlo row is missed at 16 units a junction by design (4.04 % over 40 samples against 5.0 % predicted), and so is the headroom line at K (see Follower at B).
+- The bandwidth stretch row is missed (1.78 MHz at ss_wcs_hot).
+- A 5 % step of Iu at (1, 1) µA first moves Iz the wrong way by 46 to 50 % of the step (tt, ss_wcs_cold and ff_bcs_hot, read from the settling waveforms of the run above) before it settles without overshoot. The fixed sink SC at C is mirrored from Iu, so its step moves C through the VGS of the follower FC until the Q4 loop answers, and the 0.1 µA output mirror holds the excursion. No row judges this preshoot. Iu is fixed at 10 µA in the specification.
+- The vce bench covers VDD at three levels (3.0, 3.3 and 3.6 V), as said under Benches and rows.
+
 Run time
 --------
 
