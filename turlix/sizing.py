@@ -435,9 +435,14 @@ def part(model, params, count, where):
     return Part(devices.MosFigures(*figures), devices.squares(params) * count, thermal)
 
 
+@functools.lru_cache(maxsize=None)
+def _groups():
+    return {group.name: group for group in muldiv_groups()}
+
+
 def resistance(name, where):
     """Resistance of a resistor group at a corner, from the fitted kit figures."""
-    group = {group.name: group for group in muldiv_groups()}[name]
+    group = _groups()[name]
     key = (group.model, group.params, where.hbt, where.temperature)
     ohms = _kit().RESISTOR.get(key)
     if ohms is None:
@@ -448,7 +453,7 @@ def resistance(name, where):
 
 @functools.lru_cache(maxsize=None)
 def _group_part(name, where):
-    group = {group.name: group for group in muldiv_groups()}[name]
+    group = _groups()[name]
     return part(group.model, group.params, group.count, where)
 
 
@@ -503,7 +508,7 @@ def _cascode_source(device, current, gate, drain):
 def _bias_gate(where, vdd):
     """VC from the triode replica VCM under the diode replica VCC, and VDD - VCX."""
     triode, diode = _group_part("VCM", where), _group_part("VCC", where)
-    current = {group.name: group for group in muldiv_groups()}["SV"].current
+    current = _groups()["SV"].current
 
     def shortfall(drop):
         lift = diode.diode(current, drop)
@@ -548,7 +553,7 @@ def operating_point(corner_name, ix, iy, vdd=None, units=BUILT_UNITS):
         _positive(name, value)
     iu = BIAS_CURRENT
     iz = ix * iy / iu
-    groups = {group.name: group for group in muldiv_groups()}
+    groups = _groups()
     bias = {name: group.current for name, group in groups.items()}
     if iz >= bias["SC"]:
         raise ValueError(f"Iz of {iz * 1e6:g} uA is above the {bias['SC'] * 1e6:g} uA sink at C")
@@ -853,7 +858,7 @@ def device_table():
 
 
 def bias_table():
-    groups = {group.name: group for group in muldiv_groups()}
+    groups = _groups()
     point = operating_point("tt", *MID_SCALE)
     rows = (
         ("PB into NB", groups["PB"].current, "NBIAS, every NMOS unit at 5 uA"),
