@@ -74,7 +74,7 @@ Minor findings
      - The servo lines of build/muldiv/sizing.md (VDS,sat 0.159 V, 0.255 V left at 16 units and 0.111 V at 900).
    * - Shorting the output PMOS cascode moves no HBT voltage, so the VCE row could not fail.
      - The fault shorts the NMOS cascode of Q3 and keeps the hot corners.
-     - Not built yet: the muldiv faults come with the layout.
+     - The patch tests/faults/q3_cascode_short.patch joins the drain and source columns of the Q3 cascode group in the muldiv layout. Two [[fault]] entries of signoff/muldiv.toml rebuild only the muldiv GDS and must fail spec:vce_max and spec:supply_change (runs in doc/muldiv.rst).
    * - Y and U could settle below their cascode sources at ff and 125 °C.
      - A fixed offset in each level shift.
      - The cascode lines of build/muldiv/sizing.md. The worst case of Y is at ff, −40 °C and (20, 1) µA, where a 4/2 µm level shift left 4 mV. The level shift LS is therefore 10/40 µm, loaded by a resistor, which leaves 0.271 V.

@@ -1,7 +1,7 @@
 muldiv
 ======
 
-muldiv is the one-quadrant multiplier/divider Iz = Ix·Iy/Iu, built on the translinear quadruple of Fig. 2A(i) of "Translinear circuits: a proposed classification". Q1 and Q2 form the clockwise side of the loop and Q3 and Q4 the counter-clockwise side, so eqn. 5 of that letter gives Ix·Iy = λ·Iz·Iu, with λ = 1 because every junction has the same number of unit emitters (eqn. 6). This release holds the schematic at 16 units a junction. The layout follows in the next step, so every row is run on the schematic.
+muldiv is the one-quadrant multiplier/divider Iz = Ix·Iy/Iu, built on the translinear quadruple of Fig. 2A(i) of "Translinear circuits: a proposed classification". Q1 and Q2 form the clockwise side of the loop and Q3 and Q4 the counter-clockwise side, so eqn. 5 of that letter gives Ix·Iy = λ·Iz·Iu, with λ = 1 because every junction has the same number of unit emitters (eqn. 6). The block is built at 16 units a junction, laid out flat, and every row of the specification is run on the netlist that signoff extracts from the layout.
 
 Ports
 -----
@@ -130,6 +130,171 @@ Level shift
 The servo SA at A is driven from Y through the NMOS follower LS, which must hold Y at least 0.15 V above the source of the Q2 cascode. The worst case is at ff, bcs, −40 °C and (Ix, Iy) = (20, 1) µA, where B is high and the servo's VGS at 1 µA is low. A 4/2 µm follower left 4 mV there, so LS is a 10/40 µm device in strong inversion, which leaves 0.27 V.
 
 LS is loaded by a resistor, not by a bias unit mirrored from Iu. With a 5 µA unit sink, a 5 % step of Iu moved the sink, and with it the VGS of LS, by 13 mV. The Q2 loop had to slew Y across that through its 2.4 pF, and Iz fell by 12 % for about 0.4 µs at (20, 1) µA before it settled, 140 to 200 % of the step beyond the final value. With the resistor, the same step settles with 0.19 % of overshoot at worst. The current in LS then follows V(S), about 4.5 µA at tt.
+
+Layout
+------
+
+``make`` draws the block with turlix/layout/muldiv.py, flat in its top cell from the kit's SG13_dev PCells, and writes the floorplan beside the GDS (build/gds/muldiv.floorplan.md). The unit count comes from the loop description (designs/muldiv.py), 16 a junction as built, so a larger array needs no change of code.
+
+Every device group of turlix/sizing.py is drawn as one row of PCell instances in its own tap ring, a ptap ring for NMOS, rhigh and the replica HBT, and an ntap ring in its own NWell for PMOS. Each group brings its nets out on Metal3 columns left of its ring, and Metal2 tracks pick up the source and drain strips across the fingers. The four signal mirrors are the mirror_p_1to1 drawing of the primitives, placed flat. The MIM capacitors take their top plate out on TopMetal1 to a Metal5 column. The groups sit on five shelves, and below each shelf runs a channel of Metal4 buses, one for every net of that shelf. Nets that two channels share, and the six ports, run on vertical Metal5 trunks at the left edge, and the pins are labelled on the trunks' top ends (Metal5, pin purpose). The nets that benches probe (A, B, C, K, Y, U, KC, YC, ZC, UC and RD) are labelled as text on their Metal4 buses, so probes such as v(xdut.zc) reach the extracted nodes by name also under a layout fault.
+
+The loop array is the hbt_array drawing with the muldiv nets: one Metal4 track for each junction terminal in every row, fed from Metal5 straps on both sides of the array. Below the array, each net's straps meet on a Metal4 bar, and each bar is fed from the channel by two Metal5 drops placed symmetrically about the array centre, so that drops along the buses act as a gradient that the common centroid cancels. The emitters of Q1 and Q4 meet on one 2 µm bar, the star, whose single drop at the array centre is their only path to VSS.
+
+The floorplan below is the one that ``make`` wrote for the runs of this page. The block measures 356.2 × 421.8 µm (0.150 mm²). The four signal mirrors take two of the five shelves, so both area stretch rows are missed. Magic extracted 207 devices, 50 after parallel devices were merged, and netgen matched them to the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - shelf
+     - group
+     - contents
+     - x, y (µm)
+     - width × height (µm)
+   * - 1
+     - MX
+     - mirror_p_1to1, IX into K
+     - 0.0, -69.5
+     - 156.6 × 69.5
+   * - 1
+     - MY
+     - mirror_p_1to1, IY into Y
+     - 159.6, -69.5
+     - 156.6 × 69.5
+   * - 2
+     - MU
+     - mirror_p_1to1, IU into U
+     - 0.0, -154.2
+     - 156.6 × 69.5
+   * - 2
+     - MZ
+     - mirror_p_1to1, Z out to IZ
+     - 159.6, -154.2
+     - 156.6 × 69.5
+   * - 3
+     - PB
+     - 4 x sg13_hv_pmos w=60u l=6.4u ng=2
+     - 0.0, -211.6
+     - 66.2 × 35.6
+   * - 3
+     - PR
+     - 2 x sg13_hv_pmos w=60u l=6.4u ng=2
+     - 69.2, -211.6
+     - 37.3 × 35.6
+   * - 3
+     - PG
+     - 1 x sg13_hv_pmos w=60u l=6.4u ng=2
+     - 109.5, -211.6
+     - 22.8 × 35.6
+   * - 3
+     - VCM
+     - 1 x sg13_hv_pmos w=10u l=6.4u
+     - 135.4, -211.6
+     - 16.1 × 15.6
+   * - 3
+     - VCC
+     - 1 x sg13_hv_pmos w=30u l=1u
+     - 154.4, -211.6
+     - 10.7 × 35.6
+   * - 3
+     - CK
+     - 1 x cap_cmim w=40u l=40u
+     - 168.1, -211.6
+     - 47.2 × 42.2
+   * - 3
+     - CY
+     - 1 x cap_cmim w=40u l=40u
+     - 218.3, -211.6
+     - 47.2 × 42.2
+   * - 3
+     - CU
+     - 1 x cap_cmim w=40u l=40u
+     - 268.5, -211.6
+     - 47.2 × 42.2
+   * - 4
+     - array
+     - Q1 to Q4, 16 units each, 36 dummies, ptap ring, feed bars
+     - 0.0, -324.6
+     - 94.8 × 90.4
+   * - 4
+     - C1
+     - 1 x sg13_hv_nmos w=20u l=1u ng=2
+     - 97.8, -324.6
+     - 12.1 × 14.5
+   * - 4
+     - C2
+     - 2 x sg13_hv_nmos w=40u l=1u ng=4
+     - 112.9, -324.6
+     - 21.2 × 14.5
+   * - 4
+     - C3
+     - 2 x sg13_hv_nmos w=40u l=1u ng=4
+     - 137.2, -324.6
+     - 21.2 × 14.5
+   * - 4
+     - C4
+     - 1 x sg13_hv_nmos w=20u l=1u ng=2
+     - 161.4, -324.6
+     - 12.1 × 14.5
+   * - 4
+     - FB
+     - 2 x sg13_hv_nmos w=50u l=1u ng=2
+     - 176.5, -324.6
+     - 15.7 × 29.5
+   * - 4
+     - DG
+     - 1 x sg13_hv_nmos w=10u l=1u
+     - 195.2, -324.6
+     - 9.5 × 14.5
+   * - 5
+     - NB
+     - 2 x sg13_hv_nmos w=20u l=4u
+     - 0.0, -396.6
+     - 16.6 × 24.5
+   * - 5
+     - SB
+     - 2 x sg13_hv_nmos w=20u l=4u
+     - 19.6, -396.6
+     - 17.8 × 24.5
+   * - 5
+     - SV
+     - 1 x sg13_hv_nmos w=20u l=4u
+     - 40.3, -396.6
+     - 12.5 × 24.5
+   * - 5
+     - SA
+     - 2 x sg13_hv_nmos w=80u l=1u ng=4
+     - 55.8, -396.6
+     - 20.1 × 24.5
+   * - 5
+     - LS
+     - 1 x sg13_hv_nmos w=10u l=40u
+     - 78.9, -396.6
+     - 49.7 × 14.5
+   * - 5
+     - RS
+     - 1 x rhigh w=0.5u l=40u
+     - 131.6, -396.6
+     - 7.0 × 44.5
+   * - 5
+     - FC
+     - 1 x sg13_hv_nmos w=40u l=1u ng=2
+     - 141.5, -396.6
+     - 12.1 × 24.5
+   * - 5
+     - SC
+     - 10 x sg13_hv_nmos w=20u l=4u
+     - 156.6, -396.6
+     - 60.0 × 24.5
+   * - 5
+     - DR
+     - 1 x sg13_hv_nmos w=20u l=1u ng=2
+     - 219.6, -396.6
+     - 10.9 × 14.5
+   * - 5
+     - QR
+     - 1 x npn13G2 Nx=1
+     - 233.5, -396.6
+     - 12.0 × 13.6
 
 Sizing
 ------

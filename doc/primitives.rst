@@ -28,10 +28,12 @@ Each unit terminal is raised to a short Metal3 stub. The stubs reach horizontal 
 
 The own guard-ring and dummy rule (``make check-guard``) reads the GDS and requires an occupied site on all eight sides of every active unit and a closed substrate ring around all units.
 
+The rule first splits the emitter windows of the cell into groups. Two windows belong to one group when they lie within 1.5 site pitches of each other on both axes, the pitch being the most common spacing of adjacent windows. A group of two or more windows is an array and is judged in full, inside a closed ring of its own. A lone window, such as the replica diode of muldiv, is listed by position as an HBT outside any array and is not judged. A unit is a dummy only when its collector, base and emitter are all on the ring's net. A unit with only its emitter there is active (Q1 and Q4 of muldiv), and any other partial tie is a finding.
+
 The rule has known limits, found by reading its code and not yet covered by a test case:
 
-- it takes every emitter window in the cell as a unit, which will be wrong on a flat muldiv layout with other HBTs in it;
-- it checks only the emitter tie of a dummy, not its base and collector;
+- the 1.5-pitch bound comes from the pitch most common in the cell, so an array drawn at more than 1.5 times that pitch falls apart into lone HBTs (listed, not judged), and two lone HBTs close together, or one with Nx = 2, form a group of their own and are judged as an array;
+- collector and base are found by their contacts inside each unit's TRANS area (collector on n+ Activ, base on nSD.block, as in the kit's LVS deck), so an HBT drawn without these layers is reported and counted as active;
 - any contacted tap counts as the ring's net, and the ring's quality (one contact in all, a gap in its Metal1) is not checked;
 - isolation layers other than NWell are not looked at, so a ring cut by another such layer may pass;
 - units with Nx = 2 are reported as off the grid rather than as wrong devices, and in rare layouts it fails with "can't infer" where the array is sound.

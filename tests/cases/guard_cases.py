@@ -12,19 +12,32 @@ import klayout.db as db
 sys.path.insert(0, os.path.abspath(os.path.join(os.path.dirname(__file__), "..", "..")))
 
 from turlix.layout import kit  # noqa: E402
+from turlix.rules.guard import NSD_BLOCK  # noqa: E402
 
 PITCH = 7.1
 RING_MARGIN = 1.0
 RING_WIDTH = 1.0
 PSD_OVERLAP = 0.2
 PAD = (0.5, 0.7)
+LONE_RING = 2.0
+ALL = "CBE"
+
+# synthetic unit: TRANS half size, collector and base bars about the emitter window
+TRANS_HALF = 1.6
+COLLECTOR = (-0.925, 0.95, 0.925, 1.35)
+BASE = (-0.975, -1.36, 0.975, -0.96)
+
+# tie stacks on the collector and base bars, where hbt_array lands them
+STACKS = {"C": (-0.6, 1.15), "B": (0.6, -1.16)}
+STACK = 0.29
+PLATE = (1.0, 1.4)
 
 SIDES = ("left", "right", "top", "bottom")
 
 
-def site_position(column, row, pitch_x, pitch_y, shift):
+def site_position(column, row, pitch_x, pitch_y, shift, origin):
     dx, dy = shift.get((column, row), (0.0, 0.0))
-    return column * pitch_x + dx, row * pitch_y + dy
+    return origin[0] + column * pitch_x + dx, origin[1] + row * pitch_y + dy
 
 
 def is_active(column, row, sites, active):
@@ -32,22 +45,39 @@ def is_active(column, row, sites, active):
     return low <= column < low + active and low <= row < low + active
 
 
+def tie(cell, x, y, tied, emitter):
+    """Raise the tied terminals, letters of "CBE", to one Metal5 plate over the unit.
+
+    emitter is the box of the emitter's Metal2, relative to the unit.
+    """
+    if not tied:
+        return
+    if "E" in tied:
+        x1, y1, x2, y2 = emitter
+        kit.via_stack(cell, 2, 5, x + x1, y + y1, x + x2, y + y2)
+    half = STACK / 2
+    for terminal, (dx, dy) in STACKS.items():
+        if terminal in tied:
+            kit.via_stack(cell, 1, 5, x + dx - half, y + dy - half, x + dx + half, y + dy + half)
+    kit.box(cell, kit.METAL5, x - PLATE[0], y - PLATE[1], x + PLATE[0], y + PLATE[1])
+
+
 def draw_synthetic_unit(cell, x, y, tied):
     kit.box(cell, kit.EMWIND, x - 0.035, y - 0.45, x + 0.035, y + 0.45)
     kit.box(cell, kit.METAL2, x - PAD[0], y - PAD[1], x + PAD[0], y + PAD[1])
-    if tied:
-        kit.via_stack(cell, 2, 5, x - PAD[0], y - PAD[1], x + PAD[0], y + PAD[1])
+    kit.box(cell, kit.TRANS, x - TRANS_HALF, y - TRANS_HALF, x + TRANS_HALF, y + TRANS_HALF)
+
+    # collector contact on Activ, base contact on nSD.block, each under a Metal1 bar
+    for spec, (x1, y1, x2, y2) in ((kit.ACTIV, COLLECTOR), (NSD_BLOCK, BASE)):
+        kit.box(cell, spec, x + x1, y + y1, x + x2, y + y2)
+        kit.box(cell, kit.METAL1, x + x1, y + y1, x + x2, y + y2)
+        kit.box(cell, kit.CONT, x + x1 + 0.1, y + y1 + 0.12, x + x2 - 0.1, y + y2 - 0.12)
+    tie(cell, x, y, tied, (-PAD[0], -PAD[1], PAD[0], PAD[1]))
 
 
 def draw_pcell_unit(cell, device, x, y, tied):
     cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(db.DVector(x, y))))
-    if not tied:
-        return
-
-    # collector and base bars strapped on Metal1, then up to the emitter pad
-    kit.box(cell, kit.METAL1, x + 0.6, y - 1.26, x + 0.9, y + 1.25)
-    kit.via_array(cell, kit.VIA1, x + 0.6, y - 0.6, x + 0.9, y + 0.6)
-    kit.via_stack(cell, 2, 5, x - 0.9, y - 0.75, x + 0.9, y + 0.75)
+    tie(cell, x, y, tied, (-0.9, -0.75, 0.9, 0.75))
 
 
 def ring_boxes(inner, width):
@@ -132,32 +162,32 @@ def draw_ring(cell, inner, gap=None, bridge=None, psd_gap=None, contacts=True):
             kit.via_stack(cell, 1, 5, a, y - 0.5, c, y + 0.5)
 
 
-def array(path, sites=4, active=2, pitch_x=PITCH, pitch_y=PITCH, missing=(), shift=None,
-          untied=(), columns=None, ring=True, gap=None, bridge=None, psd_gap=None,
-          contacts=True, inner_ring=None, inner_first=False, flatten=False, device=None,
-          name="guard_case"):
-    """Write a square array of `sites` x `sites` units, the centre `active` x `active` active.
+def draw_array(cell, origin=(0.0, 0.0), sites=4, active=2, pitch_x=PITCH, pitch_y=PITCH,
+               missing=(), shift=None, ties=None, columns=None, ring=True, gap=None, bridge=None,
+               psd_gap=None, contacts=True, inner_ring=None, inner_first=False, device=None):
+    """Draw a square array of `sites` x `sites` units, the centre `active` x `active` active.
 
-    missing and untied are (column, row) sites; shift maps a site to an offset in um;
-    columns overrides the x positions of the columns; inner_ring is a site that gets its
-    own small contacted ring, drawn before the outer ring when inner_first is set.
+    origin is the position of site (0, 0); missing is a list of (column, row) sites; ties
+    maps a site to the terminals tied to the ring, letters of "CBE", in place of all three
+    for a dummy and none for an active unit; shift maps a site to an offset in um; columns
+    overrides the x positions of the columns; inner_ring is a site that gets its own small
+    contacted ring, drawn before the outer ring when inner_first is set.
     """
     shift = shift or {}
-    layout = db.Layout() if device is None else device.layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell(name)
+    ties = ties or {}
+    layout = cell.layout()
 
     positions = {}
     for row in range(sites):
         for column in range(sites):
-            x, y = site_position(column, row, pitch_x, pitch_y, shift)
+            x, y = site_position(column, row, pitch_x, pitch_y, shift, origin)
             if columns is not None:
-                x = columns[column] + shift.get((column, row), (0.0, 0.0))[0]
+                x = origin[0] + columns[column] + shift.get((column, row), (0.0, 0.0))[0]
             positions[(column, row)] = (x, y)
 
     def small_ring():
         x, y = positions[inner_ring]
-        half = 2.0
+        half = LONE_RING
         draw_ring(cell, (x - half, y - half, x + half, y + half))
 
     if inner_ring is not None and inner_first:
@@ -166,7 +196,7 @@ def array(path, sites=4, active=2, pitch_x=PITCH, pitch_y=PITCH, missing=(), shi
     for (column, row), (x, y) in positions.items():
         if (column, row) in missing:
             continue
-        tied = not is_active(column, row, sites, active) and (column, row) not in untied
+        tied = ties.get((column, row), "" if is_active(column, row, sites, active) else ALL)
         if device is None:
             draw_synthetic_unit(cell, x, y, tied)
         else:
@@ -185,7 +215,11 @@ def array(path, sites=4, active=2, pitch_x=PITCH, pitch_y=PITCH, missing=(), shi
              positions[(low + active - 1, low + active - 1)][1] + half_y)
     frame = db.Region(db.DBox(inner[0] - RING_WIDTH, inner[1] - RING_WIDTH,
                               inner[2] + RING_WIDTH, inner[3] + RING_WIDTH).to_itype(layout.dbu))
-    if active:
+
+    # the frame covers the active units too when one of them is tied
+    grounded = any(tied and is_active(column, row, sites, active)
+                   for (column, row), tied in ties.items())
+    if active and not grounded:
         frame -= db.Region(db.DBox(*block).to_itype(layout.dbu))
     cell.shapes(kit.layer(layout, kit.METAL5)).insert(frame)
 
@@ -193,7 +227,26 @@ def array(path, sites=4, active=2, pitch_x=PITCH, pitch_y=PITCH, missing=(), shi
         draw_ring(cell, inner, gap=gap, bridge=bridge, psd_gap=psd_gap, contacts=contacts)
     if inner_ring is not None and not inner_first:
         small_ring()
+    return inner
 
+
+def draw_lone(cell, x, y, tied=ALL, device=None, half=LONE_RING):
+    """One HBT in its own small ptap ring, like the replica diode of muldiv.
+
+    The tied terminals, letters of "CBE", are strapped on Metal5 to the bottom side of
+    its ring (VSS).
+    """
+    if device is None:
+        draw_synthetic_unit(cell, x, y, tied)
+    else:
+        draw_pcell_unit(cell, device, x, y, tied)
+    draw_ring(cell, (x - half, y - half, x + half, y + half))
+    if tied:
+        kit.box(cell, kit.METAL5, x - 0.5, y - half - RING_WIDTH, x + 0.5, y)
+        kit.via_stack(cell, 1, 5, x - 0.5, y - half - RING_WIDTH, x + 0.5, y - half)
+
+
+def write(layout, cell, path, device=None, flatten=False):
     if flatten:
         cell.flatten(True)
     if device is not None:
@@ -206,6 +259,40 @@ def array(path, sites=4, active=2, pitch_x=PITCH, pitch_y=PITCH, missing=(), shi
     return path
 
 
+def array(path, lone=(), flatten=False, device=None, name="guard_case", **options):
+    """Write one array (options as for draw_array) and lone HBTs, given as (x, y, tied)."""
+    layout = db.Layout() if device is None else device.layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    draw_array(cell, device=device, **options)
+    # a PCell unit needs the array's clearance inside its ring
+    half = LONE_RING if device is None else PITCH / 2 + RING_MARGIN
+    for x, y, tied in lone:
+        draw_lone(cell, x, y, tied, device=device, half=half)
+    return write(layout, cell, path, device, flatten)
+
+
+def block(path, arrays, lone=(), shared_ring=False, name="guard_block"):
+    """Write several synthetic arrays, each a dict of draw_array options, into one flat cell.
+
+    With shared_ring the arrays get no rings of their own but one ring around them all,
+    with a Metal5 plate over it for the dummy ties.
+    """
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    inners = [draw_array(cell, **dict(options, ring=not shared_ring)) for options in arrays]
+    if shared_ring:
+        inner = (min(box[0] for box in inners), min(box[1] for box in inners),
+                 max(box[2] for box in inners), max(box[3] for box in inners))
+        kit.box(cell, kit.METAL5, inner[0] - RING_WIDTH, inner[1] - RING_WIDTH,
+                inner[2] + RING_WIDTH, inner[3] + RING_WIDTH)
+        draw_ring(cell, inner)
+    for x, y, tied in lone:
+        draw_lone(cell, x, y, tied)
+    return write(layout, cell, path)
+
+
 def garbled(path):
     with open(path, "wb") as stream:
         stream.write(b"\x00\x06\x00\x02\x02\x58" + bytes(range(256)) * 4)
@@ -216,8 +303,12 @@ PCELL_CASES = {
     "closed": {},
     "flat": {"flatten": True},
     "open": {"gap": ("right", 0.5)},
-    "untied": {"untied": [(0, 1)]},
+    "untied": {"ties": {(0, 1): ""}},
+    "emitter": {"ties": {(0, 1): "E"}},
+    "half": {"ties": {(0, 1): "BE"}},
+    "grounded": {"ties": {(1, 1): "E"}},
     "missing": {"missing": [(2, 2)]},
+    "lone": {"lone": [(40.0, 3.0, ALL)]},
 }
 
 

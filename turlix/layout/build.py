@@ -17,19 +17,20 @@ GENERATORS = {
     "hbt_array": "turlix.layout.hbt_array",
     "mirror_p": "turlix.layout.mirror",
     "mirror_n": "turlix.layout.mirror",
+    "muldiv": "turlix.layout.muldiv",
 }
 
 
 def generator(name):
     for prefix, module in GENERATORS.items():
-        if name.startswith(prefix + "_"):
+        if name == prefix or name.startswith(prefix + "_"):
             return importlib.import_module(module)
     fail(f"no layout generator for cell {name}")
 
 
 layout = kit.new_layout()
 try:
-    generator(cell).draw(layout, cell)
+    drawn = generator(cell).draw(layout, cell)
 except ValueError as error:
     fail(error)
 top = layout.cell(cell)
@@ -37,3 +38,8 @@ if top is None:
     fail(f"generator drew no cell named {cell}")
 os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
 layout.write(out)
+
+# a block's generator returns its floorplan beside the cell
+if isinstance(drawn, tuple):
+    with open(os.path.splitext(out)[0] + ".floorplan.md", "w") as report:
+        report.write(drawn[1])

@@ -1,3 +1,5 @@
+import dataclasses
+
 from designs import muldiv
 from turlix import placement
 from turlix.layout import kit
@@ -26,6 +28,14 @@ CONT_INSET = 0.23
 CONT_PITCH = 0.34
 PSD_OVER_ACTIV = 0.03
 STRAP_GAP = 0.9
+
+
+@dataclasses.dataclass(frozen=True)
+class Straps:
+    x: dict
+    bottom: float
+    top: float
+    ring: tuple
 
 
 def track_nets(count):
@@ -62,8 +72,18 @@ def stack(cell, bottom, top, x, y):
 def draw(layout, name):
     units = int(name.rsplit("_", 1)[1])
     design = muldiv.design(units)
-    plan = placement.common_centroid(design)
     top = layout.create_cell(name)
+    draw_into(top, design, placement.common_centroid(design))
+    return top
+
+
+def draw_into(top, design, plan, pins=True):
+    """Draw the array with its lower-left unit at the origin of top.
+
+    Returns the straps: track net to (left x, right x), with the straps' common
+    bottom and top and the ring's outer box.
+    """
+    layout = top.layout()
     unit = kit.pcell(layout, "npn13G2", {"Nx": 1, "le": "0.9u", "we": "0.07u"})
     nets = track_nets(len(design.junctions))
     offsets = [(index - (len(nets) - 1) / 2) * TRACK_PITCH for index in range(len(nets))]
@@ -110,9 +130,13 @@ def draw(layout, name):
             if net == "VSS":
                 for x in (ring_left + RING_WIDTH / 2, ring_right - RING_WIDTH / 2):
                     stack(top, 1, 4, x, y)
+    straps = {}
     for index, net in enumerate(nets):
         for x in (left_x[index], right_x[index]):
             kit.box(top, kit.METAL5, x - STRAP / 2, strap_bottom, x + STRAP / 2, strap_top)
         x = left_x[index]
-        kit.pin(top, kit.METAL5, net, x - STRAP / 2, strap_top - 1.0, x + STRAP / 2, strap_top)
-    return top
+        if pins:
+            kit.pin(top, kit.METAL5, net, x - STRAP / 2, strap_top - 1.0, x + STRAP / 2, strap_top)
+        straps[net] = (left_x[index], right_x[index])
+    ring = (ring_left, array_bottom - RING_GAP - RING_WIDTH, ring_right, array_top + RING_GAP + RING_WIDTH)
+    return Straps(straps, strap_bottom, strap_top, ring)

@@ -120,6 +120,12 @@ def pin(cell, metal, name, x1, y1, x2, y2):
     cell.shapes(layer(layout, PINS[metal])).insert(text)
 
 
+def label(cell, metal, name, x, y):
+    """A net name as text on a metal's drawing layer, where Magic reads it as a label and not a port."""
+    text = db.DText(name, db.DTrans(db.DVector(snap(x), snap(y))))
+    cell.shapes(layer(cell.layout(), metal)).insert(text)
+
+
 def instance(cell, x, y):
     return db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(snap(x), snap(y))))
 

@@ -46,16 +46,16 @@ class Instance:
     psd: list
 
     @classmethod
-    def read(cls, layout, pcell):
+    def read(cls, layout, pcell, fingers=2):
         """The PCell's shapes at its origin."""
         def shapes(spec):
             found = (s.dbbox() for s in pcell.shapes(kit.layer(layout, spec)).each() if not s.is_text())
             return sorted(found, key=lambda b: b.left)
 
         strips, gates = shapes(kit.METAL1), shapes(kit.GATPOLY)
-        if len(strips) != 3 or len(gates) != 2:
-            raise RuntimeError(f"{pcell.name}: expected 3 Metal1 strips and 2 gates (ng=2), "
-                               f"found {len(strips)} and {len(gates)}")
+        if len(strips) != fingers + 1 or len(gates) != fingers:
+            raise RuntimeError(f"{pcell.name}: expected {fingers + 1} Metal1 strips and {fingers} gates "
+                               f"(ng={fingers}), found {len(strips)} and {len(gates)}")
         active = max(shapes(kit.ACTIV), key=lambda b: b.area())
         return cls(pcell.dbbox(), active, strips, gates, shapes(kit.PSD))
 
@@ -69,8 +69,8 @@ class Instance:
         return self.active.top
 
     def terminal_strips(self, slot):
-        """(strip, net) pairs: outer strips are the source, the middle one the drain."""
-        nets = [slot.source, slot.drain, slot.source]
+        """(strip, net) pairs: sources and drains alternate from the left, source first."""
+        nets = [slot.source if index % 2 == 0 else slot.drain for index in range(len(self.strips))]
         return list(zip(self.strips, nets))
 
 
@@ -129,9 +129,15 @@ def tap_strip(cell, kind, left, bottom, right, top):
 
 
 def draw(layout, name):
-    plan = sizing.cell_plan(name)
-    rail = plan.rail
     top_cell = layout.create_cell(name)
+    draw_into(top_cell, sizing.cell_plan(name))
+    return top_cell
+
+
+def draw_into(top_cell, plan, pins=True):
+    """Draw the mirror about the origin of top_cell; returns the ring's outer box and the columns."""
+    layout = top_cell.layout()
+    rail = plan.rail
     rows = sizing.mirror_rows(plan)  # mirror pair first; it is drawn above the cascodes
 
     # place the rows, cascodes at the bottom, each centred on x = 0; between
@@ -191,9 +197,10 @@ def draw(layout, name):
     bottom, top = outer[1], outer[3]
     for net, (x1, x2) in columns.items():
         kit.box(top_cell, kit.METAL3, x1, bottom, x2, top)
-    for net in (rail, "IN", "OUT", "VC"):
-        x1, x2 = columns[net]
-        kit.pin(top_cell, kit.METAL3, net, x1, bottom, x2, bottom + PIN_LENGTH)
+    if pins:
+        for net in (rail, "IN", "OUT", "VC"):
+            x1, x2 = columns[net]
+            kit.pin(top_cell, kit.METAL3, net, x1, bottom, x2, bottom + PIN_LENGTH)
 
     def track(net, y1, y2, start):
         x1, x2 = columns[net]
@@ -226,4 +233,4 @@ def draw(layout, name):
         for slot, inst in zip(slots, instances):
             if slot.role != "D":
                 via1(top_cell, (inst.gates[0].left + inst.gates[-1].right) / 2, y1, y2)
-    return top_cell
+    return outer, columns

@@ -1,0 +1,226 @@
+"""The muldiv block, laid out flat in its top cell.
+
+Groups are placed on shelves. Below each shelf runs a channel of Metal4 buses,
+one a net of that shelf, and the groups' Metal3 and Metal5 columns drop into it.
+Nets that two channels share, and the ports, run on Metal5 trunks at the left
+edge, which carry the pins at their top ends.
+"""
+
+import dataclasses
+
+from designs import muldiv as loop
+from turlix import placement, sizing
+from turlix.layout import group as groups
+from turlix.layout import hbt_array, kit
+
+PORTS = ("VDD", "VSS", "IX", "IY", "IU", "IZ")
+
+# the nets that benches probe, labelled on their buses
+PROBED = ("A", "B", "C", "K", "Y", "U", "KC", "YC", "ZC", "UC", "RD")
+
+SHELVES = (
+    ("MX", "MY"),
+    ("MU", "MZ"),
+    ("PB", "PR", "PG", "VCM", "VCC", "CK", "CY", "CU"),
+    ("array", "C1", "C2", "C3", "C4", "FB", "DG"),
+    ("NB", "SB", "SV", "SA", "LS", "RS", "FC", "SC", "DR", "QR"),
+)
+
+GROUP_GAP = 3.0
+SHELF_GAP = 3.0
+BUS_SPACE = 0.6
+BUS_WIDTH = 0.6
+RAIL_WIDTH = 2.0
+TRUNK_WIDTH = 1.0
+RAIL_TRUNK_WIDTH = 3.0
+TRUNK_SPACE = 1.0
+PIN_LENGTH = 2.0
+
+# feed bars of the array, below its straps
+BAR_WIDTH = 0.8
+STAR_WIDTH = 2.0
+BAR_SPACE = 0.8
+DROP_WIDTH = 0.8
+DROP_PITCH = 1.6
+
+
+def rail(net):
+    return net in ("VDD", "VSS")
+
+
+def array_block(layout, design):
+    """The loop array with its straps joined on bars below it.
+
+    Every array net is fed from its bar at points symmetric about the array's
+    centre. The emitters of the grounded junctions meet on one wide bar, the
+    star, whose single drop at the centre is their only path to VSS.
+    """
+    cell = layout.create_cell("array")
+    plan = placement.common_centroid(design)
+    straps = hbt_array.draw_into(cell, design, plan, pins=False)
+
+    # track net to block net; grounded emitters form the star
+    nets = {"VSS": "VSS"}
+    for index, junction in enumerate(design.junctions, start=1):
+        nets[f"C{index}"] = junction.collector
+        nets[f"B{index}"] = junction.base
+        nets[f"E{index}"] = "star" if junction.emitter == "VSS" else junction.emitter
+    order = ["star"] + [net for net in dict.fromkeys(nets.values()) if net != "star"]
+
+    centre = (straps.ring[0] + straps.ring[2]) / 2
+    y = straps.bottom - 1.5
+    bars = {}
+    for net in order:
+        width = STAR_WIDTH if net == "star" else BAR_WIDTH
+        bars[net] = (y - width, y)
+        y -= width + BAR_SPACE
+    bottom = y - 1.0
+
+    left = min(min(pair) for pair in straps.x.values()) - hbt_array.STRAP / 2
+    right = max(max(pair) for pair in straps.x.values()) + hbt_array.STRAP / 2
+    for net, (y1, y2) in bars.items():
+        kit.box(cell, kit.METAL4, left, y1, right, y2)
+    half = hbt_array.STRAP / 2
+    for track, pair in straps.x.items():
+        y1, y2 = bars[nets[track]]
+        for x in pair:
+            kit.box(cell, kit.METAL5, x - half, y1, x + half, straps.bottom)
+            kit.via_stack(cell, 4, 5, x - half, y1, x + half, y2)
+
+    # drops to the channel, symmetric about the centre
+    ports = []
+    half = DROP_WIDTH / 2
+    for index, net in enumerate(order):
+        y1, y2 = bars[net]
+        offsets = [0.0] if net == "star" else [-index * DROP_PITCH, index * DROP_PITCH]
+        for offset in offsets:
+            x = centre + offset
+            kit.box(cell, kit.METAL5, x - half, bottom, x + half, y2)
+            kit.via_stack(cell, 4, 5, x - half, y1, x + half, y2)
+            ports.append(groups.Port("VSS" if net == "star" else net, 5, x - half, x + half, bottom))
+    return groups.Block("array", cell, ports)
+
+
+def blocks(layout, design):
+    found = {"array": array_block(layout, design)}
+    mirror_plan = sizing.cell_plan("mirror_p_1to1")
+    for role, pin, out, _ in sizing.SIGNAL_MIRRORS:
+        nets = {"VDD": "VDD", "IN": pin, "OUT": out, "VC": "VC"}
+        found[role] = groups.draw_mirror(layout, role, mirror_plan, nets)
+    for group in sizing.muldiv_groups():
+        found[group.name] = groups.draw(layout, group)
+    placed = {name for shelf in SHELVES for name in shelf}
+    if placed != set(found):
+        raise ValueError(f"shelves and groups differ: {sorted(placed ^ set(found))}")
+    return found
+
+
+@dataclasses.dataclass
+class Channel:
+    top: float
+    buses: dict     # net to (y1, y2)
+
+    @property
+    def bottom(self):
+        return min(y1 for y1, _ in self.buses.values()) - BUS_SPACE
+
+
+def channel_below(top, nets):
+    buses = {}
+    y = top - BUS_SPACE
+    for net in nets:
+        width = RAIL_WIDTH if rail(net) else BUS_WIDTH
+        buses[net] = (y - width, y)
+        y -= width + BUS_SPACE
+    return Channel(top, buses)
+
+
+def via_between(cell, lower, upper, x1, y1, x2, y2):
+    kit.via_stack(cell, min(lower, upper), max(lower, upper), x1, y1, x2, y2)
+
+
+def floorplan_table(rows, top):
+    box = top.dbbox()
+    lines = [f"{top.name} floorplan, written by turlix.layout.muldiv", "",
+             f"Block outline {box.width():.1f} x {box.height():.1f} um ({box.width() * box.height():.0f} um2).", "",
+             "| shelf | group | x (um) | y (um) | width (um) | height (um) |",
+             "|---|---|---|---|---|---|"]
+    for shelf, member, placed in rows:
+        lines.append(f"| {shelf} | {member} | {placed.left:.1f} | {placed.bottom:.1f} | "
+                     f"{placed.width():.1f} | {placed.height():.1f} |")
+    return "\n".join(lines) + "\n"
+
+
+def draw(layout, name, units=sizing.BUILT_UNITS):
+    """Draw the block; returns the top cell and its floorplan as a Markdown table."""
+    design = loop.design(units)
+    found = blocks(layout, design)
+    top = layout.create_cell(name)
+    rows = []
+
+    # shelves from the top down, each above its channel
+    y = 0.0
+    ports = []          # (shelf index, port)
+    channels = []
+    for index, shelf in enumerate(SHELVES):
+        height = max(found[n].box.height() for n in shelf)
+        base = y - height
+        x = 0.0
+        for member in shelf:
+            block = found[member]
+            dx = x - block.box.left
+            dy = base - block.box.bottom
+            groups.insert(top, block, dx, dy)
+            rows.append((index + 1, member, block.box.moved(dx, dy)))
+            ports += [(index, port) for port in groups.placed(block, dx, dy)]
+            x += block.box.width() + GROUP_GAP
+        nets = sorted({port.net for shelf_index, port in ports if shelf_index == index}, key=str)
+        channel = channel_below(base - SHELF_GAP, nets)
+        channels.append(channel)
+        y = channel.bottom - SHELF_GAP
+    top.flatten(1, True)
+
+    # trunks for the ports and for nets that several channels share
+    uses = {}
+    for index, channel in enumerate(channels):
+        for net in channel.buses:
+            uses.setdefault(net, []).append(index)
+    trunk_nets = [net for net in sorted(uses) if net in PORTS or len(uses[net]) > 1]
+    trunks = {}
+    x = -GROUP_GAP
+    for net in trunk_nets:
+        width = RAIL_TRUNK_WIDTH if rail(net) else TRUNK_WIDTH
+        trunks[net] = (x - width, x)
+        x -= width + TRUNK_SPACE
+    layout_top = GROUP_GAP + PIN_LENGTH
+
+    # buses, from the trunk or the first port to the last port
+    spans = {}
+    for index, port in ports:
+        low, high = spans.get((index, port.net), (port.x1, port.x2))
+        spans[(index, port.net)] = (min(low, port.x1), max(high, port.x2))
+    for index, channel in enumerate(channels):
+        for net, (y1, y2) in channel.buses.items():
+            low, high = spans[(index, net)]
+            if net in trunks:
+                x1, x2 = trunks[net]
+                low = x1
+                via_between(top, 4, 5, x1, y1, x2, y2)
+            kit.box(top, kit.METAL4, low, y1, high, y2)
+            if net in PROBED:
+                kit.label(top, kit.METAL4, net, (low + high) / 2, (y1 + y2) / 2)
+
+    # columns down to their buses
+    for index, port in ports:
+        y1, y2 = channels[index].buses[port.net]
+        kit.box(top, kit.METALS[port.level - 1], port.x1, y1, port.x2, port.bottom)
+        via_between(top, 4, port.level, port.x1, y1, port.x2, y2)
+
+    # trunks, with the pins at their tops
+    for net, (x1, x2) in trunks.items():
+        lowest = min(channels[index].buses[net][0] for index in uses[net])
+        highest = layout_top if net in PORTS else max(channels[index].buses[net][1] for index in uses[net])
+        kit.box(top, kit.METAL5, x1, lowest, x2, highest)
+        if net in PORTS:
+            kit.pin(top, kit.METAL5, net, x1, layout_top - PIN_LENGTH, x2, layout_top)
+    return top, floorplan_table(rows, top)

@@ -6,11 +6,11 @@ The first release holds the primitives and the multiplier/divider `muldiv` (Iz =
 
 ## Set-up
 
-The machine must have the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout, ngspice, Magic, netgen and the `signoff` command on the path. Two commands set up the rest:
+The machine must have the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout, ngspice, Magic, netgen, the `signoff` command, and make, patch, rsync and git. No other step comes first: `make test` and `make signoff` each install the Python package with its test extras (`pip install -e ".[test]"`) into the interpreter that make uses (`PYTHON`, python3 by default), once for each change of pyproject.toml.
 
 ```
-apt-get install -y make patch rsync git
-python3 -m pip install -e ".[test]"
+make test
+make signoff
 ```
 
 The locked specification is already in signoff/. `make lock` copies it again, unchanged, from the shared folder beside the checkout; it is run only when the lock changes.
@@ -22,7 +22,7 @@ The locked specification is already in signoff/. `make lock` copies it again, un
 | `make signoff` | the main job: builds every view, then runs `signoff run` on signoff/primitives.toml and signoff/muldiv.toml |
 | `make test` | runs the tests |
 | `make` | builds every view of every cell (build/spice, build/gds, build/primitives/sizing.md, build/muldiv/sizing.md) |
-| `make check-guard` | runs the own guard-ring and dummy rule on hbt_array_16 |
+| `make check-guard` | runs the own guard-ring and dummy rule on hbt_array_16 and muldiv |
 
 ## Sign-off
 
@@ -37,4 +37,4 @@ The project needs the `signoff` command, which runs the PDK's DRC, Magic and net
 | hbt_array_16 | 4 junctions of 16 npn13G2 units in a common-centroid interleave, a ring of 36 dummies and a closed ptap ring | C1 B1 E1 C2 B2 E2 C3 B3 E3 C4 B4 E4 VSS |
 | mirror_p_1to1 | 1:1 low-voltage cascode mirror of sg13_hv_pmos, interleaved, with end dummies, an ntap ring and strip | VDD IN OUT VC |
 | mirror_n_1to1 | 1:1 low-voltage cascode mirror of sg13_hv_nmos, interleaved, with end dummies, a ptap ring and strip | VSS IN OUT VC |
-| muldiv | the multiplier/divider Iz = Ix·Iy/Iu at 16 units a junction, schematic only so far (doc/muldiv.rst) | VDD VSS IX IY IU IZ |
+| muldiv | the multiplier/divider Iz = Ix·Iy/Iu at 16 units a junction, laid out flat with every group in its own tap ring (doc/muldiv.rst) | VDD VSS IX IY IU IZ |
