@@ -306,7 +306,7 @@ tests/test_sizing_muldiv.py compares the node voltages with an ngspice operating
 Benches and rows
 ----------------
 
-Every row of the specification is run on the schematic by ``signoff run signoff/muldiv.toml``, and the project adds its own rows for the loop-sign, start-up and settling benches and the lowest VCE. The decks write their data with wrdata, and turlix/bench/ measures them, so each figure is picked by code that has its own tests.
+Every row of the specification is run on the netlist extracted from the layout by ``signoff run signoff/muldiv.toml``, and the project adds its own rows for the loop-sign, start-up and settling benches and the lowest VCE. The decks write their data with wrdata, and turlix/bench/ measures them, so each figure is picked by code that has its own tests.
 
 .. list-table::
    :header-rows: 1
@@ -351,159 +351,188 @@ The loop-sign bench answers two questions. The node must return after the kick (
 
 Every simulation runs with ``rshunt=1e12``, ``itl1=1000`` and ``itl2=500`` (signoff/muldiv.toml). The 36 dummy HBTs have every terminal on VSS, and their internal nodes made the operating point singular at ss_wcs_hot. The resistors draw at most 4 pA a node. The grid sweep of vce lost a step at ff_bcs_cold with the default 50 iterations a dc point.
 
-Results on the schematic
-------------------------
+Results
+-------
 
-``signoff run signoff/muldiv.toml`` on commit cdb5ad6 (eight cores, 2026-12-25) ended SIGNOFF OPEN, with every binding row met on the schematic but mc_sigma. Each row is open in signoff/pending only because the layout is not drawn.
+The extracted column is ``signoff run signoff/muldiv.toml`` on the sources of commit c1bb964 (eight cores, 2026-12-25, 18.0 minutes), which ended SIGNOFF OPEN. drc, lvs and pex passed, both faults were caught, and every binding row on the extracted netlist is met but mc_sigma. The rows va_match, gradient_hold and gradient_reference have no bench yet. The schematic column is the run on commit cdb5ad6, made with ngspice's default reltol of 1e-3.
 
 .. list-table::
    :header-rows: 1
 
    * - row
      - bound
-     - worst of the five corners
-     - at
+     - extracted, worst of the five corners
+     - schematic
    * - transfer_error
      - ≤ 3 % of 40 µA
-     - 0.115 %
-     - ss_wcs_cold
+     - 0.115 % (ss_wcs_cold)
+     - 0.115 % (ss_wcs_cold)
    * - drift
      - ≤ 2 %
-     - 0.011 %
-     - ff_bcs_hot
+     - 0.011 % (ff_bcs_hot)
+     - 0.011 % (ff_bcs_hot)
    * - supply_change
      - ≤ 0.5 %
-     - 0.0074 %
-     - ff_bcs_hot
+     - 0.0075 % (ff_bcs_hot)
+     - 0.0074 % (ff_bcs_hot)
    * - ripple_shift
      - ≤ 1 %
-     - 0.56 %
-     - ss_wcs_cold
+     - 0.160 % (tt)
+     - 0.56 % (ss_wcs_cold)
    * - mc_sigma
      - ≤ 1 %
-     - 4.04 % (missed, 5.0 % predicted at 16 units a junction)
-     - tt, 40 samples
+     - 4.46 % (missed)
+     - 4.04 % (missed)
    * - vce_max
      - ≤ 1.2 V
-     - 0.850 V
-     - ss_wcs_cold
+     - 0.851 V (ss_wcs_cold)
+     - 0.850 V (ss_wcs_cold)
    * - vce_min
      - ≥ 0.35 V
-     - 0.487 V
-     - ff_bcs_hot
+     - 0.487 V (ff_bcs_hot)
+     - 0.487 V (ff_bcs_hot)
    * - supply_current (stretch)
      - ≤ 250 µA
-     - 226.8 µA
-     - ff_bcs_hot
+     - 227.2 µA (ff_bcs_hot)
+     - 226.8 µA (ff_bcs_hot)
    * - bandwidth (stretch)
      - ≥ 5 MHz
-     - 1.78 MHz (missed)
-     - ss_wcs_hot
+     - 1.66 MHz (missed, ss_wcs_hot)
+     - 1.78 MHz (missed, ss_wcs_hot)
+   * - width, height (stretch)
+     - ≤ 150 µm each
+     - 356.2 and 421.8 µm (missed)
+     - no layout
    * - startup_error
      - ≤ 0.5 %
-     - 0.00018 %
-     - ff_bcs_hot
+     - 0.00008 % (ff_bcs_cold)
+     - 0.00018 % (ff_bcs_hot)
    * - settling_final
      - ≤ 0.5 %
-     - 0.0001 %
-     - ff_bcs_hot
+     - 0.0003 % (ss_wcs_hot)
+     - 0.0001 % (ff_bcs_hot)
    * - settling_overshoot
      - ≤ 10 % of the step
-     - 0.19 %
-     - ss_wcs_hot
+     - 0.025 % (ss_wcs_cold)
+     - 0.19 % (ss_wcs_hot)
    * - settling_ringing
      - ≤ 1 extremum
      - 0
-     - every corner
+     - 0
    * - loop_return
      - ≤ 10 %
-     - 0.003 %
-     - ff_bcs_hot
+     - 0.017 % (ff_bcs_hot)
+     - 0.003 % (ff_bcs_hot)
    * - loop_answer_low, loop_answer_high
      - 0.8 to 1.2
+     - 0.974 to 1.004
      - 0.978 to 1.004
-     - ff_bcs_hot, ss_wcs_cold
+
+Extraction with parasitics = "rc" gives 2,829 resistors and 6,454 fF of wiring capacitance. The ripple figure falls from 0.56 % to 0.16 %, and the settling overshoot from 0.19 % to 0.025 % of the step, which points to the supply and wiring capacitance that the schematic lacks. No run separated the two.
+
+In the same run the fault q3_cascode_short failed spec:vce_max with 2.80 V and spec:supply_change with 5.62 %, both at ff_bcs_hot and both outside the bound at all five corners.
+
+The first extracted runs used the default reltol of 1e-3. At ff_bcs_cold the operating point at 3.0 V then stopped with Iz 1.1 % low, and the supply row read 1.24 %, while the next supply step came back to 20.0025 µA. A PMOS mirror gate left 2 mV off moves its current by about 2 %, so signoff/muldiv.toml sets reltol to 1e-4, with which the same op agrees with the sweep at no cost in time. KLU was tried on the whole extracted run as well. It lost the operating point in runs of every binding bench but transfer, so the default solver stays.
 
 The bandwidth stretch row is missed. The gates of the 240/6.4 µm mirror pairs of mirror_p_1to1 at the IX pin and at Z are the largest capacitances on the signal path, and smaller mirrors would cost the 0.2 % ratio σ that the Monte Carlo budget needs. The poles were not simulated apart.
 
 Known limits
 ------------
 
-- The Monte Carlo row is missed at 16 units a junction by design (4.04 % over 40 samples against 5.0 % predicted), and so is the headroom line at K (see Follower at B).
-- The bandwidth stretch row is missed (1.78 MHz at ss_wcs_hot).
-- A 5 % step of Iu at (1, 1) µA first moves Iz the wrong way by 46 to 50 % of the step (tt, ss_wcs_cold and ff_bcs_hot, read from the settling waveforms of the run above) before it settles without overshoot. The fixed sink SC at C is mirrored from Iu, so its step moves C through the VGS of the follower FC until the Q4 loop answers, and the 0.1 µA output mirror holds the excursion. No row judges this preshoot. Iu is fixed at 10 µA in the specification.
+- The Monte Carlo row is missed at 16 units a junction by design (4.46 % over 40 samples on the extracted netlist, against 5.0 % predicted), and so is the headroom line at K (see Follower at B).
+- The stretch rows on bandwidth (1.66 MHz at ss_wcs_hot after extraction) and on area (356.2 × 421.8 µm) are missed.
+- A 5 % step of Iu at (1, 1) µA first moves Iz the wrong way before it settles without overshoot, by 57 to 71 % of the step on the extracted netlist at the five corners (46 to 50 % on the schematic at tt, ss_wcs_cold and ff_bcs_hot), read from the settling waveforms of the runs above. The fixed sink SC at C is mirrored from Iu, so its step moves C through the VGS of the follower FC until the Q4 loop answers, and the 0.1 µA output mirror holds the excursion. No row judges this preshoot. Iu is fixed at 10 µA in the specification.
 - The vce bench covers VDD at three levels (3.0, 3.3 and 3.6 V), as said under Benches and rows.
+- The whole run needs rshunt = 1e12 and itl1 = 1000 for the fully shorted dummy HBTs, and reltol = 1e-4 on the extracted netlist (Results). Every operating point still goes through dynamic gmin stepping, about 4,700 Newton iterations and about 17 s a mismatch sample at tt, which is the whole of the mid bench.
+- The bias and cascode groups have no end dummies, unlike the signal mirrors. Their currents set bias points and the servo and follower operating points, which the loops correct, and the Monte Carlo run covers their mismatch. The end devices of the ten-device sink SC may carry a different current from the inner ones, which no figure isolates.
+- tests/test_sizing_muldiv.py compares the sizing lines with an operating point of the schematic, not yet of the extracted netlist.
+- Magic gives the wires to the HBTs no resistance, so the star and the symmetric feeds of the array are not judged by any simulation yet. The own return check that will measure them is a later step (turlix:emitter_drop in signoff/pending).
 
 Run time
 --------
 
-The table gives the minutes of each bench in a clean clone of commit cdb5ad6, run as CI runs it (``bash .ci/run`` with an empty HOME) on two cores held with taskset. The whole .ci/run took 21.6 minutes, of which ``signoff run signoff/muldiv.toml`` took 19.8. Each time runs from the run folder's first file to its last, one ngspice thread a run, and the budget adds 25 %. These are figures at 16 units a junction. The table at full size comes with the 900-unit block.
+The table gives the core-minutes of each bench on the extracted netlist in the run of commit c1bb964 under Results (eight cores, 18.0 minutes in all), beside those of the schematic in a clean clone of commit cdb5ad6 run as CI runs it on two cores. Each time runs from the run folder's first file to its last, one ngspice thread a run, and the budget adds 25 %. The two faults took 127 s more, each with its own extraction and one bench at five corners.
+
+The extracted netlist costs 2.8 times the schematic. On a two-core machine the benches alone would take about 55 minutes, so the CI would not end within 60 minutes there, and signoff/pending holds that miss as turlix:minutes. On this eight-core machine the whole run takes 18 minutes. The table at full size comes with the 900-unit block.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - runs
-     - core-minutes
+     - core-minutes, extracted
      - longest run (min)
      - budget with 25 % (core-minutes)
+     - core-minutes, schematic
    * - transfer
      - 5
+     - 3.4
+     - 1.2
+     - 4.2
      - 0.9
-     - 0.3
-     - 1.1
    * - drift
      - 5
+     - 2.8
+     - 0.6
+     - 3.5
+     - 1.2
+   * - supply
+     - 5
+     - 3.3
+     - 1.1
+     - 4.1
+     - 1.2
+   * - ripple
+     - 5
+     - 8.7
+     - 2.0
+     - 10.9
+     - 2.5
+   * - mid
+     - 40
+     - 11.2
+     - 0.4
+     - 14.0
+     - 4.7
+   * - vce
+     - 5
+     - 5.7
+     - 1.6
+     - 7.1
+     - 2.2
+   * - isupply
+     - 5
      - 1.2
      - 0.3
      - 1.5
-   * - supply
-     - 5
-     - 1.2
      - 0.5
-     - 1.5
-   * - ripple
-     - 5
-     - 2.5
-     - 0.7
-     - 3.2
-   * - mid (40 samples)
-     - 40
-     - 4.7
-     - 0.2
-     - 5.8
-   * - vce
-     - 5
-     - 2.2
-     - 0.7
-     - 2.8
-   * - isupply
-     - 5
-     - 0.5
-     - 0.1
-     - 0.6
    * - ac
      - 5
+     - 1.4
+     - 0.4
+     - 1.8
      - 0.6
-     - 0.1
-     - 0.7
    * - startup
      - 5
+     - 18.8
+     - 4.1
+     - 23.5
      - 5.5
-     - 1.2
-     - 6.9
    * - settling
      - 5
+     - 34.2
+     - 8.5
+     - 42.8
      - 12.3
-     - 2.7
-     - 15.4
    * - loopsign
      - 5
+     - 19.9
+     - 4.6
+     - 24.9
      - 7.3
-     - 1.6
-     - 9.1
    * - all
      - 90
-     - 39.0
+     - 110.7
      - 
-     - 48.7
+     - 138.4
+     - 39.0

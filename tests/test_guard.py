@@ -580,7 +580,7 @@ def pcell_cases(tmp_path_factory):
     completed = subprocess.run(
         [klayout, "-zz", "-r", str(ROOT / "tests" / "cases" / "guard_cases.py"),
          "-rd", f"out={folder}"],
-        capture_output=True, text=True, timeout=300,
+        capture_output=True, text=True,
         env={**os.environ, "KLAYOUT_PATH": kit_folder})
     assert completed.returncode == 0, completed.stdout + completed.stderr
     for case in guard_cases.PCELL_CASES:

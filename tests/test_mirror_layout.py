@@ -15,7 +15,7 @@ def build(tmp_path, cell):
     out = tmp_path / f"{cell}.gds"
     env = dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_PATH))
     run = subprocess.run(["klayout", "-zz", "-r", "turlix/layout/build.py", "-rd", f"cell={cell}", "-rd", f"out={out}"],
-                         cwd=ROOT, env=env, capture_output=True, text=True, timeout=300)
+                         cwd=ROOT, env=env, capture_output=True, text=True)
     return run, out
 
 

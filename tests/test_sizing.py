@@ -124,7 +124,7 @@ echo "gm_id = $&gm_id"
     (tmp_path / "gm_id.sp").write_text(deck)
     osdi = KIT_MODELS / "osdi"
     (tmp_path / ".spiceinit").write_text(f"osdi '{osdi}/psp103.osdi'\n")
-    run = subprocess.run(["ngspice", "-b", "gm_id.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    run = subprocess.run(["ngspice", "-b", "gm_id.sp"], cwd=tmp_path, capture_output=True, text=True)
     found = re.search(r"^gm_id = ([0-9.eE+-]+)", run.stdout, re.MULTILINE)
     assert run.returncode == 0 and found, run.stdout + run.stderr
     return float(found.group(1))

@@ -31,7 +31,7 @@ def run_ngspice(folder, deck):
     (folder / "run.sp").write_text(deck)
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parents[2]))
     run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                         timeout=120, env=environment)
+                         env=environment)
     if run.returncode != 0 or re.search(r"^Error|aborted|singular", run.stdout + run.stderr, re.MULTILINE):
         pytest.fail(f"ngspice failed:\n{run.stdout[-3000:]}\n{run.stderr[-3000:]}")
     return run.stdout

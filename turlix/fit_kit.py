@@ -142,7 +142,7 @@ def run_deck(text, folder):
     (folder / "fit.sp").write_text(text)
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(MODELS.parents[2]))
     run = subprocess.run(["ngspice", "-b", "fit.sp"], cwd=folder, capture_output=True, text=True,
-                         timeout=600, env=environment)
+                         env=environment)
     failed = re.search(r"^(Error|.*simulation\(s\) aborted|.*singular matrix)", run.stdout + run.stderr,
                        re.MULTILINE | re.IGNORECASE)
     if run.returncode != 0 or failed:
@@ -284,7 +284,7 @@ def solve(matrix, vector):
 
 
 def ngspice_version():
-    run = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
+    run = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
     found = re.search(r"ngspice-\S+", run.stdout)
     return found.group(0) if found else "ngspice, version unknown"
 

@@ -160,13 +160,19 @@ def metal1_ends(layout, pcell):
     return sorted(boxes, key=lambda box: box.bottom)
 
 
+def single(cell, group, name):
+    """The one PCell of a group, placed at the origin."""
+    if group.count != 1:
+        raise ValueError(f"{group.name}: a {name} group is drawn as one PCell")
+    pcell = kit.pcell(cell.layout(), name, parameters(group.params))
+    cell.insert(kit.instance(pcell, 0, 0))
+    return pcell
+
+
 def draw_resistor(cell, group):
     """A straight rhigh in a ptap ring; the first net at its top end, the second at its bottom."""
     layout = cell.layout()
-    if group.count != 1:
-        raise ValueError(f"{group.name}: a resistor group is drawn as one PCell")
-    pcell = kit.pcell(layout, "rhigh", parameters(group.params))
-    cell.insert(kit.instance(pcell, 0, 0))
+    pcell = single(cell, group, "rhigh")
     top_net, bottom_net, body = group.nets
     outer = ring_around(cell, pcell.dbbox(), "n")
     ports = columns_left_of(cell, outer, list(dict.fromkeys((body, bottom_net, top_net))))
@@ -231,11 +237,7 @@ def top_via_array(cell, x1, y1, x2, y2):
 
 def draw_capacitor(cell, group):
     """A cmim; the top plate (first net) leaves on TopMetal1 to a Metal5 column on its left."""
-    layout = cell.layout()
-    if group.count != 1:
-        raise ValueError(f"{group.name}: a capacitor group is drawn as one PCell")
-    pcell = kit.pcell(layout, "cmim", parameters(group.params))
-    cell.insert(kit.instance(pcell, 0, 0))
+    pcell = single(cell, group, "cmim")
     plate = pcell.dbbox()
     top_net, bottom_net = group.nets
     middle = plate.center().y
