@@ -432,7 +432,7 @@ Extraction with parasitics = "rc" gives 2,829 resistors and 6,454 fF of wiring c
 
 In the same run the fault q3_cascode_short failed spec:vce_max with 2.80 V and spec:supply_change with 5.62 %, both at ff_bcs_hot and both outside the bound at all five corners.
 
-The first extracted runs used the default reltol of 1e-3. At ff_bcs_cold the operating point at 3.0 V then stopped with Iz 1.1 % low, and the supply row read 1.24 %, while the next supply step came back to 20.0025 µA. A PMOS mirror gate left 2 mV off moves its current by about 2 %, so signoff/muldiv.toml sets reltol to 1e-4, with which the same op agrees with the sweep at no cost in time. KLU was tried on the whole extracted run as well. It lost the operating point in runs of every binding bench but transfer, so the default solver stays.
+The first extracted runs used the default reltol of 1e-3. At ff_bcs_cold the operating point at 3.0 V then stopped with Iz 1.1 % low, and the supply row read 1.24 %, while the next supply step came back to 20.0025 µA. A PMOS mirror gate left 2 mV off moves its current by about 2 %, so signoff/muldiv.toml sets reltol to 1e-4, with which the same op agrees with the sweep at no cost in time. KLU was tried on the whole extracted run as well. It lost the operating point in runs of every binding bench but transfer, so the default solver stays. A later run with noopiter, which skips the direct Newton iterations that never converged here, gave the same figures to four digits, except the start-up and settling residues below 0.0003 %, which moved in their second digit, and took 14 % less time (Run time).
 
 The bandwidth stretch row is missed. The gates of the 240/6.4 µm mirror pairs of mirror_p_1to1 at the IX pin and at Z are the largest capacitances on the signal path, and smaller mirrors would cost the 0.2 % ratio σ that the Monte Carlo budget needs. The poles were not simulated apart.
 
@@ -443,7 +443,7 @@ Known limits
 - The stretch rows on bandwidth (1.66 MHz at ss_wcs_hot after extraction) and on area (356.2 × 421.8 µm) are missed.
 - A 5 % step of Iu at (1, 1) µA first moves Iz the wrong way before it settles without overshoot, by 57 to 71 % of the step on the extracted netlist at the five corners (46 to 50 % on the schematic at tt, ss_wcs_cold and ff_bcs_hot), read from the settling waveforms of the runs above. The fixed sink SC at C is mirrored from Iu, so its step moves C through the VGS of the follower FC until the Q4 loop answers, and the 0.1 µA output mirror holds the excursion. No row judges this preshoot. Iu is fixed at 10 µA in the specification.
 - The vce bench covers VDD at three levels (3.0, 3.3 and 3.6 V), as said under Benches and rows.
-- The whole run needs rshunt = 1e12 and itl1 = 1000 for the fully shorted dummy HBTs, and reltol = 1e-4 on the extracted netlist (Results). Every operating point still goes through dynamic gmin stepping, about 4,700 Newton iterations and about 17 s a mismatch sample at tt, which is the whole of the mid bench.
+- The whole run needs rshunt = 1e12 and itl1 = 1000 for the fully shorted dummy HBTs, and reltol = 1e-4 on the extracted netlist (Results). Every operating point still goes through dynamic gmin stepping, about 4,700 Newton iterations and about 14 s a mismatch sample at tt, which is the whole of the mid bench.
 - The bias and cascode groups have no end dummies, unlike the signal mirrors. Their currents set bias points and the servo and follower operating points, which the loops correct, and the Monte Carlo run covers their mismatch. The end devices of the ten-device sink SC may carry a different current from the inner ones, which no figure isolates.
 - tests/test_sizing_muldiv.py compares the sizing lines with an operating point of the schematic, not yet of the extracted netlist.
 - Magic gives the wires to the HBTs no resistance, so the star and the symmetric feeds of the array are not judged by any simulation yet. The own return check that will measure them is a later step (turlix:emitter_drop in signoff/pending).
@@ -451,9 +451,9 @@ Known limits
 Run time
 --------
 
-The table gives the core-minutes of each bench on the extracted netlist in the run of commit c1bb964 under Results (eight cores, 18.0 minutes in all), beside those of the schematic in a clean clone of commit cdb5ad6 run as CI runs it on two cores. Each time runs from the run folder's first file to its last, one ngspice thread a run, and the budget adds 25 %. The two faults took 127 s more, each with its own extraction and one bench at five corners.
+The table gives the core-minutes of each bench on the extracted netlist in a run on the sources of commit 8107d82 with noopiter added to the ngspice options, as committed after it (eight cores, 15.6 minutes in all), beside those of the schematic in a clean clone of commit cdb5ad6 run as CI runs it on two cores. Each time runs from the run folder's first file to its last, one ngspice thread a run, and the budget adds 25 %. The two faults took 118 s more, each with its own extraction and one bench at five corners.
 
-The extracted netlist costs 2.8 times the schematic. On a two-core machine the benches alone would take about 55 minutes, so the CI would not end within 60 minutes there, and signoff/pending holds that miss as turlix:minutes. On this eight-core machine the whole run takes 18 minutes. The table at full size comes with the 900-unit block.
+Without noopiter the same benches took 110.7 core-minutes (run of commit c1bb964), because every operating point first spent its 1000 direct iterations before gmin stepping. The extracted netlist costs 2.4 times the schematic. On a two-core machine the benches alone would take about 48 minutes, and with the faults, the primitives and the tests the CI would come close to 60 minutes or pass it. signoff/pending holds this as turlix:minutes. On this eight-core machine the whole run takes 16 minutes. The table at full size comes with the 900-unit block.
 
 .. list-table::
    :header-rows: 1
@@ -466,73 +466,73 @@ The extracted netlist costs 2.8 times the schematic. On a two-core machine the b
      - core-minutes, schematic
    * - transfer
      - 5
-     - 3.4
+     - 3.0
      - 1.2
-     - 4.2
+     - 3.8
      - 0.9
    * - drift
      - 5
-     - 2.8
-     - 0.6
-     - 3.5
+     - 1.9
+     - 0.4
+     - 2.4
      - 1.2
    * - supply
      - 5
-     - 3.3
-     - 1.1
-     - 4.1
+     - 2.7
+     - 1.0
+     - 3.4
      - 1.2
    * - ripple
      - 5
-     - 8.7
-     - 2.0
-     - 10.9
+     - 8.0
+     - 1.8
+     - 10.0
      - 2.5
    * - mid
      - 40
-     - 11.2
-     - 0.4
-     - 14.0
+     - 9.5
+     - 0.3
+     - 11.9
      - 4.7
    * - vce
      - 5
-     - 5.7
+     - 5.3
      - 1.6
-     - 7.1
+     - 6.6
      - 2.2
    * - isupply
      - 5
-     - 1.2
+     - 1.0
      - 0.3
-     - 1.5
+     - 1.2
      - 0.5
    * - ac
      - 5
+     - 1.1
+     - 0.3
      - 1.4
-     - 0.4
-     - 1.8
      - 0.6
    * - startup
      - 5
-     - 18.8
+     - 18.9
      - 4.1
-     - 23.5
+     - 23.6
      - 5.5
    * - settling
      - 5
-     - 34.2
-     - 8.5
-     - 42.8
+     - 28.1
+     - 6.9
+     - 35.1
      - 12.3
    * - loopsign
      - 5
-     - 19.9
-     - 4.6
-     - 24.9
+     - 15.7
+     - 3.6
+     - 19.6
      - 7.3
    * - all
      - 90
-     - 110.7
+     - 95.2
      - 
-     - 138.4
+     - 119.0
      - 39.0
