@@ -54,14 +54,9 @@ def parameters(text):
 
 
 def columns_left_of(cell, outer, nets, level=3):
-    """One column a net, the first nearest the ring, from the ring's bottom to its top."""
-    ports = []
-    metal = kit.METALS[level - 1]
-    for index, net in enumerate(nets):
-        right = outer[0] - mirror.COLUMN_GAP - index * mirror.COLUMN_PITCH
-        kit.box(cell, metal, right - mirror.COLUMN, outer[1], right, outer[3])
-        ports.append(Port(net, level, right - mirror.COLUMN, right, outer[1]))
-    return ports
+    """One column a net left of the ring, as ports at the ring's bottom."""
+    columns = mirror.draw_columns(cell, outer, nets, kit.METALS[level - 1])
+    return [Port(net, level, x1, x2, outer[1]) for net, (x1, x2) in columns.items()]
 
 
 def column_track(cell, port, y1, y2, end):
@@ -77,21 +72,6 @@ def body_strap(cell, port, outer):
     mirror.via1(cell, outer[0] + mirror.RING_WIDTH / 2, y1, y2)
 
 
-def ring_around(cell, core, kind):
-    """Tap ring at the mirror's clearance around a core box; the well too for a PMOS group."""
-    left = core.left - mirror.RING_CLEARANCE
-    right = core.right + mirror.RING_CLEARANCE
-    bottom = core.bottom - mirror.RING_CLEARANCE
-    top = core.top + mirror.RING_CLEARANCE
-    width = mirror.RING_WIDTH
-    outer = (left - width, bottom - width, right + width, top + width)
-    kit.tap_ring(cell, *outer, width, mirror.CONT_PITCH, mirror.PSD_OVER_ACTIV if kind == "n" else None)
-    if kind == "p":
-        grow = mirror.NWELL_OVER_TAP
-        kit.box(cell, kit.NWELL, outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
-    return outer
-
-
 def draw_mos(cell, group):
     layout = cell.layout()
     pcell_name, kind = MOS_PCELLS[group.model]
@@ -102,29 +82,8 @@ def draw_mos(cell, group):
     drain, gate, source, body = group.nets
     slot = sizing.Slot(group.name, None, drain, gate, source)
 
-    # one row of instances centred on x = 0
-    pitch = probe.active.width() + mirror.INSTANCE_GAP
-    total = group.count * pitch - mirror.INSTANCE_GAP
-    x0 = kit.snap(-total / 2 - probe.active.left)
-    y0 = kit.snap(-probe.outline.bottom)
-    instances = []
-    core = None
-    psd = None
-    for index in range(group.count):
-        x = kit.snap(x0 + index * pitch)
-        cell.insert(kit.instance(pcell, x, y0))
-        inst = probe.moved(x, y0)
-        instances.append(inst)
-        mirror.gate_bar(cell, inst, False)
-        bar = inst.outline.dup()
-        bar.top = max(bar.top, inst.top + mirror.POLY_BAR[1] + mirror.CORE_MARGIN)
-        core = bar if core is None else core + bar
-        for box in inst.psd:
-            psd = box if psd is None else psd + box
-    kit.box(cell, kit.THICKGATEOX, core.left, core.bottom, core.right, core.top)
-    if kind == "p":
-        kit.box(cell, kit.PSD, psd.left, psd.bottom, psd.right, max(psd.top, core.top - mirror.CORE_MARGIN))
-    outer = ring_around(cell, core, kind)
+    instances, core = mirror.place_row(cell, pcell, probe, [False] * group.count, 0.0, kind)
+    outer = mirror.ring_around(cell, core, kind)
 
     nets = [body] + [net for net in dict.fromkeys((source, drain, gate)) if net != body]
     ports = columns_left_of(cell, outer, nets)
@@ -174,7 +133,7 @@ def draw_resistor(cell, group):
     layout = cell.layout()
     pcell = single(cell, group, "rhigh")
     top_net, bottom_net, body = group.nets
-    outer = ring_around(cell, pcell.dbbox(), "n")
+    outer = mirror.ring_around(cell, pcell.dbbox(), "n")
     ports = columns_left_of(cell, outer, list(dict.fromkeys((body, bottom_net, top_net))))
     by_net = {port.net: port for port in ports}
     body_strap(cell, by_net[body], outer)

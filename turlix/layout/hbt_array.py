@@ -34,7 +34,6 @@ STRAP_GAP = 0.9
 class Straps:
     x: dict
     bottom: float
-    top: float
     ring: tuple
 
 
@@ -81,7 +80,7 @@ def draw_into(top, design, plan, pins=True):
     """Draw the array with its lower-left unit at the origin of top.
 
     Returns the straps: track net to (left x, right x), with the straps' common
-    bottom and top and the ring's outer box.
+    bottom and the ring's outer box.
     """
     layout = top.layout()
     unit = kit.pcell(layout, "npn13G2", {"Nx": 1, "le": "0.9u", "we": "0.07u"})
@@ -139,4 +138,4 @@ def draw_into(top, design, plan, pins=True):
             kit.pin(top, kit.METAL5, net, x - STRAP / 2, strap_top - 1.0, x + STRAP / 2, strap_top)
         straps[net] = (left_x[index], right_x[index])
     ring = (ring_left, array_bottom - RING_GAP - RING_WIDTH, ring_right, array_top + RING_GAP + RING_WIDTH)
-    return Straps(straps, strap_bottom, strap_top, ring)
+    return Straps(straps, strap_bottom, ring)

@@ -128,6 +128,58 @@ def tap_strip(cell, kind, left, bottom, right, top):
         kit.box(cell, kit.CONT, x - half, y - half, x + half, y + half)
 
 
+def place_row(cell, pcell, probe, dummies, floor, kind):
+    """A row of PCell instances centred on x = 0, its core no lower than floor, one dummy flag an instance.
+
+    Thick oxide covers the row and its gate bars, and pSD too in a PMOS row.
+    Returns the placed instances and the core box.
+    """
+    pitch = probe.active.width() + INSTANCE_GAP
+    total = len(dummies) * pitch - INSTANCE_GAP
+    x0 = kit.snap(-total / 2 - probe.active.left)
+    y0 = kit.snap(floor - probe.outline.bottom)
+    instances = []
+    core = None
+    psd = None
+    for index, dummy in enumerate(dummies):
+        x = kit.snap(x0 + index * pitch)
+        cell.insert(kit.instance(pcell, x, y0))
+        inst = probe.moved(x, y0)
+        instances.append(inst)
+        gate_bar(cell, inst, dummy)
+        bar = inst.outline.dup()
+        bar.top = max(bar.top, inst.top + POLY_BAR[1] + CORE_MARGIN)
+        core = bar if core is None else core + bar
+        for box in inst.psd:
+            psd = box if psd is None else psd + box
+    kit.box(cell, kit.THICKGATEOX, core.left, core.bottom, core.right, core.top)
+    if kind == "p":
+        kit.box(cell, kit.PSD, psd.left, psd.bottom, psd.right, max(psd.top, core.top - CORE_MARGIN))
+    return instances, core
+
+
+def ring_around(cell, core, kind):
+    """Tap ring at RING_CLEARANCE around a core box, and the well for a PMOS core; returns the outer box."""
+    width = RING_WIDTH
+    outer = (core.left - RING_CLEARANCE - width, core.bottom - RING_CLEARANCE - width,
+             core.right + RING_CLEARANCE + width, core.top + RING_CLEARANCE + width)
+    kit.tap_ring(cell, *outer, width, CONT_PITCH, PSD_OVER_ACTIV if kind == "n" else None)
+    if kind == "p":
+        grow = NWELL_OVER_TAP
+        kit.box(cell, kit.NWELL, outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
+    return outer
+
+
+def draw_columns(cell, outer, nets, metal=kit.METAL3):
+    """One column a net left of the ring, the first nearest it, from the ring's bottom to its top."""
+    columns = {}
+    for index, net in enumerate(nets):
+        right = outer[0] - COLUMN_GAP - index * COLUMN_PITCH
+        columns[net] = (right - COLUMN, right)
+        kit.box(cell, metal, right - COLUMN, outer[1], right, outer[3])
+    return columns
+
+
 def draw(layout, name):
     top_cell = layout.create_cell(name)
     draw_into(top_cell, sizing.cell_plan(name))
@@ -148,55 +200,19 @@ def draw_into(top_cell, plan, pins=True):
     for slots in reversed(rows):
         pcell = kit.pcell(layout, slots[0].device.pcell, slots[0].device.params())
         probe = Instance.read(layout, pcell)
-        pitch = probe.active.width() + INSTANCE_GAP
-        total = len(slots) * pitch - INSTANCE_GAP
-        x0 = kit.snap(-total / 2 - probe.active.left)
-        y0 = kit.snap(floor - probe.outline.bottom)
-        instances = []
-        core = None
-        psd = None
-        for index, slot in enumerate(slots):
-            x = kit.snap(x0 + index * pitch)
-            top_cell.insert(kit.instance(pcell, x, y0))
-            inst = probe.moved(x, y0)
-            instances.append(inst)
-            gate_bar(top_cell, inst, slot.role == "D")
-            bar = inst.outline.dup()
-            bar.top = max(bar.top, inst.top + POLY_BAR[1] + CORE_MARGIN)
-            core = bar if core is None else core + bar
-            for box in inst.psd:
-                psd = box if psd is None else psd + box
-
-        # thick oxide and, for the PMOS, pSD over the whole row and its gate bars
-        kit.box(top_cell, kit.THICKGATEOX, core.left, core.bottom, core.right, core.top)
-        if plan.kind == "p":
-            kit.box(top_cell, kit.PSD, psd.left, psd.bottom, psd.right, max(psd.top, core.top - CORE_MARGIN))
+        instances, core = place_row(top_cell, pcell, probe, [slot.role == "D" for slot in slots], floor, plan.kind)
         placed.append((slots, instances, core))
         floor = core.top + 2 * RING_CLEARANCE + RING_WIDTH
     placed.reverse()  # mirror pair first again
 
     # tap ring and strip, and the well for the PMOS
     cores = [core for _, _, core in placed]
-    left = min(core.left for core in cores) - RING_CLEARANCE
-    right = max(core.right for core in cores) + RING_CLEARANCE
-    inner = (left, cores[1].bottom - RING_CLEARANCE, right, cores[0].top + RING_CLEARANCE)
-    outer = (left - RING_WIDTH, inner[1] - RING_WIDTH, right + RING_WIDTH, inner[3] + RING_WIDTH)
-    kit.tap_ring(top_cell, *outer, RING_WIDTH, CONT_PITCH, PSD_OVER_ACTIV if plan.kind == "n" else None)
+    outer = ring_around(top_cell, cores[0] + cores[1], plan.kind)
     strip = cores[1].top + RING_CLEARANCE
-    tap_strip(top_cell, plan.kind, left, strip, right, strip + RING_WIDTH)
-    if plan.kind == "p":
-        grow = NWELL_OVER_TAP
-        kit.box(top_cell, kit.NWELL, outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
+    tap_strip(top_cell, plan.kind, outer[0] + RING_WIDTH, strip, outer[2] - RING_WIDTH, strip + RING_WIDTH)
 
-    # one Metal3 column a net, left of the ring
-    nets = [rail, "IN", "OUT", "VC", "D1", "D2"]
-    columns = {}
-    for index, net in enumerate(nets):
-        right = outer[0] - COLUMN_GAP - index * COLUMN_PITCH
-        columns[net] = (right - COLUMN, right)
-    bottom, top = outer[1], outer[3]
-    for net, (x1, x2) in columns.items():
-        kit.box(top_cell, kit.METAL3, x1, bottom, x2, top)
+    columns = draw_columns(top_cell, outer, [rail, "IN", "OUT", "VC", "D1", "D2"])
+    bottom = outer[1]
     if pins:
         for net in (rail, "IN", "OUT", "VC"):
             x1, x2 = columns[net]
