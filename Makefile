@@ -8,20 +8,30 @@ export PYTHONPATH := $(CURDIR)
 CELLS = hbt_array_16 mirror_p_1to1 mirror_n_1to1 muldiv
 SOURCES = $(wildcard turlix/*.py turlix/layout/*.py designs/*.py)
 
+# cells with a translinear loop, whose area factor and centroids are checked
+LOOP_CELLS = hbt_array_16 muldiv
+
 SPICE = $(CELLS:%=build/spice/%.spice)
+LVS_VIEWS = $(CELLS:%=build/lvs/%.cdl)
 GDS = $(CELLS:%=build/gds/%.gds)
 INSTALLED = build/installed.stamp
 
-.PHONY: all spice gds sizing test lock check-guard signoff clean
+.PHONY: all spice lvs-views gds sizing test lock check-guard klayout-lvs check-lambda check-centroid signoff clean
 
-all: spice gds sizing
+all: spice lvs-views gds sizing
 
 spice: $(SPICE)
+lvs-views: $(LVS_VIEWS)
 gds: $(GDS)
 
 build/spice/%.spice: $(SOURCES)
 	@mkdir -p $(@D)
 	$(PYTHON) -m turlix.netlist $* -o $@
+
+# the view that the kit's KLayout deck compares: M, Q, R and C lines in place of X lines
+build/lvs/%.cdl: $(SOURCES)
+	@mkdir -p $(@D)
+	$(PYTHON) -m turlix.netlist $* --lvs -o $@
 
 # the kit's PCell library writes its preprocessed modules under TMPDIR by fixed
 # names, so two layouts built at once (parallel make, signoff's fault builds) each
@@ -50,6 +60,25 @@ $(INSTALLED): pyproject.toml
 check-guard: build/gds/hbt_array_16.gds build/gds/muldiv.gds
 	$(PYTHON) -m turlix.rules.guard build/gds/hbt_array_16.gds
 	$(PYTHON) -m turlix.rules.guard build/gds/muldiv.gds
+
+# LVS with the kit's KLayout deck in compare mode, run with --no_simplify; its folder
+# keeps the extracted netlist and database that the area-factor and centroid rules read,
+# and the stamp is written only on a match
+build/lvs/%/match: build/gds/%.gds build/lvs/%.cdl
+	$(PYTHON) -m turlix.rules.kit_lvs $* --layout build/gds/$*.gds --netlist build/lvs/$*.cdl --run-dir build/lvs/$*
+	@touch $@
+
+klayout-lvs: $(CELLS:%=build/lvs/%/match)
+
+check-lambda: $(LOOP_CELLS:%=build/lvs/%/match)
+	status=0; for cell in $(LOOP_CELLS); do \
+	    $(PYTHON) -m turlix.rules.area_factor $$cell build/lvs/$$cell/$${cell}_extracted.cir || status=1; \
+	done; exit $$status
+
+check-centroid: $(LOOP_CELLS:%=build/lvs/%/match)
+	status=0; for cell in $(LOOP_CELLS); do \
+	    $(PYTHON) -m turlix.rules.centroid $$cell build/lvs/$$cell/$$cell.lvsdb || status=1; \
+	done; exit $$status
 
 test: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests

@@ -29,7 +29,7 @@ Serious findings
      - At 625 units a junction the true σ of Iz is 0.86 to 0.96 %, so many 40-sample estimates read above 1 %.
      - serious
      - True σ budget of 0.79 %, 900 units a junction, each signal mirror near 0.2 %.
-     - The mirror rows ``mirror_p_ratio_sigma`` (at most 0.2 %) and ``mirror_n_ratio_sigma`` and the array row ``vbe_sigma`` in signoff/primitives.toml hold the per-device terms. build/muldiv/sizing.md (``make sizing``) prints the Monte Carlo budget for every unit count that tiles inside the emitter limit, with the HBT and mirror terms, the true σ and the probability that a 40-sample estimate reads above 1 %. At 900 units a junction the true σ is 0.73 % and that probability 0.07 %. The row ``mc_sigma`` runs 40 samples on the muldiv schematic at 16 units a junction and is missed there by design.
+     - The mirror rows ``mirror_p_ratio_sigma`` (at most 0.2 %) and ``mirror_n_ratio_sigma`` and the array row ``vbe_sigma`` in signoff/primitives.toml hold the per-device terms. build/muldiv/sizing.md (``make sizing``) prints the Monte Carlo budget for every unit count that tiles inside the emitter limit, with the HBT and mirror terms, the true σ and the probability that a 40-sample estimate reads above 1 %. At 900 units a junction the true σ is 0.73 % and that probability 0.07 %. The row ``mc_sigma`` runs 40 samples on the extracted muldiv at 16 units a junction and is missed there by design. The budget assumes no systematic area error in the loop: ``make check-lambda`` and ``make check-centroid`` in .ci/run hold the area factor λ at exactly 1 and the clockwise and counter-clockwise emitter centroids within 5 nm on the devices that the kit's KLayout deck extracts from the GDS of hbt_array_16 and muldiv (doc/invariants.rst). The fault ``q1_double_emitter`` (every Q1 unit with Nx=2, λ = 2) must fail both spec:transfer_error and ``make check-lambda``.
    * - 4
      - The locked rows ``muldiv:*`` and ``primitives:*`` excused every failing item, so a met row that broke again passed as open.
      - serious
@@ -39,7 +39,7 @@ Serious findings
      - K had no headroom at ss, wcs, −40 °C and 3.0 V, because the substrate follower carries about 0.34 V of body effect.
      - serious
      - Cascode gates of Q2 and Q3 from their own bias node, low-voltage cascode PMOS outputs, a sizing line for K, Y and U at 2.9 V.
-     - build/muldiv/sizing.md prints every headroom line at 3.0 V and at 2.9 V, and tests/test_sizing_muldiv.py compares its node voltages with an ngspice operating point at tt within 30 mV. At 16 units a junction VDD − V(K) is 0.430 V at 3.0 V and 0.329 V at 2.9 V (ss, wcs, −40 °C), so the line is missed there, and at 900 units it is 0.627 and 0.526 V. The rows ``supply_change`` and ``ripple_shift`` at ss_wcs_cold show what the miss costs (doc/muldiv.rst).
+     - build/muldiv/sizing.md prints every headroom line at 3.0 V and at 2.9 V, and tests/test_sizing_muldiv.py compares its node voltages with an ngspice operating point at tt within 30 mV. The follower stays in the substrate, and muldiv matches in both LVS flows: Magic and netgen in ``signoff run``, and the kit's KLayout deck in ``make klayout-lvs`` (doc/invariants.rst). At 16 units a junction VDD − V(K) is 0.430 V at 3.0 V and 0.329 V at 2.9 V (ss, wcs, −40 °C), so the line is missed there, and at 900 units it is 0.627 and 0.526 V. The rows ``supply_change`` and ``ripple_shift`` at ss_wcs_cold show what the miss costs (doc/muldiv.rst).
    * - 6
      - The CI budget did not close at full size.
      - serious
@@ -68,7 +68,7 @@ Minor findings
      - test or run
    * - 13 pF was put on each collector node. A unit adds about 1.5 fF of collector-substrate capacitance.
      - Numbers corrected in the plan.
-     - The ac and settling benches of muldiv, on the schematic. The compensation is a cap_cmim of 40 × 40 µm at each of K, Y and U.
+     - The ac and settling benches of muldiv, on the extracted netlist. The compensation is a cap_cmim of 40 × 40 µm at each of K, Y and U.
    * - V(A) falls to about 0.26 V at 900 units, bcs, 125 °C and Ix = 1 µA.
      - Servo at A sized for VDS,sat ≤ 0.16 V.
      - The servo lines of build/muldiv/sizing.md (VDS,sat 0.159 V, 0.255 V left at 16 units and 0.111 V at 900).

@@ -146,6 +146,8 @@ Rows
 Sign-off run
 ------------
 
+The kit's KLayout LVS of all three cells and the area factor and centroids of hbt_array_16 are in doc/invariants.rst.
+
 The whole ``signoff run signoff/primitives.toml`` of 2026-12-24, on the cells built from this tree, ended SIGNOFF PASS in 22 s on 2 cores: drc, lvs and pex pass for all three cells, both faults are caught, and every row is met on the extracted netlists.
 
 .. list-table::

@@ -37,10 +37,12 @@ def region(layout, cell, spec, flat=False):
 
 
 def test_pins_are_the_ports(drawn):
+    # on the pin purpose for Magic and on the text purpose for the kit's KLayout deck
     name, layout, top = drawn
-    labels = {shape.text_string for shape in top.shapes(layout.layer(30, 2)).each() if shape.is_text()}
     rail = "VDD" if name.startswith("mirror_p") else "VSS"
-    assert labels == {rail, "IN", "OUT", "VC"}
+    for purpose in (2, 25):
+        labels = {shape.text_string for shape in top.shapes(layout.layer(30, purpose)).each() if shape.is_text()}
+        assert labels == {rail, "IN", "OUT", "VC"}
 
 
 def test_one_pcell_a_netlist_device(drawn):

@@ -52,16 +52,19 @@ def test_one_pcell_a_device_of_the_schematic(drawn):
 
 
 def test_ports_are_pins_on_metal5(drawn):
+    # Magic reads ports on the pin purpose, the kit's KLayout deck names on the text purpose
     layout, top = drawn
-    names = [name for name, _ in labels(layout, top, (67, 2))]
-    assert sorted(names) == sorted(muldiv.PORTS)
+    for purpose in (2, 25):
+        names = [name for name, _ in labels(layout, top, (67, purpose))]
+        assert sorted(names) == sorted(muldiv.PORTS)
 
 
 def test_probed_nets_are_labelled_on_metal4(drawn):
     layout, top = drawn
-    names = {name for name, _ in labels(layout, top, (50, 0))}
+    names = {name for name, _ in labels(layout, top, (50, 25))}
     assert set(muldiv.PROBED) <= names
     assert not {name for name, _ in labels(layout, top, (50, 2))}
+    assert not {name for name, _ in labels(layout, top, (50, 0))}
 
 
 def test_each_group_has_its_own_closed_ring(drawn):

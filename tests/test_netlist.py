@@ -174,3 +174,61 @@ def test_muldiv_followers_and_servo(muldiv_lines):
     assert ["VDD", "U", "C", "VSS"] in nmos
     assert ["VDD", "Y", "S", "VSS"] in nmos
     assert ["A", "S", "VSS", "VSS"] in nmos
+
+
+# the LVS view that the kit's KLayout deck compares
+
+def test_lvs_view_of_the_array_has_one_q_line_a_unit():
+    lines = netlist.lvs_lines(netlist.cell_lines("hbt_array_16"))
+    units = [line.split() for line in lines if line.startswith("Q")]
+    assert len(units) == 64                                   # the 36 dummies are left out
+    assert units[0][1:] == ["C1", "B1", "E1", "VSS", "npn13G2", "we=0.07u", "le=0.9u", "Nx=1"]
+    assert not any(line.startswith("X") for line in lines)
+
+
+def test_lvs_view_writes_one_m_line_a_finger():
+    lines = netlist.lvs_lines([".subckt c D G S B",
+                               "XM1 D G S B sg13_hv_pmos w=60u l=6.4u ng=2",
+                               "XD B B B B sg13_hv_pmos w=60u l=6.4u ng=2", ".ends"])
+    assert lines == [".subckt c D G S B",
+                     "MM1_1 D G S B sg13_hv_pmos W=30u L=6.4u",
+                     "MM1_2 D G S B sg13_hv_pmos W=30u L=6.4u", ".ends"]
+
+
+def test_lvs_view_of_muldiv_keeps_the_mirror_calls_and_every_kind():
+    lines = netlist.lvs_lines(netlist.cell_lines("muldiv"))
+    assert sum(line.startswith("XM") and line.endswith("mirror_p_1to1") for line in lines) == 4
+    assert "RRS_1 S VSS VSS rhigh w=0.5u l=40u" in lines
+    assert "CCK_1 K VSS cap_cmim w=40u l=40u" in lines
+    assert "QQR_1 RD RD VSS VSS npn13G2 we=0.07u le=0.9u Nx=1" in lines
+    # the mirror cell's dummies are left out too
+    assert not any(line.split()[1:5] == ["VDD"] * 4 for line in lines if line.startswith("M"))
+
+
+@pytest.mark.parametrize("line", ["XR1 A B VSS rppd w=1u l=2u",           # a kit resistor with no LVS form here
+                                  "XM1 D G S B sg13_hv_nmos w=2u l=1u ng=0",
+                                  "XM1 D G S B sg13_hv_nmos w=2u l=1u ng=two",
+                                  "XQ1 C B E VSS npn13G2 Nx=1.5",
+                                  "XQ1 npn13G2"])
+def test_lvs_view_of_a_bad_line_fails(line):
+    with pytest.raises(ValueError):
+        netlist.lvs_lines([".subckt c A B", line, ".ends"])
+
+
+def test_loop_nets_of_the_array_are_its_ports():
+    design, nets = netlist.loop_nets("hbt_array_16")
+    assert nets == {"Q1": ("C1", "B1", "E1"), "Q2": ("C2", "B2", "E2"),
+                    "Q3": ("C3", "B3", "E3"), "Q4": ("C4", "B4", "E4")}
+    assert [junction.units for junction in design.junctions] == [16] * 4
+
+
+def test_loop_nets_of_muldiv_and_its_replica():
+    _, nets = netlist.loop_nets("muldiv")
+    assert nets["Q2"] == ("YC", "B", "A") and nets["Q4"] == ("UC", "C", "VSS")
+    assert netlist.outside_hbts("muldiv") == {("RD", "RD", "VSS"): 1}
+    assert netlist.outside_hbts("hbt_array_16") == {}
+
+
+def test_a_cell_without_a_loop_has_no_loop_nets():
+    with pytest.raises(ValueError):
+        netlist.loop_nets("mirror_p_1to1")

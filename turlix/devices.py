@@ -4,6 +4,10 @@ import re
 
 MOS_MODELS = {"n": "sg13_hv_nmos", "p": "sg13_hv_pmos"}
 
+# the unit emitter of every npn13G2 that the layout draws, as PCell strings
+HBT_WE = "0.07u"
+HBT_LE = "0.9u"
+
 # A charge-based EKV form, source referred, with every PMOS voltage given as its magnitude. The
 # mobility figure is a strong-inversion correction; the fit makes it negative where the kit's
 # current grows faster than the square law, and drain_current then multiplies instead of dividing.

@@ -2,11 +2,17 @@ import argparse
 import pathlib
 import sys
 
-from turlix import placement
+from turlix import devices, placement
 
 KIT_HBT = "npn13G2"
 KIT_NMOS = "sg13_hv_nmos"
 KIT_PMOS = "sg13_hv_pmos"
+
+
+def hbt_array_nets(design):
+    """Each junction's collector, base and emitter port of an hbt_array cell: C1 B1 E1 for the first."""
+    return {junction.name: (f"C{index}", f"B{index}", f"E{index}")
+            for index, junction in enumerate(design.junctions, start=1)}
 
 
 def hbt_array(name):
@@ -14,19 +20,20 @@ def hbt_array(name):
 
     units = int(name.rsplit("_", 1)[1])
     design = muldiv.design(units)
-    plan = placement.common_centroid(design)
-    ports = []
-    for index, _ in enumerate(design.junctions, start=1):
-        ports += [f"C{index}", f"B{index}", f"E{index}"]
-    ports.append("VSS")
+    return hbt_array_lines(name, design, placement.common_centroid(design))
+
+
+def hbt_array_lines(name, design, plan):
+    """An hbt_array cell of any placement of the design: one instance a site, dummies on VSS."""
+    nets = hbt_array_nets(design)
+    ports = [net for junction in design.junctions for net in nets[junction.name]] + ["VSS"]
     lines = [f".subckt {name} {' '.join(ports)}"]
     for site in plan.sites:
         if site.junction is None:
-            nets = "VSS VSS VSS"
+            terminals = "VSS VSS VSS"
         else:
-            index = site.junction + 1
-            nets = f"C{index} B{index} E{index}"
-        lines.append(f"X{site.name} {nets} VSS {KIT_HBT} Nx=1")
+            terminals = " ".join(nets[design.junctions[site.junction].name])
+        lines.append(f"X{site.name} {terminals} VSS {KIT_HBT} Nx=1")
     lines.append(".ends")
     return lines
 
@@ -81,6 +88,38 @@ def muldiv(name, units=16):
 WRITERS = {"hbt_array": hbt_array, "mirror_p": mirror, "mirror_n": mirror, "muldiv": muldiv}
 
 
+def loop_nets(cell):
+    """The loop description of a cell with HBTs, and each junction's (collector, base,
+    emitter) nets in that cell."""
+    from designs import muldiv as loop
+    from turlix import sizing
+
+    if cell == "muldiv":
+        design = loop.design(sizing.BUILT_UNITS)
+        return design, {junction.name: (junction.collector, junction.base, junction.emitter)
+                        for junction in design.junctions}
+    if cell.startswith("hbt_array_"):
+        design = loop.design(int(cell.rsplit("_", 1)[1]))
+        return design, hbt_array_nets(design)
+    raise ValueError(f"cell {cell} has no translinear loop")
+
+
+def outside_hbts(cell, lines=None):
+    """(collector, base, emitter) nets of the cell's npn13G2 devices that are no loop
+    junction's and not fully shorted dummies, with their unit emitters: the replicas."""
+    _, junctions = loop_nets(cell)
+    loop = set(junctions.values())
+    found = {}
+    for line in cell_lines(cell) if lines is None else lines:
+        if not line.startswith("X"):
+            continue
+        _, nets, model, params = _split(line)
+        if model != KIT_HBT or len(set(nets)) == 1 or tuple(nets[:3]) in loop:
+            continue
+        found[tuple(nets[:3])] = found.get(tuple(nets[:3]), 0) + _count(params.get("Nx", "1"), line)
+    return found
+
+
 def cell_lines(name):
     if name in WRITERS:
         return WRITERS[name](name)
@@ -90,13 +129,77 @@ def cell_lines(name):
     raise ValueError(f"unknown cell {name}")
 
 
+def _split(line):
+    """Name, nets, model and parameters of an X line of the simulation view."""
+    words = line.split()
+    params = dict(word.split("=", 1) for word in words if "=" in word)
+    positional = [word for word in words if "=" not in word]
+    if len(positional) < 3:
+        raise ValueError(f"not an instance line: {line!r}")
+    return positional[0][1:], positional[1:-1], positional[-1], params
+
+
+def _count(value, line):
+    try:
+        count = int(value)
+    except ValueError:
+        raise ValueError(f"{value!r} is not a whole count in {line!r}") from None
+    if count < 1:
+        raise ValueError(f"count {count} is not positive in {line!r}")
+    return count
+
+
+def lvs_lines(lines):
+    """The view that the kit's KLayout deck compares with the layout.
+
+    Its SPICE reader takes devices and not subcircuit calls of kit models: one M line
+    a finger of each MOS (W the finger's width), as the deck extracts one device a
+    finger; one Q line an npn13G2 with its drawn emitter; R for rhigh with its body
+    net; C for cap_cmim. A device with every terminal on one net is left out, as the
+    deck leaves it out of what it extracts. Calls of the cell's own subcircuits stay.
+    """
+    own = {line.split()[1] for line in lines if line.lower().startswith(".subckt")}
+    out = []
+    for line in lines:
+        if not line.startswith("X"):
+            out.append(line)
+            continue
+        name, nets, model, params = _split(line)
+        if model in own:
+            out.append(line)
+            continue
+        if len(set(nets)) == 1:
+            continue
+        if model in devices.MOS_MODELS.values():
+            fingers = _count(params.get("ng", "1"), line)
+            width = float(params["w"].rstrip("u")) / fingers
+            for finger in range(1, fingers + 1):
+                out.append(f"M{name}_{finger} {' '.join(nets)} {model} W={width:g}u L={params['l']}")
+        elif model == KIT_HBT:
+            emitters = _count(params.get("Nx", "1"), line)
+            out.append(f"Q{name} {' '.join(nets)} {model} we={devices.HBT_WE} le={devices.HBT_LE} Nx={emitters}")
+        elif model == "rhigh":
+            out.append(f"R{name} {' '.join(nets)} {model} w={params['w']} l={params['l']}")
+        elif model == "cap_cmim":
+            out.append(f"C{name} {' '.join(nets)} {model} w={params['w']} l={params['l']}")
+        else:
+            raise ValueError(f"no LVS form for model {model!r} in {line!r}")
+    return out
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write the SPICE view of a cell")
     parser.add_argument("cell")
     parser.add_argument("-o", "--output", required=True)
+    parser.add_argument("--lvs", action="store_true",
+                        help="write the view that the kit's KLayout deck compares, in place of the simulation view")
     args = parser.parse_args(argv)
     lines = cell_lines(args.cell)
-    text = f"* {args.cell}, written by turlix.netlist\n" + "\n".join(lines) + "\n"
+    view = "simulation view"
+    if args.lvs:
+        lines = lvs_lines(lines)
+        view = "LVS view for the kit's KLayout deck"
+    text = f"* {args.cell}, {view}, written by turlix.netlist\n" + "\n".join(lines) + "\n"
     path = pathlib.Path(args.output)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)

@@ -8,7 +8,7 @@ import dataclasses
 
 import klayout.db as db
 
-from turlix import sizing
+from turlix import devices, sizing
 from turlix.layout import hbt_array, kit, mirror
 
 MOS_PCELLS = {"sg13_hv_nmos": ("nmosHV", "n"), "sg13_hv_pmos": ("pmosHV", "p")}
@@ -153,7 +153,7 @@ def draw_diode_hbt(cell, group):
     if group.count != 1 or collector != base:
         raise ValueError(f"{group.name}: only a single diode-connected HBT is drawn")
     count = int(parameters(group.params).get("Nx", "1"))
-    unit = kit.pcell(layout, "npn13G2", {"Nx": count, "le": "0.9u", "we": "0.07u"})
+    unit = kit.pcell(layout, "npn13G2", {"Nx": count, "le": devices.HBT_LE, "we": devices.HBT_WE})
     cell.insert(kit.instance(unit, 0, 0))
     gap, width = hbt_array.RING_GAP, hbt_array.RING_WIDTH
     outer = (hbt_array.UNIT_LEFT - gap - width, hbt_array.UNIT_BOTTOM - gap - width,

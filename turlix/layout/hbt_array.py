@@ -1,7 +1,7 @@
 import dataclasses
 
 from designs import muldiv
-from turlix import placement
+from turlix import devices, placement
 from turlix.layout import kit
 
 PITCH_X = 7.1
@@ -83,7 +83,7 @@ def draw_into(top, design, plan, pins=True):
     bottom and the ring's outer box.
     """
     layout = top.layout()
-    unit = kit.pcell(layout, "npn13G2", {"Nx": 1, "le": "0.9u", "we": "0.07u"})
+    unit = kit.pcell(layout, "npn13G2", {"Nx": 1, "le": devices.HBT_LE, "we": devices.HBT_WE})
     nets = track_nets(len(design.junctions))
     offsets = [(index - (len(nets) - 1) / 2) * TRACK_PITCH for index in range(len(nets))]
 

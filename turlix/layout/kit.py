@@ -39,6 +39,9 @@ METALS = [METAL1, METAL2, METAL3, METAL4, METAL5]
 VIAS = [VIA1, VIA2, VIA3, VIA4]
 PINS = {METAL1: METAL1_PIN, METAL2: METAL2_PIN, METAL3: METAL3_PIN,
         METAL4: METAL4_PIN, METAL5: METAL5_PIN}
+# the text purpose of a metal: the kit's KLayout deck reads net names only here,
+# Magic reads them here as labels that are not ports
+TEXT_PURPOSE = 25
 
 # rule values in um
 GRID = 0.005
@@ -112,18 +115,20 @@ def via_stack(cell, bottom, top, x1, y1, x2, y2):
 
 
 def pin(cell, metal, name, x1, y1, x2, y2):
-    """A labelled pin: drawing and pin shapes with the net name as text on the pin layer."""
+    """A labelled pin: drawing and pin shapes, the net name as text on the pin purpose,
+    where Magic reads ports, and on the text purpose, where the kit's KLayout deck reads names."""
     box(cell, metal, x1, y1, x2, y2)
     box(cell, PINS[metal], x1, y1, x2, y2)
     layout = cell.layout()
     text = db.DText(name, db.DTrans(db.DVector(snap((x1 + x2) / 2), snap((y1 + y2) / 2))))
     cell.shapes(layer(layout, PINS[metal])).insert(text)
+    cell.shapes(layer(layout, (metal[0], TEXT_PURPOSE))).insert(text)
 
 
 def label(cell, metal, name, x, y):
-    """A net name as text on a metal's drawing layer, where Magic reads it as a label and not a port."""
+    """A net name that is not a port, as text on a metal's text purpose."""
     text = db.DText(name, db.DTrans(db.DVector(snap(x), snap(y))))
-    cell.shapes(layer(cell.layout(), metal)).insert(text)
+    cell.shapes(layer(cell.layout(), (metal[0], TEXT_PURPOSE))).insert(text)
 
 
 def instance(cell, x, y):

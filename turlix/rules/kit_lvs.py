@@ -1,0 +1,95 @@
+"""LVS of a cell with the kit's KLayout deck, in compare mode.
+
+Runs the kit's run_lvs.py on the cell's GDS and its LVS view, with --no_simplify so
+that the extracted netlist keeps one device a unit emitter and a MOS finger, which the
+area-factor and centroid rules read. The deck exits with status 0 on a mismatch, so the
+verdict is read from its log: only the line of a match passes. The run folder keeps
+the deck's log, the extracted netlist NAME_extracted.cir and the database NAME.lvsdb,
+NAME being the layout file's name without .gds.
+
+    python3 -m turlix.rules.kit_lvs CELL --layout GDS --netlist CDL --run-dir DIR
+"""
+
+import argparse
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+
+MATCH = "Comparison mode: PASS (netlists match)"
+MISMATCH = "Comparison mode: FAIL"
+
+
+class KitLvsError(RuntimeError):
+    pass
+
+
+def deck():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitLvsError("PDK_ROOT is not set")
+    path = pathlib.Path(root) / "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"
+    if not path.is_file():
+        raise KitLvsError(f"the kit's LVS deck is missing: {path}")
+    return path
+
+
+def outputs(layout, run_dir):
+    """The extracted netlist and the database that the deck writes for a layout file."""
+    run_dir, stem = pathlib.Path(run_dir), pathlib.Path(layout).stem
+    return run_dir / f"{stem}_extracted.cir", run_dir / f"{stem}.lvsdb"
+
+
+def verdict(log_text):
+    """True on the deck's line of a match, False on its line of a mismatch; anything else raises."""
+    matched = MATCH in log_text
+    failed = MISMATCH in log_text
+    if matched == failed:
+        raise KitLvsError("the deck's log holds no single comparison verdict")
+    return matched
+
+
+def run(cell, layout, netlist, run_dir, python=sys.executable):
+    """Run the deck; returns (matched, log text). A missing input or output raises."""
+    for path in (layout, netlist):
+        if not pathlib.Path(path).is_file():
+            raise KitLvsError(f"missing input {path}")
+    run_dir = pathlib.Path(run_dir)
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    command = [python, str(deck()), f"--layout={layout}", f"--netlist={netlist}",
+               f"--run_dir={run_dir}", f"--topcell={cell}", "--no_simplify", "--spice_comments"]
+    done = subprocess.run(command, capture_output=True, text=True)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    text = done.stdout + done.stderr
+    (run_dir / "deck.out").write_text(" ".join(command) + "\n" + text)
+    if done.returncode != 0:
+        raise KitLvsError(f"the deck ended with status {done.returncode}; see {run_dir / 'deck.out'}")
+    for path in outputs(layout, run_dir):
+        if not path.is_file():
+            raise KitLvsError(f"the deck wrote no {path.name}")
+    return verdict(text), text
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="LVS of a cell with the kit's KLayout deck")
+    parser.add_argument("cell")
+    parser.add_argument("--layout", required=True)
+    parser.add_argument("--netlist", required=True)
+    parser.add_argument("--run-dir", required=True)
+    args = parser.parse_args(argv)
+    try:
+        matched, _ = run(args.cell, args.layout, args.netlist, args.run_dir)
+    except KitLvsError as error:
+        print(f"kit LVS {args.cell}: FAIL, {error}", file=sys.stderr)
+        return 1
+    if not matched:
+        print(f"kit LVS {args.cell}: FAIL, netlists do not match; see {outputs(args.layout, args.run_dir)[1]}")
+        return 1
+    print(f"kit LVS {args.cell}: match ({args.layout} against {args.netlist})")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,45 @@
+"""What the area-factor and centroid rules share: sorting extracted devices or their
+windows to the junctions of a loop by their nets, and the command that runs a rule."""
+
+import argparse
+
+
+def assign(items, junction_nets, outside, nets_of, name_of):
+    """Sort items to junctions by their (collector, base, emitter) nets.
+
+    Returns junction name to its items, the items of HBTs outside the loop by their
+    nets, and an error for every item on the nets of no junction and of no such HBT.
+    """
+    by_nets = {nets: name for name, nets in junction_nets.items()}
+    members = {name: [] for name in junction_nets}
+    replicas = {}
+    errors = []
+    for item in items:
+        nets = nets_of(item)
+        if nets in by_nets:
+            members[by_nets[nets]].append(item)
+        elif nets in outside:
+            replicas.setdefault(nets, []).append(item)
+        else:
+            errors.append(f"device {name_of(item)} on collector {nets[0]}, base {nets[1]}, "
+                          f"emitter {nets[2]} belongs to no junction")
+    return members, replicas, errors
+
+
+def command(argv, title, input_help, read, judge, report):
+    """Parse CELL and the extraction's path, run the rule, print its report; 0 on a pass."""
+    from turlix import netlist
+
+    parser = argparse.ArgumentParser(description=f"{title} of every loop of a cell, from its extraction")
+    parser.add_argument("cell")
+    parser.add_argument("extraction", help=input_help)
+    args = parser.parse_args(argv)
+    try:
+        design, junction_nets = netlist.loop_nets(args.cell)
+        items = read(args.extraction, args.cell)
+    except ValueError as error:
+        print(f"{title} {args.cell}: FAIL, {error}")
+        return 1
+    result = judge(design, junction_nets, items, netlist.outside_hbts(args.cell))
+    print(report(args.cell, result))
+    return 0 if result.passed else 1

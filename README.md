@@ -21,14 +21,17 @@ The locked specification is already in signoff/. `make lock` copies it again, un
 |---|---|
 | `make signoff` | the main job: builds every view, then runs `signoff run` on signoff/primitives.toml and signoff/muldiv.toml |
 | `make test` | runs the tests |
-| `make` | builds every view of every cell (build/spice, build/gds, build/primitives/sizing.md, build/muldiv/sizing.md) |
+| `make` | builds every view of every cell (build/spice, build/lvs, build/gds, build/primitives/sizing.md, build/muldiv/sizing.md) |
 | `make check-guard` | runs the own guard-ring and dummy rule on hbt_array_16 and muldiv |
+| `make klayout-lvs` | runs the PDK's KLayout LVS deck (run_lvs.py, compare mode, `--no_simplify`) on every cell against its LVS view build/lvs/CELL.cdl; the run folder build/lvs/CELL/ keeps the deck's log, extracted netlist and database |
+| `make check-lambda` | computes the area factor λ of every loop of hbt_array_16 and muldiv from the deck's extracted netlist; it must be exactly 1 |
+| `make check-centroid` | compares the emitter-window centroids of the clockwise and counter-clockwise junctions of every loop, from the deck's database; they must lie within 5 nm |
 
 ## Sign-off
 
 The project needs the `signoff` command, which runs the PDK's DRC, Magic and netgen LVS, extraction and the project's benches at every corner. Only a run whose last line reads SIGNOFF PASS is signed off. Items that are not met yet are listed, one row each with its reason, in signoff/pending, which CI prints.
 
-`.ci/run` installs what it uses, runs the tests, builds every view, runs `signoff run` on each configuration and prints signoff/pending.
+`.ci/run` installs what it uses, runs the tests, builds every view, runs the guard rule, the KLayout LVS, the area factor and the centroid checks, runs `signoff run` on each configuration and prints signoff/pending.
 
 ## Cells
 
