@@ -152,11 +152,10 @@ def _count(value, line):
 def lvs_lines(lines):
     """The view that the kit's KLayout deck compares with the layout.
 
-    Its SPICE reader takes devices and not subcircuit calls of kit models: one M line
-    a finger of each MOS (W the finger's width), as the deck extracts one device a
-    finger; one Q line an npn13G2 with its drawn emitter; R for rhigh with its body
-    net; C for cap_cmim. A device with every terminal on one net is left out, as the
-    deck leaves it out of what it extracts. Calls of the cell's own subcircuits stay.
+    The deck's reader takes devices, not calls of kit models, and its extraction
+    without simplification gives one device a MOS finger and leaves out devices with
+    every terminal on one net, so the view does the same. Calls of the cell's own
+    subcircuits stay.
     """
     own = {line.split()[1] for line in lines if line.lower().startswith(".subckt")}
     out = []

@@ -1,18 +1,5 @@
-"""Area factor of every translinear loop of a cell, from the kit deck's extracted netlist.
-
-Eqn. 6 of "Translinear circuits: a proposed classification" gives the area factor of a
-loop as the product of the clockwise junctions' emitter areas over the product of the
-counter-clockwise ones; eqn. 5 then reads Ix Iy = lambda Iz Iu for muldiv. The areas
-here are counts of unit emitters: each npn13G2 device of the extracted netlist (the
-deck's run with --no_simplify) is assigned to a junction by its collector, base and
-emitter nets and counts Nx times m units; its emitter must be the unit's, 0.07 x 0.9 um.
-Lambda is a fraction of whole numbers and
-must be exactly 1. A device on the nets of no junction fails, unless the cell's own
-netlist has an HBT outside the loop on those nets with as many units (a replica); so
-does a junction with no device.
-
-    python3 -m turlix.rules.area_factor CELL EXTRACTED.cir
-"""
+"""Area factor of every loop of a cell (eqn. 6 of "Translinear circuits: a proposed
+classification"), from the kit deck's extracted netlist."""
 
 import dataclasses
 import fractions
@@ -132,7 +119,11 @@ def area_factor(loop, units):
 
 
 def judge(design, junction_nets, devices, outside=None):
-    """Count unit emitters a junction and the area factor of each loop."""
+    """Unit emitters (Nx times m) a junction and the exact area factor of each loop.
+
+    outside maps the nets of the cell's HBTs that are no junction (replicas) to their
+    units; such devices are listed apart, and any other device off the loop fails.
+    """
     outside = dict(outside or {})
     members, found, errors = loop_rule.assign(devices, junction_nets, outside,
                                               lambda device: device.nets[:3], lambda device: device.name)

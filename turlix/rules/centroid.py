@@ -1,16 +1,5 @@
-"""Common centroid of every translinear loop of a cell, from the kit deck's extraction.
-
-The deck's database (CELL.lvsdb of a run with --no_simplify) holds each npn13G2 device
-with its terminal nets and, as the shapes of its emitter terminal, its emitter windows.
-Each window is assigned to a junction by its device's collector, base and emitter nets.
-The centroid of a set of windows is their area-weighted centroid, in exact fractions of
-the database unit; the clockwise and the counter-clockwise set of every loop must have
-centroids no further apart than one manufacturing grid step (5 nm). A device on the
-nets of no junction fails unless the cell has an HBT outside the loop on those nets
-(a replica), and so does a junction with no window.
-
-    python3 -m turlix.rules.centroid CELL CELL.lvsdb
-"""
+"""Common centroid of every loop of a cell, from the emitter windows of the kit deck's
+LVS database."""
 
 import dataclasses
 import fractions
@@ -120,6 +109,8 @@ class Result:
 
 
 def judge(design, junction_nets, windows, outside=None, grid=GRID_UM):
+    """Area-weighted window centroids a junction and, for each loop, the distance between
+    its clockwise and counter-clockwise sets, which must not pass one grid step."""
     members, found, errors = loop_rule.assign(windows, junction_nets, dict(outside or {}),
                                               lambda window: window.nets, lambda window: window.device)
     replicas = {nets: len(chosen) for nets, chosen in found.items()}

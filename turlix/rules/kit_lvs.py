@@ -1,14 +1,4 @@
-"""LVS of a cell with the kit's KLayout deck, in compare mode.
-
-Runs the kit's run_lvs.py on the cell's GDS and its LVS view, with --no_simplify so
-that the extracted netlist keeps one device a unit emitter and a MOS finger, which the
-area-factor and centroid rules read. The deck exits with status 0 on a mismatch, so the
-verdict is read from its log: only the line of a match passes. The run folder keeps
-the deck's log, the extracted netlist NAME_extracted.cir and the database NAME.lvsdb,
-NAME being the layout file's name without .gds.
-
-    python3 -m turlix.rules.kit_lvs CELL --layout GDS --netlist CDL --run-dir DIR
-"""
+"""LVS of a cell with the kit's KLayout deck, in compare mode."""
 
 import argparse
 import os
@@ -41,6 +31,7 @@ def outputs(layout, run_dir):
     return run_dir / f"{stem}_extracted.cir", run_dir / f"{stem}.lvsdb"
 
 
+# the deck ends with status 0 on a mismatch too, so the verdict comes from its log
 def verdict(log_text):
     """True on the deck's line of a match, False on its line of a mismatch; anything else raises."""
     matched = MATCH in log_text
@@ -58,6 +49,7 @@ def run(cell, layout, netlist, run_dir, python=sys.executable):
     run_dir = pathlib.Path(run_dir)
     if run_dir.exists():
         shutil.rmtree(run_dir)
+    # --no_simplify keeps one device a unit emitter and a finger for the loop rules
     command = [python, str(deck()), f"--layout={layout}", f"--netlist={netlist}",
                f"--run_dir={run_dir}", f"--topcell={cell}", "--no_simplify", "--spice_comments"]
     done = subprocess.run(command, capture_output=True, text=True)

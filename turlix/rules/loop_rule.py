@@ -1,5 +1,4 @@
-"""What the area-factor and centroid rules share: sorting extracted devices or their
-windows to the junctions of a loop by their nets, and the command that runs a rule."""
+"""Sorting of extracted devices to loop junctions, and the command line of the loop rules."""
 
 import argparse
 

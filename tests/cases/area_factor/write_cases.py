@@ -1,9 +1,5 @@
-"""Writes the area-factor rule's cases: netlists in the form of the kit deck's extraction
-(flat, one npn13G2 device a unit, run with --no_simplify) of hbt_array_16 and muldiv.
-
-    python3 tests/cases/area_factor/write_cases.py
-writes CASE.cir beside this script for every case of CASES.
-"""
+"""Writes the area-factor cases beside this script, as netlists in the form of the kit
+deck's flat extraction with one npn13G2 device a unit: python3 write_cases.py"""
 
 import pathlib
 

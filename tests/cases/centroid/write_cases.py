@@ -1,9 +1,6 @@
-# Writes the layouts and LVS views of the centroid rule's cases: hbt_array_4 cells
-# (4 junctions of 4 npn13G2 units in a 6 x 6 grid of sites with a ring of dummies),
-# drawn by the array generator from placements that this script makes.
-#
+# the centroid cases: hbt_array_4 layouts (4 junctions of 4 units and a ring of
+# dummies) of the placements below, each with its LVS view
 # run as: klayout -zz -r tests/cases/centroid/write_cases.py -rd out=FOLDER
-# writes FOLDER/CASE.gds and FOLDER/CASE.cdl for every case of CASES
 import dataclasses
 import os
 import sys
