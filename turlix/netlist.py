@@ -9,6 +9,12 @@ KIT_NMOS = "sg13_hv_nmos"
 KIT_PMOS = "sg13_hv_pmos"
 
 
+def junction_nets(design):
+    """Each junction's collector, base and emitter net, as the loop description names them."""
+    return {junction.name: (junction.collector, junction.base, junction.emitter)
+            for junction in design.junctions}
+
+
 def hbt_array_nets(design):
     """Each junction's collector, base and emitter port of an hbt_array cell: C1 B1 E1 for the first."""
     return {junction.name: (f"C{index}", f"B{index}", f"E{index}")
@@ -64,16 +70,16 @@ def muldiv(name, units=16):
 
     design = loop.design(units)
     plan = placement.common_centroid(design)
+    nets = junction_nets(design)
     lines = [f".subckt {name} {MULDIV_PORTS}"]
 
     # loop array, one instance a unit emitter, dummies tied to the substrate
     for site in plan.sites:
         if site.junction is None:
-            nets = "VSS VSS VSS"
+            terminals = "VSS VSS VSS"
         else:
-            junction = design.junctions[site.junction]
-            nets = f"{junction.collector} {junction.base} {junction.emitter}"
-        lines.append(f"X{site.name} {nets} VSS {KIT_HBT} Nx=1")
+            terminals = " ".join(nets[design.junctions[site.junction].name])
+        lines.append(f"X{site.name} {terminals} VSS {KIT_HBT} Nx=1")
 
     for role, pin, out, _ in sizing.SIGNAL_MIRRORS:
         lines.append(f"X{role} VDD {pin} {out} VC mirror_p_1to1")
@@ -96,27 +102,27 @@ def loop_nets(cell):
 
     if cell == "muldiv":
         design = loop.design(sizing.BUILT_UNITS)
-        return design, {junction.name: (junction.collector, junction.base, junction.emitter)
-                        for junction in design.junctions}
+        return design, junction_nets(design)
     if cell.startswith("hbt_array_"):
         design = loop.design(int(cell.rsplit("_", 1)[1]))
         return design, hbt_array_nets(design)
     raise ValueError(f"cell {cell} has no translinear loop")
 
 
-def outside_hbts(cell, lines=None):
+def outside_hbts(cell):
     """(collector, base, emitter) nets of the cell's npn13G2 devices that are no loop
     junction's and not fully shorted dummies, with their unit emitters: the replicas."""
     _, junctions = loop_nets(cell)
     loop = set(junctions.values())
     found = {}
-    for line in cell_lines(cell) if lines is None else lines:
+    for line in cell_lines(cell):
         if not line.startswith("X"):
             continue
         _, nets, model, params = _split(line)
-        if model != KIT_HBT or len(set(nets)) == 1 or tuple(nets[:3]) in loop:
+        terminals = tuple(nets[:3])
+        if model != KIT_HBT or len(set(nets)) == 1 or terminals in loop:
             continue
-        found[tuple(nets[:3])] = found.get(tuple(nets[:3]), 0) + _count(params.get("Nx", "1"), line)
+        found[terminals] = found.get(terminals, 0) + _count(params.get("Nx", "1"), line)
     return found
 
 

@@ -16,8 +16,6 @@ MOS_PCELLS = {"sg13_hv_nmos": ("nmosHV", "n"), "sg13_hv_pmos": ("pmosHV", "p")}
 TRACK_SPREAD = 6.0      # one source and drain track pair for every 6 um of finger
 BODY_STRAP = (0.11, 0.51)
 
-TOP_VIA = (125, 0)
-TOP_METAL1 = (126, 0)
 TOP_VIA_SIZE = 0.42
 TOP_VIA_SPACE = 0.42
 TOP_VIA_IN_METAL5 = 0.1
@@ -191,7 +189,7 @@ def top_via_array(cell, x1, y1, x2, y2):
         for j in range(ny):
             x = x1 + inner + i * pitch
             y = y1 + inner + j * pitch
-            kit.box(cell, TOP_VIA, x, y, x + TOP_VIA_SIZE, y + TOP_VIA_SIZE)
+            kit.box(cell, kit.TOP_VIA1, x, y, x + TOP_VIA_SIZE, y + TOP_VIA_SIZE)
 
 
 def draw_capacitor(cell, group):
@@ -204,7 +202,7 @@ def draw_capacitor(cell, group):
     # top plate out to the left, down to Metal5
     x2 = plate.left - CAP_GAP
     x1 = x2 - CAP_COLUMN
-    kit.box(cell, TOP_METAL1, x1, middle - 5, plate.left + 2.0, middle + 5)
+    kit.box(cell, kit.TOP_METAL1, x1, middle - 5, plate.left + 2.0, middle + 5)
     kit.box(cell, kit.METAL5, x1, plate.bottom - 1.0, x2, middle + 5)
     top_via_array(cell, x1, middle - 5, x2, middle + 5)
 

@@ -9,14 +9,11 @@ import sys
 
 from turlix.rules import loop_rule
 
-HBT_MODEL = "npn13G2"
 ELEMENTS = "CDMQRX"
-UNIT_EMITTER_UM = (0.07, 0.9)           # we, le of the one emitter that the layout draws
 SCALE = {"": 1e6, "u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
-
-
-class ExtractionError(ValueError):
-    pass
+HBT_MODEL = loop_rule.HBT_MODEL
+UNIT_EMITTER_UM = loop_rule.unit_emitter_um()
+ExtractionError = loop_rule.ExtractionError
 
 
 @dataclasses.dataclass(frozen=True)
@@ -24,7 +21,7 @@ class Hbt:
     name: str
     nets: tuple            # collector, base, emitter, substrate
     units: int             # Nx times m
-    emitter: tuple = UNIT_EMITTER_UM   # we, le in um
+    emitter: tuple         # we, le in um
 
 
 def _number(text, where):
@@ -160,10 +157,7 @@ def report(cell, result):
         lines.append(f"  outside the loop, on {'/'.join(terminals)}: {count} unit emitters")
     for name, factor in result.factors.items():
         lines.append(f"  loop {name}: lambda = {factor}")
-    for error in result.errors:
-        lines.append(f"  FAIL: {error}")
-    lines.append(f"area factor {cell}: {'pass' if result.passed else 'FAIL'}")
-    return "\n".join(lines)
+    return "\n".join(lines + loop_rule.closing("area factor", cell, result))
 
 
 def main(argv=None):

@@ -11,11 +11,8 @@ import klayout.db as db
 from turlix.rules import loop_rule
 
 GRID_UM = fractions.Fraction(5, 1000)
-HBT_MODEL = "npn13G2"
-
-
-class ExtractionError(ValueError):
-    pass
+HBT_MODEL = loop_rule.HBT_MODEL
+ExtractionError = loop_rule.ExtractionError
 
 
 @dataclasses.dataclass(frozen=True)
@@ -146,10 +143,7 @@ def report(cell, result):
     for name, (clockwise, counter, distance) in result.loops.items():
         lines.append(f"  loop {name}: clockwise {_point(clockwise)}, counter-clockwise {_point(counter)}, "
                      f"{distance * 1000:.3f} nm apart")
-    for error in result.errors:
-        lines.append(f"  FAIL: {error}")
-    lines.append(f"common centroid {cell}: {'pass' if result.passed else 'FAIL'}")
-    return "\n".join(lines)
+    return "\n".join(lines + loop_rule.closing("common centroid", cell, result))
 
 
 def main(argv=None):

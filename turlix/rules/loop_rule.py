@@ -2,6 +2,19 @@
 
 import argparse
 
+from turlix import devices, netlist
+
+HBT_MODEL = netlist.KIT_HBT
+
+
+class ExtractionError(ValueError):
+    pass
+
+
+def unit_emitter_um():
+    """we and le of the unit emitter that the layout draws, in um."""
+    return tuple(float(value.rstrip("u")) for value in (devices.HBT_WE, devices.HBT_LE))
+
 
 def assign(items, junction_nets, outside, nets_of, name_of):
     """Sort items to junctions by their (collector, base, emitter) nets.
@@ -25,10 +38,14 @@ def assign(items, junction_nets, outside, nets_of, name_of):
     return members, replicas, errors
 
 
+def closing(title, cell, result):
+    """The report's failures and its last line."""
+    lines = [f"  FAIL: {error}" for error in result.errors]
+    return lines + [f"{title} {cell}: {'pass' if result.passed else 'FAIL'}"]
+
+
 def command(argv, title, input_help, read, judge, report):
     """Parse CELL and the extraction's path, run the rule, print its report; 0 on a pass."""
-    from turlix import netlist
-
     parser = argparse.ArgumentParser(description=f"{title} of every loop of a cell, from its extraction")
     parser.add_argument("cell")
     parser.add_argument("extraction", help=input_help)
