@@ -5,7 +5,9 @@ SIGNOFF ?= signoff
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PYTHONPATH := $(CURDIR)
 
-CELLS = hbt_array_16 mirror_p_1to1 mirror_n_1to1 muldiv
+# muldiv_row_major is muldiv with its array in row-major order, the gradient test's
+# reference; it is built and extracted but never shipped
+CELLS = hbt_array_16 mirror_p_1to1 mirror_n_1to1 muldiv muldiv_row_major
 SOURCES = $(wildcard turlix/*.py turlix/layout/*.py designs/*.py)
 
 # cells with a translinear loop, whose area factor and centroids are checked
@@ -16,7 +18,8 @@ LVS_VIEWS = $(CELLS:%=build/lvs/%.cdl)
 GDS = $(CELLS:%=build/gds/%.gds)
 INSTALLED = build/installed.stamp
 
-.PHONY: all spice lvs-views gds sizing test lock check-guard klayout-lvs check-lambda check-centroid signoff clean
+.PHONY: all spice lvs-views gds sizing test lock check-guard klayout-lvs check-lambda check-centroid \
+	gradient-inputs reference-table signoff clean
 
 all: spice lvs-views gds sizing
 
@@ -80,13 +83,26 @@ check-centroid: $(LOOP_CELLS:%=build/lvs/%/match)
 	    $(PYTHON) -m turlix.rules.centroid $$cell build/lvs/$$cell/$$cell.lvsdb || status=1; \
 	done; exit $$status
 
+# the gradient bench reads the row-major netlist as signoff extracts it, and the unit
+# positions of both placements from the kit deck's databases
+build/extracted/muldiv_row_major.spice: build/gds/muldiv_row_major.gds build/spice/muldiv_row_major.spice signoff/muldiv.toml
+	$(SIGNOFF) extract signoff/muldiv.toml muldiv_row_major
+
+gradient-inputs: build/extracted/muldiv_row_major.spice build/lvs/muldiv/match build/lvs/muldiv_row_major/match
+
+# the reference model against the transfer runs of the last signoff run, a column a corner
+CORNERS = tt ss_wcs_cold ss_wcs_hot ff_bcs_cold ff_bcs_hot
+reference-table: build/lvs/muldiv/match
+	$(PYTHON) -m turlix.reference muldiv build/lvs/muldiv/muldiv_extracted.cir -o build/muldiv/reference.rst \
+	    $(foreach corner,$(CORNERS),--transfer $(corner)=build/signoff/muldiv/spec/transfer/$(corner)/transfer.dat)
+
 test: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-signoff: $(INSTALLED) all
+signoff: $(INSTALLED) all gradient-inputs
 	$(SIGNOFF) run signoff/primitives.toml
 	$(SIGNOFF) run signoff/muldiv.toml
 

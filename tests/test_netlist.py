@@ -232,3 +232,27 @@ def test_loop_nets_of_muldiv_and_its_replica():
 def test_a_cell_without_a_loop_has_no_loop_nets():
     with pytest.raises(ValueError):
         netlist.loop_nets("mirror_p_1to1")
+
+
+# the gradient test's reference
+
+def test_row_major_muldiv_holds_the_same_devices_in_another_order():
+    compiled = netlist.cell_lines("muldiv")
+    row_major = netlist.cell_lines("muldiv_row_major")
+    assert row_major[0] == ".subckt muldiv_row_major VDD VSS IX IY IU IZ"
+    assert sorted(row_major[1:]) == sorted(compiled[1:])
+    assert row_major[1:] != compiled[1:]
+
+
+def test_row_major_muldiv_fills_the_array_junction_by_junction():
+    lines = netlist.cell_lines("muldiv_row_major")
+    units = [line.split()[0][1:3] for line in lines if re.match(r"XQ[1-4]_", line)]
+    assert units == ["Q1"] * 16 + ["Q2"] * 16 + ["Q3"] * 16 + ["Q4"] * 16
+    _, nets = netlist.loop_nets("muldiv_row_major")
+    assert nets == netlist.loop_nets("muldiv")[1]
+    assert netlist.outside_hbts("muldiv_row_major") == {("RD", "RD", "VSS"): 1}
+
+
+def test_a_muldiv_of_no_known_placement_fails():
+    with pytest.raises(ValueError, match="no placement"):
+        netlist.cell_lines("muldiv_spiral")

@@ -63,13 +63,22 @@ def mirror(name):
 
 MULDIV_PORTS = "VDD VSS IX IY IU IZ"
 
+# the shipped block and the gradient test's reference, which differ only in the array's placement
+MULDIV_PLACEMENTS = {"muldiv": placement.common_centroid, "muldiv_row_major": placement.row_major}
+
+
+def muldiv_placement(name):
+    if name not in MULDIV_PLACEMENTS:
+        raise ValueError(f"no placement for cell {name}; known: {', '.join(MULDIV_PLACEMENTS)}")
+    return MULDIV_PLACEMENTS[name]
+
 
 def muldiv(name, units=16):
     from designs import muldiv as loop
     from turlix import sizing
 
     design = loop.design(units)
-    plan = placement.common_centroid(design)
+    plan = muldiv_placement(name)(design)
     nets = junction_nets(design)
     lines = [f".subckt {name} {MULDIV_PORTS}"]
 
@@ -100,7 +109,7 @@ def loop_nets(cell):
     from designs import muldiv as loop
     from turlix import sizing
 
-    if cell == "muldiv":
+    if cell in MULDIV_PLACEMENTS:
         design = loop.design(sizing.BUILT_UNITS)
         return design, junction_nets(design)
     if cell.startswith("hbt_array_"):

@@ -9,7 +9,7 @@ edge, which carry the pins at their top ends.
 import dataclasses
 
 from designs import muldiv as loop
-from turlix import placement, sizing
+from turlix import netlist, sizing
 from turlix.layout import group as groups
 from turlix.layout import hbt_array, kit
 
@@ -48,7 +48,7 @@ def rail(net):
     return net in ("VDD", "VSS")
 
 
-def array_block(layout, design):
+def array_block(layout, design, plan):
     """The loop array with its straps joined on bars below it.
 
     Every array net is fed from its bar at points symmetric about the array's
@@ -56,7 +56,6 @@ def array_block(layout, design):
     star, whose single drop at the centre is their only path to VSS.
     """
     cell = layout.create_cell("array")
-    plan = placement.common_centroid(design)
     straps = hbt_array.draw_into(cell, design, plan, pins=False)
 
     # track net to block net; grounded emitters form the star
@@ -101,8 +100,8 @@ def array_block(layout, design):
     return groups.Block("array", cell, ports)
 
 
-def blocks(layout, design):
-    found = {"array": array_block(layout, design)}
+def blocks(layout, design, plan):
+    found = {"array": array_block(layout, design, plan)}
     mirror_plan = sizing.cell_plan("mirror_p_1to1")
     for role, pin, out, _ in sizing.SIGNAL_MIRRORS:
         nets = {"VDD": "VDD", "IN": pin, "OUT": out, "VC": "VC"}
@@ -154,7 +153,7 @@ def floorplan_table(rows, top):
 def draw(layout, name, units=sizing.BUILT_UNITS):
     """Draw the block; returns the top cell and its floorplan as a Markdown table."""
     design = loop.design(units)
-    found = blocks(layout, design)
+    found = blocks(layout, design, netlist.muldiv_placement(name)(design))
     top = layout.create_cell(name)
     rows = []
 

@@ -115,8 +115,8 @@ def area_factor(loop, units):
     return fractions.Fraction(clockwise, counter)
 
 
-def judge(design, junction_nets, devices, outside=None):
-    """Unit emitters (Nx times m) a junction and the exact area factor of each loop.
+def count_units(junction_nets, devices, outside=None):
+    """Unit emitters (Nx times m) a junction and a replica, with the errors of the count.
 
     outside maps the nets of the cell's HBTs that are no junction (replicas) to their
     units; such devices are listed apart, and any other device off the loop fails.
@@ -137,6 +137,12 @@ def judge(design, junction_nets, devices, outside=None):
     for name, count in units.items():
         if count == 0:
             errors.append(f"junction {name} has no device")
+    return units, replicas, errors
+
+
+def judge(design, junction_nets, devices, outside=None):
+    """Unit emitters a junction and the exact area factor of each loop, which must be 1."""
+    units, replicas, errors = count_units(junction_nets, devices, outside)
     factors = {}
     if not any(count == 0 for count in units.values()):
         for loop in design.loops:
