@@ -90,6 +90,6 @@ Tests
 Limits
 ------
 
-- The centroid check weighs the emitter windows only. The collector and base diffusions and the heat sources around the array are not part of it. The gradient test of muldiv is not built yet (turlix:gradient in signoff/pending).
+- The centroid check weighs the emitter windows only. The collector and base diffusions and the heat sources around the array are not part of it. The gradient test of muldiv (doc/loop_proof.rst) simulates what a linear Is gradient does to the compiled and to a row-major placement.
 - The area factor counts drawn unit emitters. Base-width and other local variations enter only through the Monte Carlo row.
 - The compare with ``--no_simplify`` pairs fingers and units one by one. The deck's default compare, which merges them first, was run once outside make on muldiv and matched too, but it is not part of ``make``.

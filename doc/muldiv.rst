@@ -344,6 +344,9 @@ Every row of the specification is run on the netlist extracted from the layout b
    * - loopsign
      - a kick of 1 % of the node's current into K, Y and U in a copy of the netlist, at mid-scale, (20, 1) and (1, 1) µA
      - loop_return, loop_answer_low, loop_answer_high
+   * - gradient
+     - mid-scale op of the compiled and of the row-major placement, each with and without a linear Is gradient in a copy of the netlist, at tt (doc/loop_proof.rst)
+     - gradient_hold, gradient_reference, gradient_model_agreement
 
 The vce bench takes three supply levels, because ngspice solves the first point of each inner sweep of a nested dc from scratch, and with finer supply steps one of those restarts failed at tt. Every VCE moved monotonically with VDD in a 13-level probe at tt.
 
@@ -354,7 +357,7 @@ Every simulation runs with ``rshunt=1e12``, ``itl1=1000`` and ``itl2=500`` (sign
 Results
 -------
 
-The extracted column is ``signoff run signoff/muldiv.toml`` on the sources of commit c1bb964 (eight cores, 2026-12-25, 18.0 minutes), which ended SIGNOFF OPEN. drc, lvs and pex passed, both faults were caught, and every binding row on the extracted netlist is met but mc_sigma. The rows va_match, gradient_hold and gradient_reference have no bench yet. The schematic column is the run on commit cdb5ad6, made with ngspice's default reltol of 1e-3.
+The extracted column is ``signoff run signoff/muldiv.toml`` on the sources of commit c1bb964 (eight cores, 2026-12-25, 18.0 minutes), which ended SIGNOFF OPEN. drc, lvs and pex passed, both faults were caught, and every binding row on the extracted netlist is met but mc_sigma. The rows va_match, gradient_hold and gradient_reference had no bench in that run. The gradient rows come from the run of commit 9f17b11 and are given in doc/loop_proof.rst with the reference model's residual. The schematic column is the run on commit cdb5ad6, made with ngspice's default reltol of 1e-3.
 
 .. list-table::
    :header-rows: 1
@@ -427,6 +430,10 @@ The extracted column is ``signoff run signoff/muldiv.toml`` on the sources of co
      - 0.8 to 1.2
      - 0.974 to 1.004
      - 0.978 to 1.004
+   * - gradient_hold, gradient_reference (tt)
+     - ≤ 0.2 % and ≥ 0.2 %
+     - 0.0000008 % and 0.566 % (run of 9f17b11)
+     - not run
 
 Extraction with parasitics = "rc" gives 2,829 resistors and 6,454 fF of wiring capacitance. The ripple figure falls from 0.56 % to 0.16 %, and the settling overshoot from 0.19 % to 0.025 % of the step, which points to the supply and wiring capacitance that the schematic lacks. No run separated the two.
 
@@ -536,3 +543,5 @@ Without noopiter the same benches took 110.7 core-minutes (run of commit c1bb964
      - 
      - 119.0
      - 39.0
+
+The gradient bench, added after that run, took 0.9 core-minutes in one run at tt (run of 9f17b11), and the row-major cell's drc, lvs and pex run beside muldiv's.
