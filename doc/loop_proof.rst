@@ -74,8 +74,8 @@ The four operating points took 53 s at tt. The row-major cell adds its drc, lvs 
 Tests
 -----
 
-- tests/test_reference.py: Ix = 5 µA, Iy = 2 µA, Iu = 10 µA against the hand value 1 µA on the 16-unit case, and against 16/17 µA and 17/16 µA on the cases with one Nx=2 unit in the clockwise and the counter-clockwise set (λ = 17/16 and 16/17); every junction as the output; the output's own area; a missing current, a dead junction, a junction without area and an unknown output; a device off the loop, a garbled and a missing extraction; the sign of the residual; the worst residual picked by magnitude with either sign; a transfer run with a point missing, a wrong Iu, a missing column or a point twice, a missing run and a bad argument; the table written as a fragment that names its runs.
-- tests/test_gradient.py: VT at 27 and 125 °C; the source value at one unit against its formula at 27 and 125 °C, by hand; the sign of the source for a stronger and a weaker unit; a factor past zero; the emission coefficient of the kit card and a card without TNF; the single-unit second simulation above; a gradient of zero, which gives every source 0 V and predicts no shift; the predicted shift on the hbt_array_4 layouts of the centroid tests for a gradient along x alone, y alone and both, for the row-major and the common-centroid placement, against the hand value from the site grid; the unit positions of the row-major layout; a missing and a garbled LVS database; the copy simulated on tests/cases/gradient/ideal_loop.spice (the loop with two units a junction between ideal sources and buffers), where a gradient along y moves the row-by-row placement's Iz by 0.95 to 1.0 of the eqn. 5 value, and a gradient along x, a point-symmetric placement and a gradient of zero move it by less than 10⁻⁵ % (exactly 0 for the zero gradient); the copy's lines, each junction's factors, continuation lines, and seven garbled netlists (a unit on a piece of a net, an HBT line with three nets, one unit fewer and one more than the database holds, no such cell, no .ends, a node name already taken); a missing netlist; the figures of both placements in both orders, a swapped sign and a reference that predicts nothing; the command without its environment and with a missing netlist or a temperature that is not a number.
+- tests/test_reference.py: Ix = 5 µA, Iy = 2 µA, Iu = 10 µA against the hand value 1 µA on the 16-unit case, and against 16/17 µA and 17/16 µA on the cases with one Nx=2 unit in the clockwise and the counter-clockwise set (λ = 17/16 and 16/17); every junction as the output; the output's own area; a missing current, a dead junction, a junction without area and an unknown output; a device off the loop, a garbled and a missing extraction; the sign of the residual; the worst residual picked by magnitude with either sign; a transfer run with a point missing, a current off the grid, a wrong Iu, a missing column or a point twice, a missing run and a bad argument; the table written as a fragment that names its runs.
+- tests/test_gradient.py: VT at 27 and 125 °C; the source value at one unit against its formula at 27 and 125 °C, by hand; the sign of the source for a stronger and a weaker unit; a factor past zero; the emission coefficient of the kit card and a card without TNF; the single-unit second simulation above; a gradient of zero, which gives every source 0 V and predicts no shift; the predicted shift on the hbt_array_4 layouts of the centroid tests for a gradient along x alone, y alone and both, for the row-major and the common-centroid placement, against the hand value from the site grid; the unit positions of the row-major layout; a missing and a garbled LVS database; the copy simulated on tests/cases/gradient/ideal_loop.spice (the loop with two units a junction between ideal sources and buffers), where a gradient along y moves the row-by-row placement's Iz by 0.95 to 1.0 of the eqn. 5 value, and a gradient along x, a point-symmetric placement and a gradient of zero move it by less than 10⁻⁵ % (exactly 0 for the zero gradient); the copy's lines, each junction's factors, continuation lines, and eight garbled netlists (a unit on a piece of a net, an HBT line with three nets, one unit fewer and one more than the database holds, no such cell, no .ends, a subcircuit inside the cell, a node name already taken); a missing netlist; the figures of both placements in both orders, a swapped sign and a reference that predicts nothing; the command without its environment and with a missing netlist or a temperature that is not a number.
 - tests/test_netlist.py: muldiv_row_major holds the lines of muldiv in another order, fills the array junction by junction and has the same loop nets and replica; a muldiv of no known placement fails.
 
 Limits

@@ -169,8 +169,9 @@ def test_each_junction_gets_its_own_factors():
     (lambda text: text.replace("X3 yc b a VSS", "X3 yc b a"), "four nets"),
     (lambda text: text.replace("X8 uc c VSS VSS npn13g2 nx=1\n", ""), "fewer units"),
     (lambda text: text.replace("X8 uc", "X11 uc c VSS VSS npn13g2 nx=1\nX8 uc"), "more units"),
-    (lambda text: text.replace(".subckt muldiv", ".subckt other"), "0 times"),
-    (lambda text: text.replace(".ends\n", ""), "no .ends"),
+    (lambda text: text.replace(".subckt muldiv", ".subckt other"), "no .subckt muldiv"),
+    (lambda text: text.replace(".ends\n", ""), "ends inside a .subckt"),
+    (lambda text: text.replace("R0 a", ".subckt inner a\nR0 a").replace("C0 b", ".ends inner\nC0 b"), "not flat"),
     (lambda text: text.replace("R0 a", "R0 gradient_x1"), "already has a net"),
 ])
 def test_a_garbled_netlist_fails(change, message):

@@ -98,6 +98,7 @@ def test_worst_residual_in_both_orders(tmp_path, sign):
 @pytest.mark.parametrize("text", [
     transfer_text(drop=(5e-6, 5e-6)),
     transfer_text(iu=9e-6),
+    transfer_text().replace(" 5.000000000000e-06 ", " 3.000000000000e-06 ", 1),
     transfer_text().replace("i(vz)", "i(vq)"),
     transfer_text() + " 2e-05 2e-05 1e-05 4e-05\n",
 ])

@@ -28,8 +28,6 @@ HBT_CARD = KIT_MODELS / "sg13g2_hbt_mod.lib"
 SOURCE_PREFIX = "Vgradient_"
 NODE_PREFIX = "gradient_"
 
-PLACEMENTS = {"compiled": "muldiv", "reference": "muldiv_row_major"}
-
 
 class GradientError(ValueError):
     pass
@@ -136,29 +134,14 @@ def predicted_shift_pct(design, factors):
 
 # the netlist copy
 
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw)
-    return lines
-
-
 def subckt_span(lines, name):
-    starts = [index for index, line in enumerate(lines)
-              if line.split()[:1] and line.split()[0].lower() == ".subckt"
-              and len(line.split()) > 1 and line.split()[1].lower() == name.lower()]
-    if len(starts) != 1:
-        raise GradientError(f"the netlist defines .subckt {name} {len(starts)} times, not once")
-    for index in range(starts[0] + 1, len(lines)):
-        words = lines[index].split()
-        if words and words[0].lower() == ".subckt":
-            raise GradientError(f".subckt {name} holds another .subckt; the extraction is not flat")
-        if words and words[0].lower() == ".ends":
-            return starts[0], index
-    raise GradientError(f".subckt {name} has no .ends")
+    try:
+        start, end = loopsign.subckt_span(lines, name)
+    except loopsign.LoopSignError as error:
+        raise GradientError(str(error)) from None
+    if any(line.split()[:1] and line.split()[0].lower() == ".subckt" for line in lines[start + 1:end]):
+        raise GradientError(f".subckt {name} holds another .subckt; the extraction is not flat")
+    return start, end
 
 
 def hbt_line(words):
@@ -181,7 +164,7 @@ def gradient_copy(text, cell, junction_nets, factors, temp_c, emission, outside=
     to its units in any order. A unit on any other net fails, because its position
     would then matter.
     """
-    lines = logical_lines(text)
+    lines = loopsign.logical_lines(text)
     start, end = subckt_span(lines, cell)
     by_nets = {tuple(net.lower() for net in nets): name for name, nets in junction_nets.items()}
     outside = {tuple(net.lower() for net in nets) for nets in (outside or {})}

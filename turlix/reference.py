@@ -7,15 +7,13 @@ import pathlib
 import sys
 
 from turlix import netlist
+from turlix.bench.dc import FULL_SCALE, GRID, UNIT, check_current, grid_level
 from turlix.bench.wrdata import BenchError, column, read_table
 from turlix.rules import area_factor
 
 # the collector current that each muldiv junction carries, as the transfer bench names it
 MULDIV_CURRENTS = {"Q1": "i(vmx)", "Q2": "i(vmy)", "Q3": "i(vz)", "Q4": "i(vmu)"}
 MULDIV_OUTPUT = "Q3"
-GRID = (1e-6, 2e-6, 5e-6, 10e-6, 20e-6)
-UNIT = 10e-6
-FULL_SCALE = 40e-6
 
 
 class ReferenceError(ValueError):
@@ -72,13 +70,6 @@ def extracted_areas(cell, path):
 
 # against a transistor-level run
 
-def grid_level(current):
-    for level in GRID:
-        if abs(current - level) <= 1e-5 * level:
-            return level
-    raise ReferenceError(f"{current:.6g} A is not a grid current")
-
-
 def residuals(design, areas, table):
     """(Ix, Iy) grid level to (simulated Iz, reference Iz, residual in percent of full scale).
 
@@ -90,11 +81,13 @@ def residuals(design, areas, table):
         raise ReferenceError(str(error)) from None
     found = {}
     for x, y, u, z in zip(ix, iy, iu, iz):
-        key = (grid_level(x), grid_level(y))
+        try:
+            key = (grid_level(x), grid_level(y))
+            check_current([u], UNIT, "Iu")
+        except BenchError as error:
+            raise ReferenceError(str(error)) from None
         if key in found:
             raise ReferenceError(f"grid point Ix {key[0] * 1e6:g} uA, Iy {key[1] * 1e6:g} uA appears twice")
-        if abs(u - UNIT) > 1e-5 * UNIT:
-            raise ReferenceError(f"Iu is {u:.6g} A, not {UNIT:g} A")
         predicted = muldiv_iz(design, areas, x, y, u)
         found[key] = (z, predicted, 100 * (z - predicted) / FULL_SCALE)
     if len(found) != len(GRID) ** 2:
