@@ -69,6 +69,38 @@ From the same run. The hand values follow from the unit sites: the array has 8 �
 
 The last row is the hand comparison of the gradient test. A factor of 2 in the copy or the model reads 0.5 or 2, and a swapped sign −1. The remaining 0.7 % is the unit's own response to its base source: a second simulation of one unit near 1 µA (tests/test_gradient.py, tests/cases/gradient/unit.spice) gives 0.994 of the current step of the same unit with its area scaled by m = factor at 27 °C and 0.992 at 125 °C, with m itself exact to 4·10⁻⁶. The source form therefore applies a gradient of about 0.994 % per 100 µm where 1 % is meant. This weakens the reference row, whose bound is a minimum, and changes the compiled placement's shift by the same share of a figure that is zero to first order.
 
+The rows are judged at tt alone. The bench was also run once at the four other corners, outside CI, with ``signoff sim signoff/muldiv.toml gradient --corner CORNER`` on commit 9217bb3 (2026-12-25, one corner after the other, each with its own extraction of muldiv):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - compiled |shift|
+     - row-major shift
+     - agreement with eqn. 5
+   * - tt (CI run above)
+     - 0.0000008 %
+     - +0.5658 %
+     - 0.9932
+   * - ss_wcs_cold
+     - 0.0000044 %
+     - +0.5659 %
+     - 0.9934
+   * - ss_wcs_hot
+     - 0.0000007 %
+     - +0.5647 %
+     - 0.9914
+   * - ff_bcs_cold
+     - 0.0000011 %
+     - +0.5665 %
+     - 0.9946
+   * - ff_bcs_hot
+     - 0.0000009 %
+     - +0.5650 %
+     - 0.9919
+
+The compiled placement holds at every corner, and the row-major shift stays within 0.3 % of its own value, because eqn. 5 has no corner in it and the unit's response to its source moves little with temperature.
+
 The four operating points took 53 s at tt. The row-major cell adds its drc, lvs and pex to the run, which took 13, 5 and 23 s for both cells of muldiv.toml together, and one ``signoff extract`` of about 20 s before it. The whole of .ci/run on that clone took 15.0 minutes on eight cores.
 
 Tests
