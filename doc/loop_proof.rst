@@ -99,7 +99,7 @@ The rows are judged at tt alone. The bench was also run once at the four other c
      - +0.5650 %
      - 0.9919
 
-The compiled placement holds at every corner, and the row-major shift stays within 0.3 % of its own value, because eqn. 5 has no corner in it and the unit's response to its source moves little with temperature.
+The compiled placement holds at every corner, and the row-major shift stays within 0.2 % of its value at tt, because eqn. 5 has no corner in it and the unit's response to its source moves little with temperature.
 
 The four operating points took 53 s at tt. The row-major cell adds its drc, lvs and pex to the run, which took 13, 5 and 23 s for both cells of muldiv.toml together, and one ``signoff extract`` of about 20 s before it. The whole of .ci/run on that clone took 15.0 minutes on eight cores.
 
