@@ -30,7 +30,7 @@ The gradient is 1 % of Is per 100 µm along x and along y together. A unit at (x
 
 The bench (``python3 -m turlix.gradient``, bench gradient of signoff/muldiv.toml) runs at tt on signoff's extracted netlist. It writes a copy in which the base of every loop unit is fed through a series source from its base net, of value −n·VT·ln(factor) at the corner's temperature, so the unit's VBE rises by n·VT·ln(factor) and its collector current grows by the factor, as if its saturation current had. n is the forward emission coefficient NF of the kit's npn13G2 card with its temperature coefficient TNF, 1.018 at 27 °C and 1.033 at 125 °C, read from sg13g2_hbt_mod.lib at run time. A source of VT·ln(factor) alone would scale the current by factor^(1/n), which is 1.8 % of the shift weaker at 27 °C. The fully shorted dummies and the replica QR are left as they are. Magic gives the HBT wires no resistance, so every unit of a junction lands on the junction's own three nets and the junction's factors go to its units in any order. A unit on any other net fails the bench, because its position would then matter.
 
-The bench solves two operating points of each copy at mid-scale (Ix = 20 µA, Iy = Iu = 10 µA): every source at 0 V, and the gradient. Both solve the same circuit, so the difference is the gradient's alone. The decks set reltol to 10⁻⁶, because the compiled placement's shift is a few parts per million of Iz.
+The bench solves two operating points of each copy at mid-scale (Ix = 20 µA, Iy = Iu = 10 µA): every source at 0 V, and the gradient. Both solve the same circuit, so the difference is the gradient's alone. The decks set reltol to 10⁻⁶, so that the solver's tolerance stays well below the shifts that are compared here.
 
 The reference placement is the cell muldiv_row_major: the same devices and wiring with the loop array filled junction by junction, row by row (placement.row_major). make builds its GDS, both netlists and its kit-deck LVS, and ``make gradient-inputs`` has signoff extract it (``signoff extract signoff/muldiv.toml muldiv_row_major``, build/extracted/muldiv_row_major.spice). It is a [[cell]] of signoff/muldiv.toml, so it passes drc and lvs in the same run, and it is never shipped.
 
@@ -46,11 +46,11 @@ From the same run. The hand values follow from the unit sites: the array has 8 �
      - row
      - bound
      - value
-   * - compiled placement, |shift| of mid-scale Iz
+   * - compiled placement, magnitude of the mid-scale Iz shift
      - gradient_hold
      - ≤ 0.2 %
      - 0.0000008 % (20.0035348 µA to 20.0035350 µA)
-   * - row-major placement, |shift|
+   * - row-major placement, magnitude of the shift
      - gradient_reference
      - ≥ 0.2 %
      - 0.5658 % (20.0035348 µA to 20.1167063 µA)
@@ -75,7 +75,7 @@ The rows are judged at tt alone. The bench was also run once at the four other c
    :header-rows: 1
 
    * - corner
-     - compiled |shift|
+     - compiled placement, magnitude of the shift
      - row-major shift
      - agreement with eqn. 5
    * - tt (CI run above)

@@ -28,6 +28,5 @@ Ix (µA)  Iy (µA)  reference Iz (µA)  tt (% FS)  ss_wcs_cold (% FS)  ss_wcs_ho
 20       5        10                 +0.0143    +0.0181             +0.0143            +0.0130             +0.0152
 20       10       20                 +0.0088    +0.0046             +0.0108            +0.0084             +0.0155
 20       20       40                 -0.0571    -0.1155             -0.0505            -0.0510             -0.0161
-=======  =======  =================  =========  ==================  =================  ==================  =================
 worst                                0.0571     0.1155              0.0505             0.0510              0.0161
 =======  =======  =================  =========  ==================  =================  ==================  =================

@@ -121,4 +121,4 @@ def test_the_table_is_written_as_a_fragment_that_names_its_runs(tmp_path):
     assert reference.main(["hbt_array_16", str(CASES / "array.cir"), "--transfer", f"tt={path}", "-o", str(out)]) == 0
     first, blank, *table = out.read_text().splitlines()
     assert first.startswith(".. ") and f"tt={path}" in first and blank == ""
-    assert len(table) == 25 + 6 and table[1].endswith("tt (% FS)")
+    assert len(table) == 25 + 5 and table[1].endswith("tt (% FS)")

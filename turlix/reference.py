@@ -113,7 +113,7 @@ def residual_table(design, areas, runs):
     def line(row):
         return "  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip()
 
-    return "\n".join([rule, line(header), rule] + [line(row) for row in rows] + [rule, line(worst), rule])
+    return "\n".join([rule, line(header), rule] + [line(row) for row in rows + [worst]] + [rule])
 
 
 def main(argv=None):
