@@ -195,6 +195,9 @@ IDEAL = (CASES / "ideal_loop.spice").read_text()
 ROWS = {"Q1": [(-1, -3), (1, -3)], "Q2": [(-1, -1), (1, -1)], "Q3": [(-1, 1), (1, 1)], "Q4": [(-1, 3), (1, 3)]}
 SYMMETRIC = {"Q1": [(-1, -3), (1, 3)], "Q2": [(1, -1), (-1, 1)], "Q3": [(1, -3), (-1, 3)], "Q4": [(-1, -1), (1, 1)]}
 
+# by hand: rows 3 and 1 sites of 7.1 um below and above the centre
+ROW_PAIR = [1 + 1e-4 * hbt_array.PITCH_Y * k for k in (-3, -1, 1, 3)]
+
 
 def simulated(tmp_path, sites, slope):
     found = {name: [(x * hbt_array.PITCH_X, y * hbt_array.PITCH_Y) for x, y in points]
@@ -222,9 +225,6 @@ def test_the_simulated_copy_moves_as_eqn_5_says(tmp_path, sites, slope, moves):
     if slope == (0.0, 0.0):
         assert shift.moved == shift.plain
 
-
-# by hand: rows 3 and 1 sites of 7.1 um below and above the centre
-ROW_PAIR = [1 + 1e-4 * hbt_array.PITCH_Y * k for k in (-3, -1, 1, 3)]
 
 
 # the figures

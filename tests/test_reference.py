@@ -24,8 +24,8 @@ def transfer_text(error=lambda ix, iy: 0.0, drop=None, iu=10e-6):
     return "\n".join(rows) + "\n"
 
 
-# by hand: 5 uA times 2 uA over 10 uA is 1 uA, and one Q1 unit with two emitters makes
-# lambda 17/16, so 16/17 uA; on the other side of the loop 16/17 and 17/16 uA
+# by hand: 5 uA times 2 uA over 10 uA is 1 uA; one Q1 unit with two emitters makes
+# lambda 17/16, so 16/17 uA, and one Q3 unit with two makes it 16/17, so 17/16 uA
 @pytest.mark.parametrize("case, expected", [("array", 1e-6), ("nx2_clockwise", 16 / 17 * 1e-6),
                                             ("nx2_counter", 17 / 16 * 1e-6)])
 def test_one_grid_point_by_hand(case, expected):
@@ -45,7 +45,7 @@ def test_any_junction_can_be_the_output():
         assert reference.output_current(LOOP, given, EVEN, output) == pytest.approx(currents[output], rel=1e-12)
 
 
-# an area doubled on the output's side halves nothing: it scales the output up
+# doubling the output junction's area doubles its current
 def test_output_follows_its_own_area():
     areas = dict(EVEN, Q3=32)
     assert reference.output_current(LOOP, {"Q1": 2e-6, "Q2": 5e-6, "Q4": 10e-6}, areas, "Q3") == pytest.approx(2e-6)
