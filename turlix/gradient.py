@@ -216,8 +216,9 @@ def deck_lines(header, cells, cell):
         f"iiy iy 0 {MID['iy']:g}",
         f"iiu iu 0 {MID['iu']:g}",
         "vz iz 0 1.5",
-        # the shifts are a few ppm of Iz on the compiled placement
-        ".options reltol=1e-6",
+        # with the default vntol of 1 uV one op of the extracted muldiv stopped 4e-6 of Iz
+        # away from where the others settled, which is 500 times the compiled placement's shift
+        ".options reltol=1e-6 vntol=1e-9",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
