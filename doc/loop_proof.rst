@@ -17,7 +17,7 @@ so for muldiv (Q1 and Q2 clockwise, Q3 and Q4 counter-clockwise) Iz = Ix·Iy/(λ
 Residual against the transfer runs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The table below is ``make reference-table`` after the ``signoff run signoff/muldiv.toml`` of .ci/run on a fresh clone of commit 9f17b11 (2026-12-25), on the extracted netlist at every corner. λ = 1 with 16 units a junction.
+The table below is ``make reference-table`` after the ``signoff run signoff/muldiv.toml`` of .ci/run on a fresh clone of commit 067d8bf (2026-12-25), on the extracted netlist at every corner. λ = 1 with 16 units a junction.
 
 .. include:: muldiv_reference_table.rst
 
@@ -30,7 +30,7 @@ The gradient is 1 % of Is per 100 µm along x and along y together. A unit at (x
 
 The bench (``python3 -m turlix.gradient``, bench gradient of signoff/muldiv.toml) runs at tt on signoff's extracted netlist. It writes a copy in which the base of every loop unit is fed through a series source from its base net, of value −n·VT·ln(factor) at the corner's temperature, so the unit's VBE rises by n·VT·ln(factor) and its collector current grows by the factor, as if its saturation current had. n is the forward emission coefficient NF of the kit's npn13G2 card with its temperature coefficient TNF, 1.018 at 27 °C and 1.033 at 125 °C, read from sg13g2_hbt_mod.lib at run time. A source of VT·ln(factor) alone would scale the current by factor^(1/n), which is 1.8 % of the shift weaker at 27 °C. The fully shorted dummies and the replica QR are left as they are. Magic gives the HBT wires no resistance, so every unit of a junction lands on the junction's own three nets and the junction's factors go to its units in any order. A unit on any other net fails the bench, because its position would then matter.
 
-The bench solves two operating points of each copy at mid-scale (Ix = 20 µA, Iy = Iu = 10 µA): every source at 0 V, and the gradient. Both solve the same circuit, so the difference is the gradient's alone. The decks set reltol to 10⁻⁶, so that the solver's tolerance stays well below the shifts that are compared here.
+The bench solves two operating points of each copy at mid-scale (Ix = 20 µA, Iy = Iu = 10 µA): every source at 0 V, and the gradient. Both solve the same circuit, so the difference is the gradient's alone. The decks set reltol to 10⁻⁶ and vntol to 1 nV. With ngspice's default vntol of 1 µV, the operating point of the compiled copy without the gradient stopped at 20.0036145 µA in the run of commit da1d3be, 4·10⁻⁶ of Iz away from where the other three settled, and gradient_hold read 0.0004 %. With 1 nV the same decks gave 20.0035349 µA. The spread that remains is shown by the corner runs below.
 
 The reference placement is the cell muldiv_row_major: the same devices and wiring with the loop array filled junction by junction, row by row (placement.row_major). make builds its GDS, both netlists and its kit-deck LVS, and ``make gradient-inputs`` has signoff extract it (``signoff extract signoff/muldiv.toml muldiv_row_major``, build/extracted/muldiv_row_major.spice). It is a [[cell]] of signoff/muldiv.toml, so it passes drc and lvs in the same run, and it is never shipped.
 
@@ -49,11 +49,11 @@ From the same run. The hand values follow from the unit sites: the array has 8 �
    * - compiled placement, magnitude of the mid-scale Iz shift
      - gradient_hold
      - ≤ 0.2 %
-     - 0.0000008 % (20.0035348 µA to 20.0035350 µA)
+     - 0.0000005 % (20.0035349 µA to 20.0035350 µA)
    * - row-major placement, magnitude of the shift
      - gradient_reference
      - ≥ 0.2 %
-     - 0.5658 % (20.0035348 µA to 20.1167063 µA)
+     - 0.5658 % (20.0035348 µA to 20.1167064 µA)
    * - gradient_reference − gradient_hold
      - goal gradient_margin
      - ≥ 0
@@ -69,7 +69,7 @@ From the same run. The hand values follow from the unit sites: the array has 8 �
 
 The last row is the hand comparison of the gradient test. A factor of 2 in the copy or the model reads 0.5 or 2, and a swapped sign −1. The remaining 0.7 % is the unit's own response to its base source: a second simulation of one unit near 1 µA (tests/test_gradient.py, tests/cases/gradient/unit.spice) gives 0.994 of the current step of the same unit with its area scaled by m = factor at 27 °C and 0.992 at 125 °C, with m itself exact to 4·10⁻⁶. The source form therefore applies a gradient of about 0.994 % per 100 µm where 1 % is meant. This weakens the reference row, whose bound is a minimum, and changes the compiled placement's shift by the same share of a figure that is zero to first order.
 
-The rows are judged at tt alone. The bench was also run once at the four other corners, outside CI, with ``signoff sim signoff/muldiv.toml gradient --corner CORNER`` on commit 9217bb3 (2026-12-25, one corner after the other, each with its own extraction of muldiv):
+The rows are judged at tt alone. The bench was also run once at every corner, outside CI, with ``signoff sim signoff/muldiv.toml gradient --corner CORNER`` on commit 067d8bf (2026-12-25, one corner after the other, each with its own extraction of muldiv):
 
 .. list-table::
    :header-rows: 1
@@ -78,30 +78,30 @@ The rows are judged at tt alone. The bench was also run once at the four other c
      - compiled placement, magnitude of the shift
      - row-major shift
      - agreement with eqn. 5
-   * - tt (CI run above)
-     - 0.0000008 %
+   * - tt
+     - 0.0000011 %
      - +0.5658 %
      - 0.9932
    * - ss_wcs_cold
-     - 0.0000044 %
+     - 0.0000003 %
      - +0.5659 %
      - 0.9934
    * - ss_wcs_hot
-     - 0.0000007 %
+     - 0.0000006 %
      - +0.5647 %
      - 0.9914
    * - ff_bcs_cold
-     - 0.0000011 %
+     - 0.0000005 %
      - +0.5665 %
      - 0.9946
    * - ff_bcs_hot
-     - 0.0000009 %
+     - 0.000074 %
      - +0.5650 %
      - 0.9919
 
-The compiled placement holds at every corner, and the row-major shift stays within 0.2 % of its value at tt, because eqn. 5 has no corner in it and the unit's response to its source moves little with temperature.
+The compiled placement holds at every corner, and the row-major shift stays within 0.2 % of its value at tt, because eqn. 5 has no corner in it and the unit's response to its source moves little with temperature. At ff_bcs_hot the compiled operating point under the gradient stopped 7·10⁻⁷ of Iz away from the one without, and the same two decks gave 9·10⁻⁹ with vntol = 1 nV replaced by 0.1 nV. That is the solver's spread, 2,700 times below the bound, and not an effect of the placement: the copy of the ideal loop in tests/test_gradient.py shows a point-symmetric placement moving by less than 10⁻⁵ %.
 
-The four operating points took 53 s at tt. The row-major cell adds its drc, lvs and pex to the run, which took 13, 5 and 23 s for both cells of muldiv.toml together, and one ``signoff extract`` of about 20 s before it. The whole of .ci/run on that clone took 15.0 minutes on eight cores.
+The four operating points took 45 s at tt in the CI run of commit 067d8bf and 53 s in that of 9f17b11. The row-major cell adds its drc, lvs and pex to the run (in the run of 9f17b11 they took 13, 5 and 23 s for both cells of muldiv.toml together) and one ``signoff extract`` of about 20 s before it. The whole of .ci/run took 15.0 minutes on eight cores for commit 9f17b11, and 43.5 minutes pinned to two cores for commit 9217bb3 (doc/muldiv.rst, Run time).
 
 Tests
 -----

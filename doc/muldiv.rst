@@ -357,7 +357,7 @@ Every simulation runs with ``rshunt=1e12``, ``itl1=1000`` and ``itl2=500`` (sign
 Results
 -------
 
-The extracted column is ``signoff run signoff/muldiv.toml`` on the sources of commit c1bb964 (eight cores, 2026-12-25, 18.0 minutes), which ended SIGNOFF OPEN. drc, lvs and pex passed, both faults were caught, and every binding row on the extracted netlist is met but mc_sigma. The rows va_match, gradient_hold and gradient_reference had no bench in that run. The gradient rows come from the run of commit 9f17b11 and are given in doc/loop_proof.rst with the reference model's residual. The schematic column is the run on commit cdb5ad6, made with ngspice's default reltol of 1e-3.
+The extracted column is ``signoff run signoff/muldiv.toml`` on the sources of commit c1bb964 (eight cores, 2026-12-25, 18.0 minutes), which ended SIGNOFF OPEN. drc, lvs and pex passed, both faults were caught, and every binding row on the extracted netlist is met but mc_sigma. The rows va_match, gradient_hold and gradient_reference had no bench in that run. The gradient rows come from the run of commit 067d8bf and are given in doc/loop_proof.rst with the reference model's residual. The schematic column is the run on commit cdb5ad6, made with ngspice's default reltol of 1e-3.
 
 .. list-table::
    :header-rows: 1
@@ -432,7 +432,7 @@ The extracted column is ``signoff run signoff/muldiv.toml`` on the sources of co
      - 0.978 to 1.004
    * - gradient_hold, gradient_reference (tt)
      - ≤ 0.2 % and ≥ 0.2 %
-     - 0.0000008 % and 0.566 % (run of 9f17b11)
+     - 0.0000005 % and 0.566 % (run of 067d8bf)
      - not run
 
 Extraction with parasitics = "rc" gives 2,829 resistors and 6,454 fF of wiring capacitance. The ripple figure falls from 0.56 % to 0.16 %, and the settling overshoot from 0.19 % to 0.025 % of the step, which points to the supply and wiring capacitance that the schematic lacks. No run separated the two.
@@ -544,4 +544,4 @@ Without noopiter the same benches took 110.7 core-minutes (run of commit c1bb964
      - 119.0
      - 39.0
 
-The gradient bench, added after that run, took 0.9 core-minutes in one run at tt (run of 9f17b11), and the row-major cell's drc, lvs and pex run beside muldiv's.
+The gradient bench, added after that run, took 0.8 to 0.9 core-minutes in one run at tt (runs of 9f17b11 and 067d8bf), and the row-major cell's drc, lvs and pex run beside muldiv's.
