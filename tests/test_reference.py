@@ -91,7 +91,7 @@ def test_worst_residual_in_both_orders(tmp_path, sign):
     assert reference.main(["hbt_array_16", str(CASES / "array.cir"), "--transfer", f"tt={path}"]) == 0
     design, areas = reference.extracted_areas("hbt_array_16", CASES / "array.cir")
     runs = {"tt": reference.residuals(design, areas, read_table(path))}
-    worst = reference.residual_table(design, areas, runs).splitlines()[-2].split()
+    worst = reference.residual_table(runs).splitlines()[-2].split()
     assert worst == ["worst", "2.0000"]
 
 

@@ -12,15 +12,13 @@ import time
 
 from turlix import netlist, reference
 from turlix.bench import loopsign
+from turlix.bench.dc import MID, UNIT
 from turlix.bench.wrdata import BenchError, column, read_table
+from turlix.devices import thermal_voltage
 from turlix.rules import centroid, loop_rule
 
 # 1 % of Is per 100 um, along x and along y together
 SLOPE_PER_UM = (1e-4, 1e-4)
-BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
-KELVIN = 273.15
-MID = {"ix": 20e-6, "iy": 10e-6, "iu": 10e-6}
 
 HBT_MODEL = netlist.KIT_HBT.lower()
 KIT_MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
@@ -34,10 +32,6 @@ class GradientError(ValueError):
 
 
 # the unit's source
-
-def thermal_voltage(temp_c):
-    return BOLTZMANN * (temp_c + KELVIN) / CHARGE
-
 
 @dataclasses.dataclass(frozen=True)
 class Emission:
@@ -127,8 +121,8 @@ def predicted_shift_pct(design, factors):
     its units' factors."""
     counts = {name: len(values) for name, values in factors.items()}
     scaled = {name: sum(values) for name, values in factors.items()}
-    plain = reference.muldiv_iz(design, counts, MID["ix"], MID["iy"], MID["iu"])
-    moved = reference.muldiv_iz(design, scaled, MID["ix"], MID["iy"], MID["iu"])
+    plain = reference.muldiv_iz(design, counts, *MID, UNIT)
+    moved = reference.muldiv_iz(design, scaled, *MID, UNIT)
     return 100 * (moved - plain) / plain
 
 
@@ -210,12 +204,7 @@ def deck_lines(header, cells, cell):
         f"gradient: mid-scale output of {cell}",
         f".include {header}",
         f".include {cells}",
-        "vsup vdd 0 {vdd}",
-        f"xdut vdd 0 ix iy iu iz {cell}",
-        f"iix ix 0 {MID['ix']:g}",
-        f"iiy iy 0 {MID['iy']:g}",
-        f"iiu iu 0 {MID['iu']:g}",
-        "vz iz 0 1.5",
+        *loopsign.bench_lines(*MID, cell),
         # with the default vntol of 1 uV one op of the extracted muldiv stopped 4e-6 of Iz
         # away from where the others settled, which is 500 times the compiled placement's shift
         ".options reltol=1e-6 vntol=1e-9",

@@ -95,7 +95,7 @@ def residuals(design, areas, table):
     return found
 
 
-def residual_table(design, areas, runs):
+def residual_table(runs):
     """An RST table of the residual a grid point (rows) and a run (columns); runs maps a
     column title to its residuals."""
     titles = list(runs)
@@ -143,7 +143,7 @@ def main(argv=None):
         print(f"reference {args.cell}: FAIL, {error}")
         return 1
     if runs:
-        table = residual_table(design, areas, runs)
+        table = residual_table(runs)
         print(table)
         if args.output:
             path = pathlib.Path(args.output)

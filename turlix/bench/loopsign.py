@@ -265,10 +265,10 @@ def kick_node(directory, header, netlist, subckt, node, bench, amplitude, timing
 
 # muldiv
 
-def bench_lines(ix, iy):
+def bench_lines(ix, iy, cell=SUBCKT):
     return [
         "vsup vdd 0 {vdd}",
-        f"xdut vdd 0 ix iy iu iz {SUBCKT}",
+        f"xdut vdd 0 ix iy iu iz {cell}",
         f"iix ix 0 {ix:.6g}",
         f"iiy iy 0 {iy:.6g}",
         f"iiu iu 0 {IU:.6g}",
