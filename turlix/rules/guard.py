@@ -1,7 +1,6 @@
 """Dummy-neighbour and substrate-ring rule, read from the GDS."""
 
 import argparse
-import os
 import sys
 from collections import Counter
 from dataclasses import dataclass, field
@@ -9,6 +8,8 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from turlix.layout import kit
+from turlix.rules.gds import LayoutError as GuardError
+from turlix.rules.gds import flat, read
 
 # sites are matched within this distance of their expected position
 SITE_TOLERANCE = 0.05
@@ -28,10 +29,6 @@ DIRECTIONS = {
     (-1, -1): "bottom-left",
     (1, -1): "bottom-right",
 }
-
-
-class GuardError(Exception):
-    pass
 
 
 @dataclass
@@ -90,43 +87,6 @@ def lone_text(positions):
     count = len(positions)
     where = ", ".join(f"({x:.3f}, {y:.3f})" for x, y in positions)
     return f"{count} HBT{'s' if count > 1 else ''} outside any array at {where} um"
-
-
-def read(path, cell_name=None):
-    if not os.path.isfile(path):
-        raise GuardError(f"cannot read {path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise GuardError(f"cannot read {path}: {error}") from None
-    if cell_name is not None:
-        cell = layout.cell(cell_name)
-        if cell is None:
-            raise GuardError(f"{path} has no cell named {cell_name}")
-        return layout, cell
-    tops = layout.top_cells()
-    if not tops:
-        raise GuardError(f"{path} has no top cell")
-    if len(tops) == 1:
-        return layout, tops[0]
-
-    # several top cells: take the one named after the file (build/gds/CELL.gds)
-    stem = os.path.splitext(os.path.basename(path))[0]
-    for top in tops:
-        if top.name == stem:
-            return layout, top
-    names = ", ".join(sorted(top.name for top in tops))
-    raise GuardError(f"{path} has several top cells ({names}); name one with --cell")
-
-
-def flat(layout, cell, spec):
-    index = layout.find_layer(spec[0], spec[1])
-    if index is None:
-        return db.Region()
-    region = db.Region(cell.begin_shapes_rec(index))
-    region.merge()
-    return region
 
 
 # site grid
