@@ -19,7 +19,7 @@ GDS = $(CELLS:%=build/gds/%.gds)
 INSTALLED = build/installed.stamp
 
 .PHONY: all spice lvs-views gds sizing test lock check-guard klayout-lvs check-lambda check-centroid \
-	gradient-inputs reference-table signoff clean
+	check-latchup check-wide-metal check-returns gradient-inputs reference-table signoff clean
 
 all: spice lvs-views gds sizing
 
@@ -63,6 +63,27 @@ $(INSTALLED): pyproject.toml
 check-guard: build/gds/hbt_array_16.gds build/gds/muldiv.gds
 	$(PYTHON) -m turlix.rules.guard build/gds/hbt_array_16.gds
 	$(PYTHON) -m turlix.rules.guard build/gds/muldiv.gds
+
+# own measurements of LU.b and the wide-metal spacing rules on every cell
+check-latchup: $(GDS)
+	status=0; for cell in $(CELLS); do \
+	    $(PYTHON) -m turlix.rules.latchup build/gds/$$cell.gds || status=1; \
+	done; exit $$status
+
+check-wide-metal: $(GDS)
+	status=0; for cell in $(CELLS); do \
+	    $(PYTHON) -m turlix.rules.wide_metal build/gds/$$cell.gds || status=1; \
+	done; exit $$status
+
+# emitter and base returns of the loop: hbt_array_16 to its pins, muldiv to the edge of
+# its array group, where the loop nets leave the array for the rest of the block; numpy
+# keeps to one thread, because its solves are small and CI shares two cores
+check-returns: build/gds/hbt_array_16.gds build/gds/muldiv.gds
+	status=0; export OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1; \
+	$(PYTHON) -m turlix.rules.returns build/gds/hbt_array_16.gds || status=1; \
+	$(PYTHON) -m turlix.rules.returns build/gds/muldiv.gds --floorplan build/gds/muldiv.floorplan.md \
+	    --group array || status=1; \
+	exit $$status
 
 # LVS with the kit's KLayout deck in compare mode, run with --no_simplify; its folder
 # keeps the extracted netlist and database that the area-factor and centroid rules read,

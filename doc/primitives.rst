@@ -24,7 +24,9 @@ The array holds the four junctions of the muldiv loop (Q1 to Q4), each of 16 npn
 
 The unit pitch is 7.1 µm in x and y. The pSD outline of the PCell is 6.70 µm wide, and rule pSD.b asks 0.31 µm between outlines that do not merge, so a pitch between 6.69 and 7.01 µm fails DRC. In y the outlines overlap by 0.01 µm and merge.
 
-Each unit terminal is raised to a short Metal3 stub. The stubs reach horizontal Metal4 tracks, one track a net in every row (bases at the bottom, then VSS, emitters and collectors). The tracks end on vertical Metal5 straps on both sides of the array, and the pins are labelled on the left straps. Every bus is therefore fed from both sides, so a drop along it acts as a gradient that the common centroid cancels. The VSS tracks also drop to the ring's Metal1 on both sides.
+Each unit terminal is raised to a short Metal3 stub. The stubs reach horizontal Metal4 tracks, one track a net in every row (bases at the bottom, then VSS, emitters and collectors). The tracks end on vertical Metal5 straps on both sides of the array, and every net has a pin on both of its straps, so that a user feeds each bus from both sides and a drop along it acts as a gradient that the common centroid cancels. With the pins on the left straps only, the own return check read an Iz error of −0.42 % of full scale at the kit's high-end resistances, against −0.28 % with both. The VSS tracks also drop to the ring's Metal1 on both sides.
+
+The PCell's p+ Activ ring around each unit carries no contact of its own. Every unit gets a contact on the left and right sides of that ring, 2.9 µm from its centre, stacked up to its row's VSS track. Without them the collectors in the centre of the array lie 33 µm from the nearest contacted tie, past the 20 µm of LU.b. The kit's deck does not see this, because it takes any p+ area as a tie, contacted or not (doc/layout_checks.rst).
 
 The own guard-ring and dummy rule (``make check-guard``) reads the GDS and requires an occupied site on all eight sides of every active unit and a closed substrate ring around all units.
 

@@ -600,8 +600,15 @@ def test_pcell_array_passes(pcell_cases, case):
     assert (result.active, result.dummies) == (1, 8)
 
 
-def test_pcell_array_open_ring_fails(pcell_cases):
-    result = guard.check(str(pcell_cases / "open.gds"))
+def test_pcell_array_with_unit_ties_passes(pcell_cases):
+    result = guard.check(str(pcell_cases / "closed_unit_ties.gds"))
+    assert result.passed, messages(result)
+    assert (result.active, result.dummies) == (1, 8)
+
+
+@pytest.mark.parametrize("case", ["open", "open_unit_ties"])
+def test_pcell_array_open_ring_fails(pcell_cases, case):
+    result = guard.check(str(pcell_cases / f"{case}.gds"))
     texts = messages(result)
     assert len(texts) == 1 and "ring open" in texts[0], texts
 

@@ -708,6 +708,10 @@ HBT_SIGMA = 0.10            # kit's area factor of every npn13G2 instance
 EMITTER_LIMIT = 4000        # npn13G2.bR, dummies count
 UNIT_PITCH = 7.1
 SIGMA_LIMIT = 0.01
+
+# transfer-error row, and the share of it that the loop's emitter and base returns may take
+TRANSFER_LIMIT = 0.03
+RETURN_ERROR_SHARE = 0.1
 SAMPLES = 40
 SIGNAL_MIRROR_COUNT = 4
 
@@ -945,6 +949,12 @@ def kit_table():
     return lines
 
 
+def _return_offset():
+    """Loop offset that moves Iz by the returns' share of the transfer-error row, V."""
+    ideality = devices.HbtFigures(*_kit().HBT[("typ", 27)]).ideality
+    return ideality * devices.thermal_voltage(27) * math.log1p(RETURN_ERROR_SHARE * TRANSFER_LIMIT)
+
+
 def muldiv_report():
     chosen = candidate(BUILT_UNITS)
     largest = candidates()[-1]
@@ -978,6 +988,14 @@ def muldiv_report():
         "",
         f"At {chosen.units} units a junction the true sigma is {chosen.sigma * 100:.2f} %, so the Monte Carlo row "
         f"cannot be met. At {largest.units} units it is {largest.sigma * 100:.2f} %, inside the 0.79 % budget.",
+        "",
+        "## Emitter and base returns",
+        "",
+        f"The wiring of the loop's emitter and base returns may take {RETURN_ERROR_SHARE * 100:g} % of the "
+        f"{TRANSFER_LIMIT * 100:g} % transfer-error row. The Iz error that its drops cause at full scale (Ix = Iy = "
+        f"20 uA, Iu = 10 uA) must therefore stay within {RETURN_ERROR_SHARE * TRANSFER_LIMIT * 100:g} % of full "
+        f"scale, a loop "
+        f"offset of {_return_offset() * 1e6:.0f} uV at 27 C. make check-returns measures it on the layout.",
         "",
         "## Devices",
         "",

@@ -75,9 +75,19 @@ def draw_synthetic_unit(cell, x, y, tied):
     tie(cell, x, y, tied, (-PAD[0], -PAD[1], PAD[0], PAD[1]))
 
 
-def draw_pcell_unit(cell, device, x, y, tied):
+# contacts on the PCell's own p+ ring, where hbt_array ties it to ground
+UNIT_TIE = (2.9, -1.09)
+
+
+def draw_pcell_unit(cell, device, x, y, tied, unit_ties=False):
     cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(db.DVector(x, y))))
     tie(cell, x, y, tied, (-0.9, -0.75, 0.9, 0.75))
+    if unit_ties:
+        dx, dy = UNIT_TIE
+        for side in (-1, 1):
+            cx, cy = x + side * dx, y + dy
+            kit.box(cell, kit.CONT, cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
+            kit.box(cell, kit.METAL1, cx - 0.145, cy - 0.26, cx + 0.145, cy + 0.26)
 
 
 def ring_boxes(inner, width):
@@ -164,14 +174,16 @@ def draw_ring(cell, inner, gap=None, bridge=None, psd_gap=None, contacts=True):
 
 def draw_array(cell, origin=(0.0, 0.0), sites=4, active=2, pitch_x=PITCH, pitch_y=PITCH,
                missing=(), shift=None, ties=None, columns=None, ring=True, gap=None, bridge=None,
-               psd_gap=None, contacts=True, inner_ring=None, inner_first=False, device=None):
+               psd_gap=None, contacts=True, inner_ring=None, inner_first=False, device=None,
+               unit_ties=False):
     """Draw a square array of `sites` x `sites` units, the centre `active` x `active` active.
 
     origin is the position of site (0, 0); missing is a list of (column, row) sites; ties
     maps a site to the terminals tied to the ring, letters of "CBE", in place of all three
     for a dummy and none for an active unit; shift maps a site to an offset in um; columns
     overrides the x positions of the columns; inner_ring is a site that gets its own small
-    contacted ring, drawn before the outer ring when inner_first is set.
+    contacted ring, drawn before the outer ring when inner_first is set; unit_ties contacts
+    each PCell unit's own p+ ring.
     """
     shift = shift or {}
     ties = ties or {}
@@ -200,7 +212,7 @@ def draw_array(cell, origin=(0.0, 0.0), sites=4, active=2, pitch_x=PITCH, pitch_
         if device is None:
             draw_synthetic_unit(cell, x, y, tied)
         else:
-            draw_pcell_unit(cell, device, x, y, tied)
+            draw_pcell_unit(cell, device, x, y, tied, unit_ties)
 
     # dummy tie frame on Metal5, out to the ring
     xs = [x for x, _ in positions.values()]
@@ -303,6 +315,8 @@ PCELL_CASES = {
     "closed": {},
     "flat": {"flatten": True},
     "open": {"gap": ("right", 0.5)},
+    "open_unit_ties": {"gap": ("right", 0.5), "unit_ties": True},
+    "closed_unit_ties": {"unit_ties": True},
     "untied": {"ties": {(0, 1): ""}},
     "emitter": {"ties": {(0, 1): "E"}},
     "half": {"ties": {(0, 1): "BE"}},

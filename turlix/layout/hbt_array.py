@@ -14,6 +14,11 @@ UNIT_BOTTOM, UNIT_TOP = -3.33, 3.78
 # via stacks on the unit terminals, local coordinates
 TERMINALS = {"C": (-0.6, 1.15, 1), "E": (0.0, 0.0, 2), "B": (0.6, -1.16, 1)}
 
+# the PCell's p+ Activ ring, 2.65 to 3.15 um from the origin, carries no contact of
+# its own; a tie on each side puts every collector's n+ within LU.b's 20 um of a
+# contacted substrate tie, which the array ring alone leaves at 33 um in the centre
+UNIT_TIE_X = 2.9
+
 STUB = 0.3
 TRACK = 0.3
 TRACK_PITCH = 0.545
@@ -101,6 +106,14 @@ def draw_into(top, design, plan, pins=True):
                     x + STUB / 2, max(y, ty) + VIA_BOX / 2)
             stack(top, 3, 4, x, ty)
 
+        # unit substrate ties to the row's ground track
+        ground = y0 + offsets[nets.index("VSS")]
+        for dx in (-UNIT_TIE_X, UNIT_TIE_X):
+            square(top, kit.CONT, x0 + dx, ground, kit.CONT_SIZE)
+            stack(top, 1, 4, x0 + dx, ground)
+            kit.box(top, kit.METAL1, x0 + dx - VIA_BOX / 2, ground - PAD_LENGTH / 2,
+                    x0 + dx + VIA_BOX / 2, ground + PAD_LENGTH / 2)
+
     # substrate ring
     array_left = UNIT_LEFT
     array_right = (plan.columns - 1) * PITCH_X + UNIT_RIGHT
@@ -129,13 +142,14 @@ def draw_into(top, design, plan, pins=True):
             if net == "VSS":
                 for x in (ring_left + RING_WIDTH / 2, ring_right - RING_WIDTH / 2):
                     stack(top, 1, 4, x, y)
+    # a pin on both straps of a net, so that a user feeds the junction from both sides:
+    # fed from one side, the strap drops of hbt_array_16 move Iz by 0.4 % of full scale
     straps = {}
     for index, net in enumerate(nets):
         for x in (left_x[index], right_x[index]):
             kit.box(top, kit.METAL5, x - STRAP / 2, strap_bottom, x + STRAP / 2, strap_top)
-        x = left_x[index]
-        if pins:
-            kit.pin(top, kit.METAL5, net, x - STRAP / 2, strap_top - 1.0, x + STRAP / 2, strap_top)
+            if pins:
+                kit.pin(top, kit.METAL5, net, x - STRAP / 2, strap_top - 1.0, x + STRAP / 2, strap_top)
         straps[net] = (left_x[index], right_x[index])
     ring = (ring_left, array_bottom - RING_GAP - RING_WIDTH, ring_right, array_top + RING_GAP + RING_WIDTH)
     return Straps(straps, strap_bottom, ring)

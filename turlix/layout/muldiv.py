@@ -145,8 +145,8 @@ def floorplan_table(rows, top):
              "| shelf | group | x (um) | y (um) | width (um) | height (um) |",
              "|---|---|---|---|---|---|"]
     for shelf, member, placed in rows:
-        lines.append(f"| {shelf} | {member} | {placed.left:.1f} | {placed.bottom:.1f} | "
-                     f"{placed.width():.1f} | {placed.height():.1f} |")
+        lines.append(f"| {shelf} | {member} | {placed.left:.3f} | {placed.bottom:.3f} | "
+                     f"{placed.width():.3f} | {placed.height():.3f} |")
     return "\n".join(lines) + "\n"
 
 

@@ -278,7 +278,11 @@ def check_ring(array, members, owner, centres, rings, found, dbu):
     outlines = [polygon.bbox() for polygon, _ in found if box.inside(polygon.bbox())]
     if outlines:
         frame = min(outlines, key=lambda outline: outline.area())
-        mouths = gap_positions(rings, frame, probes(centres[index] for index in members))
+
+        # a ring around a single window is that unit's own tie, which would wall the
+        # unit off from the gap
+        walls = db.Region([polygon for polygon, inside in found if len(inside) != 1])
+        mouths = gap_positions(walls, frame, probes(centres[index] for index in members))
         findings = []
         for edge in mouths:
             middle = db.Point((edge.p1.x + edge.p2.x) // 2, (edge.p1.y + edge.p2.y) // 2)
