@@ -23,6 +23,9 @@ The locked specification is already in signoff/. `make lock` copies it again, un
 | `make test` | runs the tests |
 | `make` | builds every view of every cell (build/spice, build/lvs, build/gds, build/primitives/sizing.md, build/muldiv/sizing.md) |
 | `make check-guard` | runs the own guard-ring and dummy rule on hbt_array_16 and muldiv |
+| `make check-latchup` | measures, on every cell, the distance from each point of N+ Activ outside a well to the nearest contacted p+ tie; LU.b allows 20 µm |
+| `make check-wide-metal` | measures, on every cell, the least space beside wide lines on Metal1 to Metal5 and TopMetal2 (M1.e, M1.f, M2.e to M5.f, TM2.bR) |
+| `make check-returns` | measures the emitter and base return resistance of every loop unit of hbt_array_16 and muldiv with KLayout's resistance extractor, and the Iz error that the drops cause at full scale; at most 0.3 % of full scale (doc/layout_checks.rst) |
 | `make klayout-lvs` | runs the PDK's KLayout LVS deck (run_lvs.py, compare mode, `--no_simplify`) on every cell against its LVS view build/lvs/CELL.cdl; the run folder build/lvs/CELL/ keeps the deck's log, extracted netlist and database |
 | `make check-lambda` | computes the area factor λ of every loop of hbt_array_16 and muldiv from the deck's extracted netlist; it must be exactly 1 |
 | `make check-centroid` | compares the emitter-window centroids of the clockwise and counter-clockwise junctions of every loop, from the deck's database; they must lie within 5 nm |
@@ -33,7 +36,7 @@ The locked specification is already in signoff/. `make lock` copies it again, un
 
 The project needs the `signoff` command, which runs the PDK's DRC, Magic and netgen LVS, extraction and the project's benches at every corner. Only a run whose last line reads SIGNOFF PASS is signed off. Items that are not met yet are listed, one row each with its reason, in signoff/pending, which CI prints.
 
-`.ci/run` installs what it uses, runs the tests, builds every view, runs the guard rule, the KLayout LVS, the area factor and the centroid checks, builds the gradient bench's inputs, runs `signoff run` on each configuration, prints the reference model's residual against the transfer runs and prints signoff/pending.
+`.ci/run` installs what it uses, runs the tests, builds every view, runs the guard rule, the latch-up, wide-metal and return measurements, the KLayout LVS, the area factor and the centroid checks, builds the gradient bench's inputs, runs `signoff run` on each configuration, prints the reference model's residual against the transfer runs and prints signoff/pending.
 
 ## Cells
 
