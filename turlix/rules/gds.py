@@ -1,5 +1,6 @@
 """Reading a cell and its merged layers from a GDS file."""
 
+import argparse
 import os
 
 import klayout.db as db
@@ -44,3 +45,19 @@ def flat(layout, cell, spec):
     region = db.Region(cell.begin_shapes_rec(index))
     region.merge()
     return region
+
+
+def checked(argv, name, description, check):
+    """Parse a GDS path and --cell and run check on them; returns the result, or None
+    after printing why the check can't run."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m turlix.rules.{name.replace('-', '_')}",
+                                     description=description)
+    parser.add_argument("gds")
+    parser.add_argument("--cell")
+    args = parser.parse_args(argv)
+    try:
+        return check(args.gds, args.cell)
+    except LayoutError as error:
+        print(f"{name}: {error}")
+        print(f"{name}: FAIL")
+        return None

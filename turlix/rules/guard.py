@@ -1,6 +1,5 @@
 """Dummy-neighbour and substrate-ring rule, read from the GDS."""
 
-import argparse
 import sys
 from collections import Counter
 from dataclasses import dataclass, field
@@ -9,7 +8,7 @@ import klayout.db as db
 
 from turlix.layout import kit
 from turlix.rules.gds import LayoutError as GuardError
-from turlix.rules.gds import flat, read
+from turlix.rules.gds import checked, flat, read
 
 # sites are matched within this distance of their expected position
 SITE_TOLERANCE = 0.05
@@ -481,16 +480,8 @@ def check(path, cell_name=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m turlix.rules.guard",
-                                     description="Dummy-neighbour and substrate-ring rule.")
-    parser.add_argument("gds")
-    parser.add_argument("--cell")
-    args = parser.parse_args(argv)
-    try:
-        result = check(args.gds, args.cell)
-    except GuardError as error:
-        print(f"guard: {error}")
-        print("guard: FAIL")
+    result = checked(argv, "guard", "Dummy-neighbour and substrate-ring rule.", check)
+    if result is None:
         return 2
 
     several = len(result.arrays) > 1

@@ -1,12 +1,13 @@
 """Selected tables of the kit's KLayout DRC deck on one cell, read back as marker boxes."""
 
-import os
 import pathlib
 import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
 
 import klayout.db as db
+
+from turlix.rules.kit_lvs import kit_script
 
 PASSED = "No DRC violations detected in the layout"
 FAILED = "Violations were detected in the layout"
@@ -27,13 +28,7 @@ class KitDrcError(RuntimeError):
 
 
 def deck():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise KitDrcError("PDK_ROOT is not set")
-    path = pathlib.Path(root) / "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
-    if not path.is_file():
-        raise KitDrcError(f"the kit's DRC deck is missing: {path}")
-    return path
+    return kit_script("drc/run_drc.py", "DRC", KitDrcError)
 
 
 def known_tables(deck_path):

@@ -15,14 +15,19 @@ class KitLvsError(RuntimeError):
     pass
 
 
-def deck():
+def kit_script(relative, kind, error):
+    """A script of the kit's KLayout tech folder, or error when it can't be found."""
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise KitLvsError("PDK_ROOT is not set")
-    path = pathlib.Path(root) / "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"
+        raise error("PDK_ROOT is not set")
+    path = pathlib.Path(root) / "ihp-sg13g2/libs.tech/klayout/tech" / relative
     if not path.is_file():
-        raise KitLvsError(f"the kit's LVS deck is missing: {path}")
+        raise error(f"the kit's {kind} deck is missing: {path}")
     return path
+
+
+def deck():
+    return kit_script("lvs/run_lvs.py", "LVS", KitLvsError)
 
 
 def outputs(layout, run_dir):

@@ -1,7 +1,6 @@
 """Latch-up rule LU.b, measured from the GDS: every point of N+ Activ in the substrate lies
 within 20 um of a contacted p+ substrate tie."""
 
-import argparse
 import math
 import sys
 from dataclasses import dataclass, field
@@ -10,7 +9,7 @@ import klayout.db as db
 import numpy as np
 
 from turlix.layout import kit
-from turlix.rules.gds import LayoutError, flat, read
+from turlix.rules.gds import LayoutError, checked, flat, read
 from turlix.rules.guard import NSD_BLOCK
 
 LIMIT = 20.0
@@ -180,16 +179,8 @@ def check(path, cell_name=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m turlix.rules.latchup",
-                                     description="Latch-up rule LU.b from the GDS.")
-    parser.add_argument("gds")
-    parser.add_argument("--cell")
-    args = parser.parse_args(argv)
-    try:
-        result = check(args.gds, args.cell)
-    except LayoutError as error:
-        print(f"latchup: {error}")
-        print("latchup: FAIL")
+    result = checked(argv, "latchup", "Latch-up rule LU.b from the GDS.", check)
+    if result is None:
         return 2
 
     if not result.areas:

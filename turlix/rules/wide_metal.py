@@ -1,7 +1,6 @@
 """Space beside wide metal lines (kit rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR), measured
 from the GDS."""
 
-import argparse
 import bisect
 import sys
 from dataclasses import dataclass, field
@@ -9,7 +8,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from turlix.layout import kit
-from turlix.rules.gds import LayoutError, flat, read
+from turlix.rules.gds import LayoutError, checked, flat, read
 
 TOP_METAL2 = (134, 0)
 
@@ -202,16 +201,8 @@ def violation_text(gap, rule):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m turlix.rules.wide_metal",
-                                     description="Space beside wide metal lines.")
-    parser.add_argument("gds")
-    parser.add_argument("--cell")
-    args = parser.parse_args(argv)
-    try:
-        result = check(args.gds, args.cell)
-    except LayoutError as error:
-        print(f"wide-metal: {error}")
-        print("wide-metal: FAIL")
+    result = checked(argv, "wide-metal", "Space beside wide metal lines.", check)
+    if result is None:
         return 2
 
     rules = {rule.name: rule for rule in RULES}
@@ -223,8 +214,8 @@ def main(argv=None):
         count = len(result.violations)
         print(f"wide-metal: FAIL {result.cell}, {count} violation{'s' if count > 1 else ''}")
         return 1
-    checked = sum(line.wide for line in result.lines)
-    print(f"wide-metal: PASS {result.cell}, {len(RULES)} rules, {checked} with wide lines, "
+    measured = sum(line.wide for line in result.lines)
+    print(f"wide-metal: PASS {result.cell}, {len(RULES)} rules, {measured} with wide lines, "
           f"no space under the rule")
     return 0
 
