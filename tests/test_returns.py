@@ -226,8 +226,7 @@ def test_missing_kit_table_fails(tmp_path):
 
 
 def test_kit_table_without_a_via_fails(tmp_path):
-    text = returns.read_resistances.__globals__["pathlib"].Path(
-        pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / returns.MAGIC_TECH).read_text()
+    text = (pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / returns.MAGIC_TECH).read_text()
     path = tmp_path / "cut.tech"
     path.write_text("\n".join(line for line in text.splitlines() if "contact via4" not in line))
     with pytest.raises(returns.ReturnsError, match="no value for Via4"):
