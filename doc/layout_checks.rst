@@ -142,7 +142,7 @@ hbt_array_16 is measured to its pins at the top of its straps, so its drops incl
 Second sources
 --------------
 
-``tests/test_latchup.py`` and ``tests/test_wide_metal.py`` run the kit's KLayout DRC deck (run_drc.py, flat, tables latchup, metal1, metaln and topmetal2) on the planted cases through turlix/rules/kit_drc.py and compare its verdict case by case. The deck and the own checks agree on the 19.9 and 20.1 µm cases of LU.b and on 80 of the 84 wide-metal cases. They differ, as expected, on the long N+ bar with one end 5 µm and the other 30 µm from a tie, on uncontacted p+ beside N+, on a point 21 µm away at 22.5°, and on the four wide-metal cases named above. ``tests/test_returns.py`` compares the extracted resistance of a 40 µm Metal5 strap and of one via with sheet resistance times squares and with the via value by hand, and the Iz error with exp(offset / (n VT)) − 1 by hand.
+``tests/test_latchup.py`` and ``tests/test_wide_metal.py`` run the kit's KLayout DRC deck (run_drc.py, flat, tables latchup, metal1, metaln and topmetal2) on the planted cases through turlix/rules/kit_drc.py and compare its verdict case by case. The deck and the own checks agree on the 19.9 and 20.1 µm cases of LU.b and on 80 of the 84 wide-metal cases. They differ, as expected, on the long N+ bar with one end 5 µm and the other 30 µm from a tie, on uncontacted p+ beside N+, on a point 21 µm away at 22.5°, and on the four wide-metal cases named above. ``tests/test_returns.py`` compares the extracted resistance of a 40 µm Metal5 strap with sheet resistance times squares and that of one via with the kit's 9 Ω, within 2 %, and the Iz error of a −74.94 µV offset with the value of exp(offset / (n VT)) − 1 written in the test (−0.2826 %).
 
 Limits
 ------
