@@ -199,11 +199,14 @@ def gradient_copy(text, cell, junction_nets, factors, temp_c, emission, outside=
 
 # the operating point
 
-def deck_lines(header, cells, cell):
+def deck_lines(header, cells, cell, nodeset=None):
+    """The mid-scale operating point; it also saves every node voltage as an ASCII raw file,
+    and starts from the .nodeset file when one is given."""
     return [
         f"gradient: mid-scale output of {cell}",
         f".include {header}",
         f".include {cells}",
+        *([f".include {nodeset}"] if nodeset else []),
         *loopsign.bench_lines(*MID, cell),
         # with the default vntol of 1 uV one op of the extracted muldiv stopped 4e-6 of Iz
         # away from where the others settled, which is 500 times the compiled placement's shift
@@ -215,17 +218,57 @@ def deck_lines(header, cells, cell):
         "option numdgt=12",
         "op",
         "wrdata iz.dat i(vz)",
+        "set filetype=ascii",
+        "write nodes.raw all",
         ".endc",
         ".end",
     ]
 
 
-def operating_point(directory, header, cells_text, cell):
+def nodeset_lines(path):
+    """.nodeset lines for every circuit node of an operating point's ASCII raw file.
+
+    Device-internal nodes (a '#' in the name, or the n. prefix of OSDI instances) are left
+    out, since the devices set them up themselves.
+    """
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise GradientError(f"{path} was not written")
+    lines = path.read_text().splitlines()
+    try:
+        start, end = lines.index("Variables:"), lines.index("Values:")
+    except ValueError:
+        raise GradientError(f"{path} is no ASCII raw file with variables and values") from None
+    variables = [line.split() for line in lines[start + 1:end]]
+    values = []
+    for line in lines[end + 1:]:
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values.append(float(words[-1]))
+        except ValueError:
+            raise GradientError(f"{path}: cannot read the value {line.strip()!r}") from None
+    if any(len(words) != 3 for words in variables) or len(values) != len(variables):
+        raise GradientError(f"{path}: {len(variables)} variables but {len(values)} values, "
+                            f"or a variable line that can't be read")
+    found = [f".nodeset {name}={value:.12g}" for (_, name, kind), value in zip(variables, values)
+             if kind == "voltage" and "#" not in name and not name.startswith("v(n.")]
+    if not found:
+        raise GradientError(f"{path} holds no node voltage")
+    return found
+
+
+def operating_point(directory, header, cells_text, cell, nodeset=None):
+    """Iz of one copy, and the .nodeset lines of its solution."""
     directory = pathlib.Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
     (directory / "cells.spice").write_text(cells_text)
+    if nodeset:
+        (directory / "nodeset.spice").write_text("\n".join(nodeset) + "\n")
     deck = directory / "deck.sp"
-    deck.write_text("\n".join(deck_lines(header, "cells.spice", cell)) + "\n")
+    deck.write_text("\n".join(deck_lines(header, "cells.spice", cell,
+                                          "nodeset.spice" if nodeset else None)) + "\n")
     try:
         loopsign.run_ngspice(deck)
     except loopsign.LoopSignError as error:
@@ -237,7 +280,7 @@ def operating_point(directory, header, cells_text, cell):
         raise GradientError(str(error)) from None
     if len(values) != 1 or values[0] <= 0:
         raise GradientError(f"{directory / 'iz.dat'}: Iz is {values}, not one positive value")
-    return values[0]
+    return values[0], nodeset_lines(directory / "nodes.raw")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -259,10 +302,15 @@ def measure(directory, header, text, cell, positions, temp_c, emission, slope=SL
     outside = netlist.outside_hbts(cell)
     factors = junction_factors(positions, slope)
     flat = {name: [1.0] * len(values) for name, values in factors.items()}
+    # the run under the gradient starts from the plain solution: in the CI run of 3e7b8ab
+    # the row-major copy's operating point failed from scratch (gmin and source stepping
+    # and the transient op all failed) and converged from the nodeset to +0.566 %
     results = {}
+    nodeset = None
     for label, chosen in (("plain", flat), ("moved", factors)):
         copy, _ = gradient_copy(text, cell, junction_nets, chosen, temp_c, emission, outside)
-        results[label] = operating_point(pathlib.Path(directory) / f"{cell}_{label}", header, copy, cell)
+        results[label], nodeset = operating_point(pathlib.Path(directory) / f"{cell}_{label}", header,
+                                                  copy, cell, nodeset)
     return Shift(cell, results["plain"], results["moved"], predicted_shift_pct(design, factors))
 
 
