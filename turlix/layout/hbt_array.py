@@ -14,10 +14,10 @@ UNIT_BOTTOM, UNIT_TOP = -3.33, 3.78
 # via stacks on the unit terminals, local coordinates
 TERMINALS = {"C": (-0.6, 1.15, 1), "E": (0.0, 0.0, 2), "B": (0.6, -1.16, 1)}
 
-# the PCell's p+ Activ ring, 2.65 to 3.15 um from the origin, carries no contact of
-# its own; a tie on each side puts every collector's n+ within LU.b's 20 um of a
-# contacted substrate tie, which the array ring alone leaves at 33 um in the centre
-UNIT_TIE_X = 2.9
+# the PCell's p+ Activ ring, 0.5 um wide, carries no contact of its own; a tie on each
+# side puts every collector's n+ within LU.b's 20 um of a contacted substrate tie,
+# which the array ring alone leaves at 33 um in the centre
+PCELL_RING_WIDTH = 0.5
 
 STUB = 0.3
 TRACK = 0.3
@@ -96,7 +96,8 @@ def draw_into(top, design, plan, pins=True):
     for site in plan.sites:
         x0 = site.column * PITCH_X
         y0 = site.row * PITCH_Y
-        top.insert(kit.instance(unit, x0, y0))
+        device = unit
+        top.insert(kit.instance(device, x0, y0))
         for terminal, net in unit_nets(site).items():
             dx, dy, bottom = TERMINALS[terminal]
             x, y = x0 + dx, y0 + dy
@@ -106,9 +107,10 @@ def draw_into(top, design, plan, pins=True):
                     x + STUB / 2, max(y, ty) + VIA_BOX / 2)
             stack(top, 3, 4, x, ty)
 
-        # unit substrate ties to the row's ground track
+        # unit substrate ties to the row's ground track, on the middle of the ring's sides
         ground = y0 + offsets[nets.index("VSS")]
-        for dx in (-UNIT_TIE_X, UNIT_TIE_X):
+        ring = device.dbbox_per_layer(kit.layer(layout, kit.ACTIV))
+        for dx in (ring.left + PCELL_RING_WIDTH / 2, ring.right - PCELL_RING_WIDTH / 2):
             square(top, kit.CONT, x0 + dx, ground, kit.CONT_SIZE)
             stack(top, 1, 4, x0 + dx, ground)
             kit.box(top, kit.METAL1, x0 + dx - VIA_BOX / 2, ground - PAD_LENGTH / 2,
