@@ -30,7 +30,7 @@ The gradient is 1 % of Is per 100 µm along x and along y together. A unit at (x
 
 The bench (``python3 -m turlix.gradient``, bench gradient of signoff/muldiv.toml) runs at tt on signoff's extracted netlist. It writes a copy in which the base of every loop unit is fed through a series source from its base net, of value −n·VT·ln(factor) at the corner's temperature, so the unit's VBE rises by n·VT·ln(factor) and its collector current grows by the factor, as if its saturation current had. n is the forward emission coefficient NF of the kit's npn13G2 card with its temperature coefficient TNF, 1.018 at 27 °C and 1.033 at 125 °C, read from sg13g2_hbt_mod.lib at run time. A source of VT·ln(factor) alone would scale the current by factor^(1/n), which is 1.8 % of the shift weaker at 27 °C. The fully shorted dummies and the replica QR are left as they are. Magic gives the HBT wires no resistance, so every unit of a junction lands on the junction's own three nets and the junction's factors go to its units in any order. A unit on any other net fails the bench, because its position would then matter.
 
-The bench solves two operating points of each copy at mid-scale (Ix = 20 µA, Iy = Iu = 10 µA): every source at 0 V, and the gradient. Both solve the same circuit, so the difference is the gradient's alone. The decks set reltol to 10⁻⁶ and vntol to 1 nV. With ngspice's default vntol of 1 µV, the operating point of the compiled copy without the gradient stopped at 20.0036145 µA in the run of commit da1d3be, 4·10⁻⁶ of Iz away from where the other three settled, and gradient_hold read 0.0004 %. With 1 nV the same decks gave 20.0035349 µA. The spread that remains is shown by the corner runs below. The operating point under the gradient starts from a .nodeset of every circuit node of the one without. In the CI run of commit 3e7b8ab, after every unit's p+ ring was tied to ground, the row-major copy under the gradient did not converge from scratch (gmin stepping, source stepping and the transient operating point all failed after a NaN in the HBT self-heating limiter). From the nodeset it converged, and the shift read +0.566 %, as before.
+The bench solves two operating points of each copy at mid-scale (Ix = 20 µA, Iy = Iu = 10 µA): every source at 0 V, and the gradient. Both solve the same circuit, so the difference is the gradient's alone. The decks set reltol to 10⁻⁶ and vntol to 1 nV. With ngspice's default vntol of 1 µV, the operating point of the compiled copy without the gradient stopped at 20.0036145 µA in the run of commit da1d3be, 4·10⁻⁶ of Iz away from where the other three settled, and gradient_hold read 0.0004 %. With 1 nV the same decks gave 20.0035349 µA. The spread that remains is shown by the corner runs below. Both operating points of a copy are solved in one ngspice session: every gradient source is set to 0 V with alter for the first, and to its value for the second, which starts from the first one's solution. In the CI run of commit 3e7b8ab, after every unit's p+ ring was tied to ground, the row-major copy under the gradient did not converge from scratch (gmin stepping, source stepping and the transient operating point all failed after a NaN in the HBT self-heating limiter). In one session it converged in as many iterations as the first op, and the shift read +0.566 %, as before. A .nodeset of every circuit node of the first solution also converged, but took 66 s against 14 s.
 
 The reference placement is the cell muldiv_row_major: the same devices and wiring with the loop array filled junction by junction, row by row (placement.row_major). make builds its GDS, both netlists and its kit-deck LVS, and ``make gradient-inputs`` has signoff extract it (``signoff extract signoff/muldiv.toml muldiv_row_major``, build/extracted/muldiv_row_major.spice). It is a [[cell]] of signoff/muldiv.toml, so it passes drc and lvs in the same run, and it is never shipped.
 

@@ -223,7 +223,7 @@ def test_the_simulated_copy_moves_as_eqn_5_says(tmp_path, sites, slope, moves):
         assert shift.predicted_pct == pytest.approx(0, abs=1e-12)
         assert abs(shift.pct) < 1e-5
     if slope == (0.0, 0.0):
-        # the run under the gradient starts from the plain solution, so it ends within the
+        # the second op starts from the first one's solution, so it ends within the
         # solver's tolerance of it rather than on the same bits
         assert shift.moved == pytest.approx(shift.plain, rel=1e-9)
 
@@ -275,48 +275,3 @@ def test_command_with_a_missing_netlist_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "warm")
     assert gradient.main([]) == 1
 
-
-# starting point under the gradient
-
-RAW = """Title: gradient: mid-scale output of muldiv
-Plotname: Operating Point
-No. Variables: 5
-No. Points: 1
-Variables:
-\t0\tv(vdd)\tvoltage
-\t1\tv(xdut.a)\tvoltage
-\t2\tv(n.xdut.x0.nsg13_hv_pmos#bi)\tvoltage
-\t3\tv(xdut.x4.q#int)\tvoltage
-\t4\ti(vz)\tcurrent
-Values:
- 0\t3.3
-\t0.2612
-\t1.1
-\t0.5
-\t-2e-05
-"""
-
-
-def test_nodeset_takes_every_circuit_node(tmp_path):
-    path = tmp_path / "nodes.raw"
-    path.write_text(RAW)
-    assert gradient.nodeset_lines(path) == [".nodeset v(vdd)=3.3", ".nodeset v(xdut.a)=0.2612"]
-
-
-@pytest.mark.parametrize("text, message", [
-    (RAW.replace("\t0.2612", "\tabc"), "cannot read the value"),
-    (RAW.replace("\t-2e-05\n", ""), "5 variables but 4 values"),
-    (RAW.replace("Values:", "Points:"), "no ASCII raw file"),
-    (RAW.replace("v(vdd)\tvoltage", "i(vsup)\tcurrent").replace("v(xdut.a)\tvoltage", "i(vx)\tcurrent"),
-     "no node voltage"),
-])
-def test_garbled_raw_file_fails(tmp_path, text, message):
-    path = tmp_path / "nodes.raw"
-    path.write_text(text)
-    with pytest.raises(gradient.GradientError, match=message):
-        gradient.nodeset_lines(path)
-
-
-def test_missing_raw_file_fails(tmp_path):
-    with pytest.raises(gradient.GradientError, match="was not written"):
-        gradient.nodeset_lines(tmp_path / "nodes.raw")

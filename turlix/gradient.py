@@ -199,14 +199,20 @@ def gradient_copy(text, cell, junction_nets, factors, temp_c, emission, outside=
 
 # the operating point
 
-def deck_lines(header, cells, cell, nodeset=None):
-    """The mid-scale operating point; it also saves every node voltage as an ASCII raw file,
-    and starts from the .nodeset file when one is given."""
+def deck_lines(header, cells, cell, sources):
+    """Two operating points of one copy in one session: every gradient source at 0 V, then
+    at its value. sources maps each source's instance name to its volts.
+
+    The second op reuses the first one's solution as its start: in the CI run of 3e7b8ab
+    the row-major copy under the gradient did not converge from scratch (gmin stepping,
+    source stepping and the transient op all failed after a NaN in the HBT self-heating
+    limiter), and in one session it converged in the same iterations as the first op.
+    """
+    paths = [f"v.xdut.{name.lower()}" for name in sources]
     return [
         f"gradient: mid-scale output of {cell}",
         f".include {header}",
         f".include {cells}",
-        *([f".include {nodeset}"] if nodeset else []),
         *loopsign.bench_lines(*MID, cell),
         # with the default vntol of 1 uV one op of the extracted muldiv stopped 4e-6 of Iz
         # away from where the others settled, which is 500 times the compiled placement's shift
@@ -216,71 +222,39 @@ def deck_lines(header, cells, cell, nodeset=None):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
+        *[f"alter {path} dc=0" for path in paths],
         "op",
-        "wrdata iz.dat i(vz)",
-        "set filetype=ascii",
-        "write nodes.raw all",
+        "wrdata plain.dat i(vz)",
+        *[f"alter {path} dc={volts:.9e}" for path, volts in zip(paths, sources.values())],
+        "op",
+        "wrdata moved.dat i(vz)",
         ".endc",
         ".end",
     ]
 
 
-def nodeset_lines(path):
-    """.nodeset lines for every circuit node of an operating point's ASCII raw file.
-
-    Device-internal nodes (a '#' in the name, or the n. prefix of OSDI instances) are left
-    out, since the devices set them up themselves.
-    """
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise GradientError(f"{path} was not written")
-    lines = path.read_text().splitlines()
+def read_iz(path):
     try:
-        start, end = lines.index("Variables:"), lines.index("Values:")
-    except ValueError:
-        raise GradientError(f"{path} is no ASCII raw file with variables and values") from None
-    variables = [line.split() for line in lines[start + 1:end]]
-    values = []
-    for line in lines[end + 1:]:
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values.append(float(words[-1]))
-        except ValueError:
-            raise GradientError(f"{path}: cannot read the value {line.strip()!r}") from None
-    if any(len(words) != 3 for words in variables) or len(values) != len(variables):
-        raise GradientError(f"{path}: {len(variables)} variables but {len(values)} values, "
-                            f"or a variable line that can't be read")
-    found = [f".nodeset {name}={value:.12g}" for (_, name, kind), value in zip(variables, values)
-             if kind == "voltage" and "#" not in name and not name.startswith("v(n.")]
-    if not found:
-        raise GradientError(f"{path} holds no node voltage")
-    return found
+        values = column(read_table(path), "i(vz)")
+    except BenchError as error:
+        raise GradientError(str(error)) from None
+    if len(values) != 1 or values[0] <= 0:
+        raise GradientError(f"{path}: Iz is {values}, not one positive value")
+    return values[0]
 
 
-def operating_point(directory, header, cells_text, cell, nodeset=None):
-    """Iz of one copy, and the .nodeset lines of its solution."""
+def operating_points(directory, header, cells_text, cell, sources):
+    """Iz of one copy with its gradient sources at 0 V and at their values."""
     directory = pathlib.Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
     (directory / "cells.spice").write_text(cells_text)
-    if nodeset:
-        (directory / "nodeset.spice").write_text("\n".join(nodeset) + "\n")
     deck = directory / "deck.sp"
-    deck.write_text("\n".join(deck_lines(header, "cells.spice", cell,
-                                          "nodeset.spice" if nodeset else None)) + "\n")
+    deck.write_text("\n".join(deck_lines(header, "cells.spice", cell, sources)) + "\n")
     try:
         loopsign.run_ngspice(deck)
     except loopsign.LoopSignError as error:
         raise GradientError(str(error)) from None
-    try:
-        table = read_table(directory / "iz.dat")
-        values = column(table, "i(vz)")
-    except BenchError as error:
-        raise GradientError(str(error)) from None
-    if len(values) != 1 or values[0] <= 0:
-        raise GradientError(f"{directory / 'iz.dat'}: Iz is {values}, not one positive value")
-    return values[0], nodeset_lines(directory / "nodes.raw")
+    return read_iz(directory / "plain.dat"), read_iz(directory / "moved.dat")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -301,17 +275,10 @@ def measure(directory, header, text, cell, positions, temp_c, emission, slope=SL
     design, junction_nets = netlist.loop_nets(cell)
     outside = netlist.outside_hbts(cell)
     factors = junction_factors(positions, slope)
-    flat = {name: [1.0] * len(values) for name, values in factors.items()}
-    # the run under the gradient starts from the plain solution: in the CI run of 3e7b8ab
-    # the row-major copy's operating point failed from scratch (gmin and source stepping
-    # and the transient op all failed) and converged from the nodeset to +0.566 %
-    results = {}
-    nodeset = None
-    for label, chosen in (("plain", flat), ("moved", factors)):
-        copy, _ = gradient_copy(text, cell, junction_nets, chosen, temp_c, emission, outside)
-        results[label], nodeset = operating_point(pathlib.Path(directory) / f"{cell}_{label}", header,
-                                                  copy, cell, nodeset)
-    return Shift(cell, results["plain"], results["moved"], predicted_shift_pct(design, factors))
+    copy, sources = gradient_copy(text, cell, junction_nets, factors, temp_c, emission, outside)
+    volts = {f"{SOURCE_PREFIX}{name.lower()}": value for name, (_, _, value) in sources.items()}
+    plain, moved = operating_points(pathlib.Path(directory) / cell, header, copy, cell, volts)
+    return Shift(cell, plain, moved, predicted_shift_pct(design, factors))
 
 
 def read_positions(cell, lvsdb):
