@@ -138,7 +138,7 @@ Layout
 
 Every device group of turlix/sizing.py is drawn as one row of PCell instances in its own tap ring, a ptap ring for NMOS, rhigh and the replica HBT, and an ntap ring in its own NWell for PMOS. Each group brings its nets out on Metal3 columns left of its ring, and Metal2 tracks pick up the source and drain strips across the fingers. The four signal mirrors are the mirror_p_1to1 drawing of the primitives, placed flat. The MIM capacitors take their top plate out on TopMetal1 to a Metal5 column. The groups sit on five shelves, and below each shelf runs a channel of Metal4 buses, one for every net of that shelf. Nets that two channels share, and the six ports, run on vertical Metal5 trunks at the left edge, and the pins are labelled on the trunks' top ends (Metal5, on the pin purpose for Magic and on the text purpose for the kit's KLayout deck). The nets that benches probe (A, B, C, K, Y, U, KC, YC, ZC, UC and RD) are labelled on the text purpose of their Metal4 buses, so probes such as v(xdut.zc) reach the extracted nodes by name also under a layout fault. The kit's KLayout LVS, the area factor λ and the common centroid of the loop are checked on this GDS as described in doc/invariants.rst.
 
-The loop array is the hbt_array drawing with the muldiv nets: one Metal4 track for each junction terminal in every row, fed from Metal5 straps on both sides of the array. Below the array, each net's straps meet on a Metal4 bar, and each bar is fed from the channel by two Metal5 drops placed symmetrically about the array centre, so that drops along the buses act as a gradient that the common centroid cancels. The emitters of Q1 and Q4 meet on one 2 µm bar, the star, whose single drop at the array centre is their only path to VSS. As in hbt_array_16, the p+ ring of every unit is contacted on both sides and tied to its row's VSS track, which keeps every collector within 20 µm of a contacted tie (doc/layout_checks.rst).
+The loop array is the hbt_array drawing with the muldiv nets: one Metal4 track for each junction terminal in every row, fed from Metal5 straps on both sides of the array. Below the array, each net's straps meet on a Metal4 bar, and each bar is fed from the channel by two Metal5 drops placed symmetrically about the array centre, so that drops along the buses act as a gradient that the common centroid cancels. The emitters of Q1 and Q4 meet on one 2 µm bar, the star, whose single drop at the array centre is their only path to VSS. As in hbt_array_16, the p+ ring of every unit is contacted on both sides and joined to the array ring by a Metal1 strap along its row, which keeps every collector within 20 µm of a contacted tie (doc/layout_checks.rst).
 
 The floorplan below is the one that ``make`` wrote for the runs of this page. The block measures 356.2 × 421.8 µm (0.150 mm²). The four signal mirrors take two of the five shelves, so both area stretch rows are missed. Magic extracted 207 devices, 50 after parallel devices were merged, and netgen matched them to the schematic.
 

@@ -26,7 +26,7 @@ The unit pitch is 7.1 µm in x and y. The pSD outline of the PCell is 6.70 µm w
 
 Each unit terminal is raised to a short Metal3 stub. The stubs reach horizontal Metal4 tracks, one track a net in every row (bases at the bottom, then VSS, emitters and collectors). The tracks end on vertical Metal5 straps on both sides of the array, and every net has a pin on both of its straps, so that a user feeds each bus from both sides and a drop along it acts as a gradient that the common centroid cancels. With the pins on the left straps only, the own return check read an Iz error of −0.42 % of full scale at the kit's high-end resistances, against −0.28 % with both. The VSS tracks also drop to the ring's Metal1 on both sides.
 
-The PCell's p+ Activ ring around each unit carries no contact of its own. Every unit gets a contact on the left and right sides of that ring, 2.9 µm from its centre, stacked up to its row's VSS track. Without them the collectors in the centre of the array lie 33 µm from the nearest contacted tie, past the 20 µm of LU.b. The kit's deck does not see this, because it takes any p+ area as a tie, contacted or not (doc/layout_checks.rst).
+The PCell's p+ Activ ring around each unit carries no contact of its own. Every unit gets a contact on the middle of the left and right sides of that ring, 2.0 µm below its centre, and a 0.3 µm Metal1 strap along each row joins the contacts to the Metal1 of the array ring. Without them the collectors in the centre of the array lie 33 µm from the nearest contacted tie, past the 20 µm of LU.b. The ties were first stacked up to each row's VSS track. That split the VSS tracks at every unit and added 1,517 resistors to signoff's extraction of muldiv (4,346 against 2,829 at commit a6d66f8). The start-up deck at tt then took 211 s on one core in place of 162 s, and the whole .ci/run of commit 9e3f8f4, pinned to two cores, took 62.2 minutes. The strap adds 266 resistors, and the same deck took 173 s. The kit's deck does not see this, because it takes any p+ area as a tie, contacted or not (doc/layout_checks.rst).
 
 The own guard-ring and dummy rule (``make check-guard``) reads the GDS and requires an occupied site on all eight sides of every active unit and a closed substrate ring around all units.
 

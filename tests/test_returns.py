@@ -8,7 +8,7 @@ import klayout.db as db
 import klayout.pex as pex
 import pytest
 
-from turlix import devices, kit_figures, sizing
+from turlix import devices, kit_figures, netlist, sizing
 from turlix.rules import returns
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -86,7 +86,7 @@ def test_bound_is_a_tenth_of_the_transfer_row():
 
 # verdict
 
-LOOP = returns.netlist.loop_nets("muldiv")[0].loops[0]
+LOOP = netlist.loop_nets("muldiv")[0].loops[0]
 
 
 def junction(drop):

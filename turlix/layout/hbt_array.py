@@ -19,6 +19,11 @@ TERMINALS = {"C": (-0.6, 1.15, 1), "E": (0.0, 0.0, 2), "B": (0.6, -1.16, 1)}
 # which the array ring alone leaves at 33 um in the centre
 PCELL_RING_WIDTH = 0.5
 
+# a Metal1 strap along each row joins the unit ties to the array ring; it runs below the
+# PCell's base bar (-1.26 um), clear of every terminal stack
+TIE_STRAP_Y = -2.0
+TIE_STRAP = 0.3
+
 STUB = 0.3
 TRACK = 0.3
 TRACK_PITCH = 0.545
@@ -107,14 +112,10 @@ def draw_into(top, design, plan, pins=True):
                     x + STUB / 2, max(y, ty) + VIA_BOX / 2)
             stack(top, 3, 4, x, ty)
 
-        # unit substrate ties to the row's ground track, on the middle of the ring's sides
-        ground = y0 + offsets[nets.index("VSS")]
+        # unit substrate ties on the middle of the ring's sides, under the row's tie strap
         ring = device.dbbox_per_layer(kit.layer(layout, kit.ACTIV))
         for dx in (ring.left + PCELL_RING_WIDTH / 2, ring.right - PCELL_RING_WIDTH / 2):
-            square(top, kit.CONT, x0 + dx, ground, kit.CONT_SIZE)
-            stack(top, 1, 4, x0 + dx, ground)
-            kit.box(top, kit.METAL1, x0 + dx - VIA_BOX / 2, ground - PAD_LENGTH / 2,
-                    x0 + dx + VIA_BOX / 2, ground + PAD_LENGTH / 2)
+            square(top, kit.CONT, x0 + dx, y0 + TIE_STRAP_Y, kit.CONT_SIZE)
 
     # substrate ring
     array_left = UNIT_LEFT
@@ -125,6 +126,9 @@ def draw_into(top, design, plan, pins=True):
     ring_right = array_right + RING_GAP + RING_WIDTH
     kit.tap_ring(top, ring_left, array_bottom - RING_GAP - RING_WIDTH,
                  ring_right, array_top + RING_GAP + RING_WIDTH, RING_WIDTH, CONT_PITCH, PSD_OVER_ACTIV)
+    for row in range(plan.rows):
+        y = row * PITCH_Y + TIE_STRAP_Y
+        kit.box(top, kit.METAL1, ring_left, y - TIE_STRAP / 2, ring_right, y + TIE_STRAP / 2)
 
     # straps on both sides, fed symmetrically
     first_left = ring_left - STRAP_GAP - STRAP / 2
