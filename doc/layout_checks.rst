@@ -85,7 +85,7 @@ Most of a unit's return is its via stack. Each emitter reaches its track through
 Results
 -------
 
-Run of 65504a4 (``make check-latchup check-wide-metal check-returns``, 2026-12-25):
+Run of 65504a4 (``make check-latchup check-wide-metal check-returns``, 2026-12-25), where the unit ties were stacked to the VSS tracks. The run of 15f398f, with the ties on Metal1 straps (doc/primitives.rst), printed the same figures:
 
 .. list-table::
    :header-rows: 1

@@ -101,7 +101,7 @@ The rows are judged at tt alone. The bench was also run once at every corner, ou
 
 The compiled placement holds at every corner, and the row-major shift stays within 0.2 % of its value at tt, because eqn. 5 has no corner in it and the unit's response to its source moves little with temperature. At ff_bcs_hot the compiled operating point under the gradient stopped 7·10⁻⁷ of Iz away from the one without, and the same two decks gave 9·10⁻⁹ with vntol = 1 nV replaced by 0.1 nV. That is the solver's spread, 2,700 times below the bound, and not an effect of the placement: the copy of the ideal loop in tests/test_gradient.py shows a point-symmetric placement moving by less than 10⁻⁵ %.
 
-The four operating points took 45 s at tt in the CI run of commit 067d8bf and 53 s in that of 9f17b11. The row-major cell adds its drc, lvs and pex to the run (in the run of 9f17b11 they took 13, 5 and 23 s for both cells of muldiv.toml together) and one ``signoff extract`` of about 20 s before it. The whole of .ci/run took 15.0 minutes on eight cores for commit 9f17b11, and 43.5 minutes pinned to two cores for commit 9217bb3 (doc/muldiv.rst, Run time).
+The four operating points took 45 s at tt in the CI run of commit 067d8bf, 53 s in that of 9f17b11, and 50 s in the two-core run of 15f398f, which solves both points of a copy in one session. The row-major cell adds its drc, lvs and pex to the run (in the run of 9f17b11 they took 13, 5 and 23 s for both cells of muldiv.toml together) and one ``signoff extract`` of about 20 s before it. The whole of .ci/run took 15.0 minutes on eight cores for commit 9f17b11, and 43.5 minutes pinned to two cores for commit 9217bb3 (doc/muldiv.rst, Run time).
 
 Tests
 -----

@@ -460,7 +460,7 @@ Run time
 
 The table gives the core-minutes of each bench on the extracted netlist in a run on the sources of commit 8107d82 with noopiter added to the ngspice options, as committed after it (eight cores, 15.6 minutes in all), beside those of the schematic in a clean clone of commit cdb5ad6 run as CI runs it on two cores. Each time runs from the run folder's first file to its last, one ngspice thread a run, and the budget adds 25 %. The two faults took 118 s more, each with its own extraction and one bench at five corners. In .ci/run on a fresh clone of commit dec1495 with an empty HOME (eight cores, 17.4 minutes for the whole of CI), the four faults took 180 s: the two cascode faults, the Q1 double-emitter fault with its own extraction and the transfer bench at five corners, and the same fault's ``make check-lambda`` (doc/invariants.rst).
 
-Without noopiter the same benches took 110.7 core-minutes (run of commit c1bb964), because every operating point first spent its 1000 direct iterations before gmin stepping. The extracted netlist costs 2.4 times the schematic. From these figures the benches alone were expected to take about 48 minutes on a two-core machine. Measured later, the whole .ci/run on a fresh clone of commit 9217bb3, with the gradient bench and the row-major cell, took 43.5 minutes pinned to two cores (taskset -c 0,1): 36.0 minutes of muldiv benches, 4.9 minutes of its four faults and the rest for the tests, the builds, the own checks and the primitives. On this eight-core machine the whole of .ci/run on commit 9f17b11 took 15.0 minutes. The table at full size comes with the 900-unit block.
+Without noopiter the same benches took 110.7 core-minutes (run of commit c1bb964), because every operating point first spent its 1000 direct iterations before gmin stepping. The extracted netlist costs 2.4 times the schematic. From these figures the benches alone were expected to take about 48 minutes on a two-core machine. Measured later, the whole .ci/run on a fresh clone of commit 9217bb3, with the gradient bench and the row-major cell, took 43.5 minutes pinned to two cores (taskset -c 0,1): 36.0 minutes of muldiv benches, 4.9 minutes of its four faults and the rest for the tests, the builds, the own checks and the primitives. On this eight-core machine the whole of .ci/run on commit 9f17b11 took 15.0 minutes. With the own layout measurements, the unit substrate ties and the gradient bench's single session, the whole .ci/run on a fresh clone of commit 15f398f took 45.3 minutes pinned to two cores: 37.3 minutes of muldiv benches and 4.6 minutes of its four faults. The table at full size comes with the 900-unit block.
 
 .. list-table::
    :header-rows: 1
