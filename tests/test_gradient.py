@@ -274,4 +274,3 @@ def test_command_with_a_missing_netlist_fails(tmp_path, monkeypatch):
     assert gradient.main(["--compiled-lvsdb", str(tmp_path / "none.lvsdb")]) == 1
     monkeypatch.setenv("SIGNOFF_TEMP", "warm")
     assert gradient.main([]) == 1
-

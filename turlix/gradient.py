@@ -150,6 +150,11 @@ def hbt_line(words):
     return positional[0], positional[1:5], positional[5], [word for word in words if "=" in word]
 
 
+def source_name(unit):
+    """The series base source of a loop unit in the gradient copy."""
+    return f"{SOURCE_PREFIX}{unit.lower()}"
+
+
 def gradient_copy(text, cell, junction_nets, factors, temp_c, emission, outside=None):
     """The extracted netlist with a series base source on every loop unit.
 
@@ -189,7 +194,7 @@ def gradient_copy(text, cell, junction_nets, factors, temp_c, emission, outside=
             raise GradientError(f"the netlist already has a net {node}")
         volts = source_volts(factor, temp_c, emission)
         out.append(" ".join([name, nets[0], node, nets[2], nets[3], model] + params))
-        out.append(f"{SOURCE_PREFIX}{name.lower()} {nets[1]} {node} {volts:.9e}")
+        out.append(f"{source_name(name)} {nets[1]} {node} {volts:.9e}")
         sources[name] = (junction, factor, volts)
     short = {name: len(values) for name, values in left.items() if values}
     if short:
@@ -276,7 +281,7 @@ def measure(directory, header, text, cell, positions, temp_c, emission, slope=SL
     outside = netlist.outside_hbts(cell)
     factors = junction_factors(positions, slope)
     copy, sources = gradient_copy(text, cell, junction_nets, factors, temp_c, emission, outside)
-    volts = {f"{SOURCE_PREFIX}{name.lower()}": value for name, (_, _, value) in sources.items()}
+    volts = {source_name(name): value for name, (_, _, value) in sources.items()}
     plain, moved = operating_points(pathlib.Path(directory) / cell, header, copy, cell, volts)
     return Shift(cell, plain, moved, predicted_shift_pct(design, factors))
 
