@@ -19,7 +19,7 @@ GDS = $(CELLS:%=build/gds/%.gds)
 INSTALLED = build/installed.stamp
 
 .PHONY: all spice lvs-views gds sizing test lock check-guard klayout-lvs check-lambda check-centroid \
-	check-latchup check-wide-metal check-returns gradient-inputs reference-table signoff clean
+	check-latchup check-wide-metal check-returns gradient-inputs reference-table merge-study signoff clean
 
 all: spice lvs-views gds sizing
 
@@ -116,6 +116,14 @@ CORNERS = tt ss_wcs_cold ss_wcs_hot ff_bcs_cold ff_bcs_hot
 reference-table: build/lvs/muldiv/match
 	$(PYTHON) -m turlix.reference muldiv build/lvs/muldiv/muldiv_extracted.cir -o build/muldiv/reference.rst \
 	    $(foreach corner,$(CORNERS),--transfer $(corner)=build/signoff/muldiv/spec/transfer/$(corner)/transfer.dat)
+
+# 200 mismatch samples of the mid bench on the merged copy, then the same headers on the
+# unmerged netlist and with the HBT draws off in both copies; run once, outside CI
+STUDY = build/merge_study
+merge-study: $(INSTALLED)
+	$(SIGNOFF) sim signoff/muldiv.toml mid --samples 200
+	rm -rf $(STUDY) && mkdir -p $(STUDY) && cp -r build/signoff/muldiv.sim.mid/spec/mid $(STUDY)/samples
+	$(PYTHON) -m turlix.bench.merge_study $(STUDY)/samples -o $(STUDY)/runs --workers 6
 
 test: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests

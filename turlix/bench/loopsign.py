@@ -3,9 +3,10 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 import time
+
+from turlix.bench import merged, spice
 
 SUBCKT = "muldiv"
 IU = 10e-6
@@ -177,22 +178,11 @@ def write_deck(directory, header, cells, bench, probes, timing):
     return path
 
 
-# warnings that gmin or source stepping recovers from are left to the waveform checks
-FAILURES = re.compile(r"^\s*error|abort|interrupted|too small|no such vector|can't find|could not find",
-                      re.IGNORECASE)
-
-
 def run_ngspice(deck):
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=environment,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (deck.parent / "deck.log").write_text(log)
-    if result.returncode:
-        raise LoopSignError(f"ngspice exited with {result.returncode} on {deck}")
-    for line in log.splitlines():
-        if FAILURES.search(line):
-            raise LoopSignError(f"ngspice on {deck}: {line.strip()}")
+    try:
+        spice.run(deck)
+    except spice.SimulationError as error:
+        raise LoopSignError(str(error)) from None
 
 
 def read_wave(path, timing, columns=1):
@@ -330,10 +320,10 @@ def main():
         return 2
     started = time.monotonic()
     try:
-        if not netlist_path.is_file():
-            raise LoopSignError(f"netlist {netlist_path} is missing")
-        kicks = kick_all(directory, header, netlist_path.read_text())
-    except LoopSignError as error:
+        draws = merged.header_draws(merged.read_header(header))
+        copy = merged.write_merged(netlist_path, directory, draws)
+        kicks = kick_all(directory, header, copy.text)
+    except (LoopSignError, merged.BenchError) as error:
         print(f"loopsign: {error}", file=sys.stderr)
         return 1
     print(f"loopsign: {len(kicks)} kicks in {time.monotonic() - started:.0f} s", file=sys.stderr)

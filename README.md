@@ -30,6 +30,7 @@ The locked specification is already in signoff/. `make lock` copies it again, un
 | `make check-lambda` | computes the area factor λ of every loop of hbt_array_16 and muldiv from the deck's extracted netlist; it must be exactly 1 |
 | `make check-centroid` | compares the emitter-window centroids of the clockwise and counter-clockwise junctions of every loop, from the deck's database; they must lie within 5 nm |
 | `make gradient-inputs` | has signoff extract muldiv_row_major (build/extracted/muldiv_row_major.spice) and runs the kit deck's LVS of both placements, whose databases give the unit positions; the gradient bench of signoff/muldiv.toml reads both |
+| `make merge-study` | runs 200 mismatch samples of the mid bench on the merged copy of the extracted muldiv, then the same samples on the unmerged netlist and with the HBT draws off in both, and compares the spreads with an F-test; build/merge_study/runs/report.md (doc/muldiv.rst, Merged junctions); run once, outside CI |
 | `make reference-table` | compares the reference model (eqn. 5 with the areas of the kit deck's extraction) with the transfer runs of the last `signoff run signoff/muldiv.toml`, a column a corner, and writes build/muldiv/reference.rst |
 
 ## Sign-off
