@@ -306,7 +306,7 @@ tests/test_sizing_muldiv.py compares the node voltages with an ngspice operating
 Benches and rows
 ----------------
 
-Every row of the specification is run on the netlist extracted from the layout by ``signoff run signoff/muldiv.toml``, and the project adds its own rows for the loop-sign, start-up and settling benches and the lowest VCE. The decks write their data with wrdata, and turlix/bench/ measures them, so each figure is picked by code that has its own tests.
+Every row of the specification is run by ``signoff run signoff/muldiv.toml`` on the merged copy of the netlist extracted from the layout (Merged junctions), and the project adds its own rows for the loop-sign, start-up and settling benches, the lowest VCE and the exactness of the copy. The decks under benches/ are plain ngspice decks. Each bench is a signoff command, ``python3 -m turlix.bench.merged DECK --post SCRIPT``, which writes the merged copy and the run deck (run.sp) into the run folder and runs the deck on it. The decks write their data with wrdata, and turlix/bench/ measures them, so each figure is picked by code that has its own tests.
 
 .. list-table::
    :header-rows: 1
@@ -347,6 +347,9 @@ Every row of the specification is run on the netlist extracted from the layout b
    * - gradient
      - mid-scale op of the compiled and of the row-major placement, each with and without a linear Is gradient in a copy of the netlist, at tt (doc/loop_proof.rst)
      - gradient_hold, gradient_reference, gradient_model_agreement
+   * - exactness
+     - mid-scale op of the merged copy and of the unmerged extracted netlist, at tt
+     - merge_exactness
 
 The vce bench takes three supply levels, because ngspice solves the first point of each inner sweep of a nested dc from scratch, and with finer supply steps one of those restarts failed at tt. Every VCE moved monotonically with VDD in a 13-level probe at tt.
 
@@ -354,90 +357,157 @@ The loop-sign bench answers two questions. The node must return after the kick (
 
 Every simulation runs with ``rshunt=1e12``, ``itl1=1000`` and ``itl2=500`` (signoff/muldiv.toml). The 36 dummy HBTs have every terminal on VSS, and their internal nodes made the operating point singular at ss_wcs_hot. The resistors draw at most 4 pA a node. The grid sweep of vce lost a step at ff_bcs_cold with the default 50 iterations a dc point.
 
+Merged junctions
+----------------
+
+Magic gives the wires to the HBTs no resistance, so every unit of a junction lands on the same collector, base and emitter nets of the extracted netlist. In VBIC every current scales with the instance's area and every resistance with its inverse, so units in parallel on common nets sit at the same internal voltages and behave exactly as one instance of their summed area. turlix/merge.py writes a copy of the extracted netlist in which the units of a junction that share all four nets and agree in Nx, we and le are one kit npn13G2 instance with m = n. The fully shorted dummies are left out, and the replica QR and every other line pass through unchanged. A junction whose units land on several pieces of a net (NET and NET__*) becomes one instance for each piece, so the copy stays exact with "rc" extraction. The junction of each instance is found from the loop description, as in the area-factor rule, and the copy fails on an HBT that belongs to no junction and is no replica, on a line that it cannot read and on a missing netlist. Each run folder keeps merged.spice and merge.txt, the list of the merged instances, beside run.sp. On the 16-unit block the copy has four instances with m = 16 and leaves out 36 dummies. Under the fault q1_double_emitter Q1 merges to one Nx = 2 instance with m = 16, so λ = 2 survives the merge (Results).
+
+The kit draws the area of every npn13G2 instance as agauss(1, 0.1, 1), and the sum of n such draws is n·(1 + 0.1·z/√n) with z standard normal. Where the run's header selects the kit's HBT mismatch models, each merged instance therefore carries mm_ok = 0, which switches the kit's own draw off, and m = {n*agauss(1,0.1/sqrt(n),1)}. The copy is then exact in distribution, though not sample for sample. The hv MOS devices switch their mismatch with the same mm_ok parameter, so it is placed on merged HBT instances alone, and the mirrors keep the kit's draws.
+
+The copy is exact for the extracted netlist and no more. The resistance of the real wires to the units, which Magic does not extract, is bounded by the own return check (``make check-returns``, doc/layout_checks.rst). The gradient bench keeps the units apart, because it gives every unit its own base source.
+
+The exactness of the copy is shown by a second simulation. The bench exactness (row merge_exactness, at most 0.001 % of Iz, at tt) solves the mid-scale operating point of the merged copy and of the unmerged extracted netlist in every CI run, both with gmin = 1e-15 S, rshunt = 1e18 Ω and reltol = 1e-6. With ngspice's default gmin and the project's 1 TΩ rshunt, every unit leaks through its own junctions and internal nodes, so 16 unmerged units leak 16 times what one merged instance does. With rshunt = 1e12 Ω the two copies were 1.5e-4 % apart, and with rshunt = 1e18 Ω 1.1e-6 % (runs of the bench's command outside signoff, at tt, on the extraction of commit d18db3c). In the CI run of commit 8811a77 the row read 9.4e-7 %, and the two runs took 0.4 core-minutes.
+
+The copy in distribution was compared once, outside CI, by ``make merge-study`` with the merge and study code of commit 8811a77 on the extraction of commit d18db3c (2026-12-25, 26 minutes on six workers). It runs the mid bench on the merged copy for 200 fixed seeds through ``signoff sim``, and then the same 200 headers on the unmerged netlist, and on both copies with the HBT draws off (mm_ok = 0 on every HBT unit and on every merged instance with m = n), so that the MOS part is compared on its own. The 95 % band of the F-test for 199 and 199 degrees of freedom is 0.757 to 1.321 in the ratio of the variances.
+
+.. list-table::
+   :header-rows: 1
+
+   * - copy
+     - HBT draws
+     - samples
+     - mean error
+     - σ
+   * - merged
+     - junction draw
+     - 200
+     - 0.013 %
+     - 4.951 %
+   * - unmerged
+     - kit's draw on every unit
+     - 200
+     - 0.112 %
+     - 5.168 %
+   * - merged
+     - off
+     - 200
+     - 0.029 %
+     - 0.333 %
+   * - unmerged
+     - off
+     - 200
+     - 0.029 %
+     - 0.333 %
+
+With every draw on the variance ratio is 0.918, and with the HBT draws off it is 1.000, so both pairs agree within the band. With the HBT draws off the kit draws the same MOS values in both copies seed for seed, and every merged sample lies 0.0002 % above its unmerged twin, which is the leakage offset above. A lost mirror draw (about 0.4 % at 16 units) would therefore have shown sample by sample, not only in the F-test. The merged figures equal those that ``signoff sim`` printed for the same seeds, and the first 40 unmerged samples give σ = 4.46 %, the figure of the last CI run on the unmerged netlist. At 16 units the 40-sample reading of mc_sigma moves from 4.46 % to 5.34 %, because the draws differ sample by sample. Both lie within 14 % of the 200-sample figures, against a standard error of 11 % for a σ read from 40 samples.
+
 Results
 -------
 
-The extracted column is ``signoff run signoff/muldiv.toml`` on the sources of commit c1bb964 (eight cores, 2026-12-25, 18.0 minutes), which ended SIGNOFF OPEN. drc, lvs and pex passed, both faults were caught, and every binding row on the extracted netlist is met but mc_sigma. The rows va_match, gradient_hold and gradient_reference had no bench in that run. The gradient rows come from the run of commit 067d8bf and are given in doc/loop_proof.rst with the reference model's residual. The schematic column is the run on commit cdb5ad6, made with ngspice's default reltol of 1e-3.
+The merged column is the whole .ci/run on a fresh clone of commit 8811a77 with an empty HOME (eight cores, 2026-12-25, 15.5 minutes), in which every bench but the gradient ran on the merged copy. It ended SIGNOFF OPEN. drc, lvs and pex passed, the four faults were caught, and every binding row is met but mc_sigma. The unmerged column is the same .ci/run on a fresh clone of commit d18db3c, the last on the unmerged extracted netlist. Every figure but mc_sigma agrees between the two within 0.0001 % of Iz, far inside the reltol of 1e-4, and the start-up and settling residues below 0.0003 % move in their second digit. mc_sigma differs because the draws differ sample by sample (Merged junctions). The row va_match has no bench yet. The schematic column is the run on commit cdb5ad6, made with ngspice's default reltol of 1e-3.
 
 .. list-table::
    :header-rows: 1
 
    * - row
      - bound
-     - extracted, worst of the five corners
+     - merged copy, worst of the five corners
+     - unmerged extracted netlist
      - schematic
    * - transfer_error
      - ≤ 3 % of 40 µA
-     - 0.115 % (ss_wcs_cold)
+     - 0.1155 % (ss_wcs_cold)
+     - 0.1155 % (ss_wcs_cold)
      - 0.115 % (ss_wcs_cold)
    * - drift
      - ≤ 2 %
-     - 0.011 % (ff_bcs_hot)
+     - 0.01085 % (ff_bcs_hot)
+     - 0.01078 % (ff_bcs_hot)
      - 0.011 % (ff_bcs_hot)
    * - supply_change
      - ≤ 0.5 %
-     - 0.0075 % (ff_bcs_hot)
+     - 0.00750 % (ff_bcs_hot)
+     - 0.00750 % (ff_bcs_hot)
      - 0.0074 % (ff_bcs_hot)
    * - ripple_shift
      - ≤ 1 %
-     - 0.160 % (tt)
+     - 0.156 % (tt)
+     - 0.156 % (tt)
      - 0.56 % (ss_wcs_cold)
    * - mc_sigma
      - ≤ 1 %
+     - 5.34 % (missed)
      - 4.46 % (missed)
      - 4.04 % (missed)
    * - vce_max
      - ≤ 1.2 V
+     - 0.851 V (ss_wcs_cold)
      - 0.851 V (ss_wcs_cold)
      - 0.850 V (ss_wcs_cold)
    * - vce_min
      - ≥ 0.35 V
      - 0.487 V (ff_bcs_hot)
      - 0.487 V (ff_bcs_hot)
+     - 0.487 V (ff_bcs_hot)
    * - supply_current (stretch)
      - ≤ 250 µA
+     - 227.2 µA (ff_bcs_hot)
      - 227.2 µA (ff_bcs_hot)
      - 226.8 µA (ff_bcs_hot)
    * - bandwidth (stretch)
      - ≥ 5 MHz
      - 1.66 MHz (missed, ss_wcs_hot)
+     - 1.66 MHz (missed, ss_wcs_hot)
      - 1.78 MHz (missed, ss_wcs_hot)
    * - width, height (stretch)
      - ≤ 150 µm each
      - 356.2 and 421.8 µm (missed)
+     - 356.2 and 421.8 µm (missed)
      - no layout
    * - startup_error
      - ≤ 0.5 %
-     - 0.00008 % (ff_bcs_cold)
+     - 0.00008 % (ss_wcs_hot)
+     - 0.00015 % (ff_bcs_cold)
      - 0.00018 % (ff_bcs_hot)
    * - settling_final
      - ≤ 0.5 %
-     - 0.0003 % (ss_wcs_hot)
+     - 0.00024 % (ff_bcs_hot)
+     - 0.00027 % (ss_wcs_hot)
      - 0.0001 % (ff_bcs_hot)
    * - settling_overshoot
      - ≤ 10 % of the step
-     - 0.025 % (ss_wcs_cold)
+     - 0.0250 % (ss_wcs_cold)
+     - 0.0249 % (ss_wcs_cold)
      - 0.19 % (ss_wcs_hot)
    * - settling_ringing
      - ≤ 1 extremum
      - 0
      - 0
+     - 0
    * - loop_return
      - ≤ 10 %
-     - 0.017 % (ff_bcs_hot)
+     - 0.017 % (ss_wcs_hot)
+     - 0.017 % (ss_wcs_hot)
      - 0.003 % (ff_bcs_hot)
    * - loop_answer_low, loop_answer_high
      - 0.8 to 1.2
-     - 0.974 to 1.004
+     - 0.9745 to 1.0038
+     - 0.9744 to 1.0037
      - 0.978 to 1.004
    * - gradient_hold, gradient_reference (tt)
      - ≤ 0.2 % and ≥ 0.2 %
-     - 0.0000005 % and 0.566 % (run of 067d8bf)
+     - 0.0000012 % and 0.566 % (units kept apart)
+     - 0.0000012 % and 0.566 %
      - not run
+   * - merge_exactness (tt)
+     - ≤ 0.001 %
+     - 0.00000094 %
+     - no row
+     - no row
 
 Extraction with parasitics = "rc" gives 2,829 resistors and 6,454 fF of wiring capacitance. The ripple figure falls from 0.56 % to 0.16 %, and the settling overshoot from 0.19 % to 0.025 % of the step, which points to the supply and wiring capacitance that the schematic lacks. No run separated the two.
 
-In the same run the fault q3_cascode_short failed spec:vce_max with 2.80 V and spec:supply_change with 5.62 %, both at ff_bcs_hot and both outside the bound at all five corners.
+In the merged run the fault q3_cascode_short failed spec:vce_max with 2.80 V and spec:supply_change with 5.62 %, both at ff_bcs_hot and both outside the bound at all five corners, as on the unmerged netlist. The fault q1_double_emitter failed spec:transfer_error with 49.99 % at ss_wcs_cold, and ``make check-lambda`` read λ = 2.
 
 The first extracted runs used the default reltol of 1e-3. At ff_bcs_cold the operating point at 3.0 V then stopped with Iz 1.1 % low, and the supply row read 1.24 %, while the next supply step came back to 20.0025 µA. A PMOS mirror gate left 2 mV off moves its current by about 2 %, so signoff/muldiv.toml sets reltol to 1e-4, with which the same op agrees with the sweep at no cost in time. KLU was tried on the whole extracted run as well. It lost the operating point in runs of every binding bench but transfer, so the default solver stays. A later run with noopiter, which skips the direct Newton iterations that never converged here, gave the same figures to four digits, except the start-up and settling residues below 0.0003 %, which moved in their second digit, and took 14 % less time (Run time).
 
@@ -446,11 +516,11 @@ The bandwidth stretch row is missed. The gates of the 240/6.4 µm mirror pairs o
 Known limits
 ------------
 
-- The Monte Carlo row is missed at 16 units a junction by design (4.46 % over 40 samples on the extracted netlist, against 5.0 % predicted), and so is the headroom line at K (see Follower at B).
+- The Monte Carlo row is missed at 16 units a junction by design (5.34 % over 40 samples and 4.95 % over 200 on the merged copy of the extracted netlist, against 5.0 % predicted), and so is the headroom line at K (see Follower at B).
 - The stretch rows on bandwidth (1.66 MHz at ss_wcs_hot after extraction) and on area (356.2 × 421.8 µm) are missed.
 - A 5 % step of Iu at (1, 1) µA first moves Iz the wrong way before it settles without overshoot, by 57 to 71 % of the step on the extracted netlist at the five corners (46 to 50 % on the schematic at tt, ss_wcs_cold and ff_bcs_hot), read from the settling waveforms of the runs above. The fixed sink SC at C is mirrored from Iu, so its step moves C through the VGS of the follower FC until the Q4 loop answers, and the 0.1 µA output mirror holds the excursion. No row judges this preshoot. Iu is fixed at 10 µA in the specification.
 - The vce bench covers VDD at three levels (3.0, 3.3 and 3.6 V), as said under Benches and rows.
-- The whole run needs rshunt = 1e12 and itl1 = 1000 for the fully shorted dummy HBTs, and reltol = 1e-4 on the extracted netlist (Results). Every operating point still goes through dynamic gmin stepping, about 4,700 Newton iterations and about 14 s a mismatch sample at tt, which is the whole of the mid bench.
+- The whole run needs rshunt = 1e12 and itl1 = 1000 for the fully shorted dummy HBTs, and reltol = 1e-4 on the extracted netlist (Results). Every operating point still goes through dynamic gmin stepping, also on the merged copy without the dummies. A mismatch sample at tt takes about 9 s on the merged copy and took 13 s on the unmerged netlist (Run time), which is the whole of the mid bench.
 - The bias and cascode groups have no end dummies, unlike the signal mirrors. Their currents set bias points and the servo and follower operating points, which the loops correct, and the Monte Carlo run covers their mismatch. The end devices of the ten-device sink SC may carry a different current from the inner ones, which no figure isolates.
 - tests/test_sizing_muldiv.py compares the sizing lines with an operating point of the schematic, not yet of the extracted netlist.
 - Magic gives the wires to the HBTs no resistance, so the star and the symmetric feeds of the array are not judged by any simulation yet. The own return check that will measure them is a later step (turlix:emitter_drop in signoff/pending).
@@ -458,90 +528,115 @@ Known limits
 Run time
 --------
 
-The table gives the core-minutes of each bench on the extracted netlist in a run on the sources of commit 8107d82 with noopiter added to the ngspice options, as committed after it (eight cores, 15.6 minutes in all), beside those of the schematic in a clean clone of commit cdb5ad6 run as CI runs it on two cores. Each time runs from the run folder's first file to its last, one ngspice thread a run, and the budget adds 25 %. The two faults took 118 s more, each with its own extraction and one bench at five corners. In .ci/run on a fresh clone of commit dec1495 with an empty HOME (eight cores, 17.4 minutes for the whole of CI), the four faults took 180 s: the two cascode faults, the Q1 double-emitter fault with its own extraction and the transfer bench at five corners, and the same fault's ``make check-lambda`` (doc/invariants.rst).
+The table gives the core-minutes of each muldiv bench in two whole runs of .ci/run on fresh clones with an empty HOME on eight cores: on the merged copy (commit 8811a77, 15.5 minutes for the whole of CI) and on the unmerged extracted netlist (commit d18db3c, 17.8 minutes). Each time runs from the run folder's first file to its last, one ngspice thread a run, and the budget adds 25 % to the merged figure. The schematic column is a clean clone of commit cdb5ad6 run as CI runs it on two cores. The merged copy takes 65.3 core-minutes against 84.8, 23 % less. The operating-point benches, settling and loopsign take about a third less, and start-up gains least (5 %). In the merged run the four faults took 166 s.
 
-Without noopiter the same benches took 110.7 core-minutes (run of commit c1bb964), because every operating point first spent its 1000 direct iterations before gmin stepping. The extracted netlist costs 2.4 times the schematic. From these figures the benches alone were expected to take about 48 minutes on a two-core machine. Measured later, the whole .ci/run on a fresh clone of commit 9217bb3, with the gradient bench and the row-major cell, took 43.5 minutes pinned to two cores (taskset -c 0,1): 36.0 minutes of muldiv benches, 4.9 minutes of its four faults and the rest for the tests, the builds, the own checks and the primitives. On this eight-core machine the whole of .ci/run on commit 9f17b11 took 15.0 minutes. With the own layout measurements, the unit substrate ties and the gradient bench's single session, the whole .ci/run on a fresh clone of commit 15f398f took 45.3 minutes pinned to two cores: 37.3 minutes of muldiv benches and 4.6 minutes of its four faults. The table at full size comes with the 900-unit block.
+Earlier runs on the unmerged netlist: without noopiter the benches took 110.7 core-minutes (run of commit c1bb964), because every operating point first spent its 1000 direct iterations before gmin stepping. The whole .ci/run on a fresh clone of commit 9217bb3 took 43.5 minutes pinned to two cores (taskset -c 0,1), and on commit 15f398f, with the own layout measurements, the unit substrate ties and the gradient bench's single session, 45.3 minutes: 37.3 minutes of muldiv benches and 4.6 minutes of its four faults. The table at full size comes with the 900-unit block.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - runs
-     - core-minutes, extracted
+     - core-minutes, merged copy
      - longest run (min)
      - budget with 25 % (core-minutes)
+     - core-minutes, unmerged extracted
      - core-minutes, schematic
    * - transfer
      - 5
-     - 3.0
-     - 1.2
-     - 3.8
+     - 1.6
+     - 0.6
+     - 2.0
+     - 2.3
      - 0.9
    * - drift
      - 5
-     - 1.9
+     - 1.7
      - 0.4
-     - 2.4
+     - 2.1
+     - 1.8
      - 1.2
    * - supply
      - 5
-     - 2.7
-     - 1.0
-     - 3.4
+     - 1.8
+     - 0.6
+     - 2.2
+     - 2.2
      - 1.2
    * - ripple
      - 5
-     - 8.0
-     - 1.8
-     - 10.0
+     - 6.1
+     - 1.3
+     - 7.6
+     - 7.3
      - 2.5
    * - mid
      - 40
-     - 9.5
-     - 0.3
-     - 11.9
+     - 5.8
+     - 0.2
+     - 7.2
+     - 8.9
      - 4.7
    * - vce
      - 5
-     - 5.3
-     - 1.6
-     - 6.6
+     - 3.1
+     - 0.8
+     - 3.9
+     - 4.0
      - 2.2
    * - isupply
      - 5
-     - 1.0
-     - 0.3
-     - 1.2
+     - 0.7
+     - 0.2
+     - 0.9
+     - 0.7
      - 0.5
    * - ac
      - 5
-     - 1.1
-     - 0.3
-     - 1.4
+     - 0.8
+     - 0.2
+     - 1.0
+     - 0.8
      - 0.6
    * - startup
      - 5
-     - 18.9
-     - 4.1
-     - 23.6
+     - 13.5
+     - 2.8
+     - 16.9
+     - 14.2
      - 5.5
    * - settling
      - 5
-     - 28.1
-     - 6.9
-     - 35.1
+     - 18.3
+     - 3.9
+     - 22.9
+     - 26.4
      - 12.3
    * - loopsign
      - 5
-     - 15.7
-     - 3.6
-     - 19.6
+     - 10.6
+     - 2.3
+     - 13.2
+     - 15.3
      - 7.3
+   * - gradient
+     - 1
+     - 1.0
+     - 1.0
+     - 1.2
+     - 0.9
+     - not run
+   * - exactness
+     - 1
+     - 0.4
+     - 0.4
+     - 0.5
+     - no bench
+     - not run
    * - all
-     - 90
-     - 95.2
+     - 92
+     - 65.3
      - 
-     - 119.0
-     - 39.0
-
-The gradient bench, added after that run, took 0.8 to 0.9 core-minutes in one run at tt (runs of 9f17b11 and 067d8bf), and the row-major cell's drc, lvs and pex run beside muldiv's.
+     - 81.7
+     - 84.8
+     - 39.0 (without gradient)

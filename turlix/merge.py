@@ -232,8 +232,7 @@ def merge(text, draws=KIT_DRAWS, junctions_of=None, outside_of=None):
             if key not in groups:
                 junction = junctions[whole_nets]
                 index = 1 + sum(1 for item in groups.values() if item.junction == junction)
-                item = Merged(f"Xmerged_{junction}_{index}", junction, unit.nets, unit.model,
-                              {key: value for key, value in unit.params.items()})
+                item = Merged(f"Xmerged_{junction}_{index}", junction, unit.nets, unit.model, dict(unit.params))
                 groups[key] = item
                 result.merged.append(item)
                 plan.append((first, last, item))
