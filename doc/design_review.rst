@@ -44,7 +44,7 @@ Serious findings
      - The CI budget did not close at full size.
      - serious
      - Every bench timed at full size and kept as a table, ring and pitch faults on the 16-unit primitive, fault builds that remake only what they touch.
-     - The two hbt_array faults are planted on the 16-unit primitive and remake only its GDS. The muldiv faults remake only the muldiv GDS, and the Q1 double-emitter fault also its netlist, which it simulates in the transfer bench alone. doc/muldiv.rst keeps the minutes of every muldiv bench at 16 units a junction, on the schematic and on the extracted netlist. The whole .ci/run on a fresh clone of commit 15f398f, pinned to two cores with taskset -c 0,1, took 45.3 minutes, so the budget closes at 16 units a junction. The ledger at full size comes with the 900-unit block (turlix:minutes in signoff/pending).
+     - The two hbt_array faults are planted on the 16-unit primitive and remake only its GDS. The muldiv faults remake only the muldiv GDS, and the Q1 double-emitter fault also its netlist, which it simulates in the transfer bench alone. doc/muldiv.rst keeps the minutes of every muldiv bench at 16 units a junction, on the schematic and on the extracted netlist. The whole .ci/run on a fresh clone of commit 15f398f, pinned to two cores with taskset -c 0,1, took 45.3 minutes, and with the benches on the merged copy (commit e62a7c0) 36.4 minutes, so the budget closes at 16 units a junction. The ledger at full size comes with the 900-unit block (turlix:minutes in signoff/pending).
    * - 7
      - npn13G2.bR allows at most 4,000 emitters in a chip, so 1,000 units a junction with dummies fails DRC.
      - serious

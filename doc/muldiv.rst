@@ -528,7 +528,7 @@ Known limits
 Run time
 --------
 
-The table gives the core-minutes of each muldiv bench in two whole runs of .ci/run on fresh clones with an empty HOME on eight cores: on the merged copy (commit 8811a77, 15.5 minutes for the whole of CI) and on the unmerged extracted netlist (commit d18db3c, 17.8 minutes). Each time runs from the run folder's first file to its last, one ngspice thread a run, and the budget adds 25 % to the merged figure. The schematic column is a clean clone of commit cdb5ad6 run as CI runs it on two cores. The merged copy takes 65.3 core-minutes against 84.8, 23 % less. The operating-point benches, settling and loopsign take about a third less, and start-up gains least (5 %). In the merged run the four faults took 166 s.
+The table gives the core-minutes of each muldiv bench in two whole runs of .ci/run on fresh clones with an empty HOME on eight cores: on the merged copy (commit 8811a77, 15.5 minutes for the whole of CI) and on the unmerged extracted netlist (commit d18db3c, 17.8 minutes). Each time runs from the run folder's first file to its last, one ngspice thread a run, and the budget adds 25 % to the merged figure. The schematic column is a clean clone of commit cdb5ad6 run as CI runs it on two cores. The merged copy takes 65.3 core-minutes against 84.8, 23 % less. The operating-point benches, settling and loopsign take about a third less, and start-up gains least (5 %). In the merged run the four faults took 166 s. Pinned to two cores (taskset -c 0,1), the whole .ci/run on a fresh clone of commit e62a7c0 took 36.4 minutes: 28.4 minutes of muldiv benches on the merged copy and 4.5 minutes of its four faults.
 
 Earlier runs on the unmerged netlist: without noopiter the benches took 110.7 core-minutes (run of commit c1bb964), because every operating point first spent its 1000 direct iterations before gmin stepping. The whole .ci/run on a fresh clone of commit 9217bb3 took 43.5 minutes pinned to two cores (taskset -c 0,1), and on commit 15f398f, with the own layout measurements, the unit substrate ties and the gradient bench's single session, 45.3 minutes: 37.3 minutes of muldiv benches and 4.6 minutes of its four faults. The table at full size comes with the 900-unit block.
 
