@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from turlix.bench import dc
+from turlix.bench import dc, wrdata
 
 GRID = dc.GRID
 
@@ -283,6 +283,24 @@ def test_read_table_garbled(tmp_path, line, message):
     path.write_text("\n".join(text) + "\n")
     with pytest.raises(dc.BenchError, match=message):
         dc.read_table(path)
+
+
+@pytest.mark.parametrize("rows, message", [
+    (["2e-05", "2.1e-05"], "not one positive"),
+    (["0"], "not one positive"),
+    (["-2e-05"], "not one positive"),
+])
+def test_one_positive_value(tmp_path, rows, message):
+    path = tmp_path / "iz.dat"
+    path.write_text(" i(vz)\n 2e-05\n")
+    assert wrdata.one_positive(path, "i(vz)") == 2e-05
+    path.write_text(" i(vz)\n" + "".join(f" {row}\n" for row in rows))
+    with pytest.raises(wrdata.BenchError, match=message):
+        wrdata.one_positive(path, "i(vz)")
+    with pytest.raises(wrdata.BenchError, match="no column"):
+        wrdata.one_positive(path, "i(vx)")
+    with pytest.raises(wrdata.BenchError, match="missing"):
+        wrdata.one_positive(tmp_path / "none.dat", "i(vz)")
 
 
 def test_main_prints_the_figure(tmp_path, capsys):

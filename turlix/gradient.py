@@ -10,10 +10,10 @@ import re
 import sys
 import time
 
-from turlix import netlist, reference
+from turlix import merge, netlist, reference
 from turlix.bench import loopsign
 from turlix.bench.dc import MID, UNIT
-from turlix.bench.wrdata import BenchError, column, read_table
+from turlix.bench.wrdata import BenchError, one_positive
 from turlix.devices import thermal_voltage
 from turlix.rules import centroid, loop_rule
 
@@ -140,11 +140,9 @@ def subckt_span(lines, name):
 
 def hbt_line(words):
     """Name, four nets, model and parameters of an X line of the kit's npn13G2, else None."""
-    if not words or words[0][0].lower() != "x":
+    if not merge.is_kit_hbt(words):
         return None
     positional = [word for word in words if "=" not in word]
-    if positional[-1].lower() != HBT_MODEL:
-        return None
     if len(positional) != 6:
         raise GradientError(f"an {HBT_MODEL} line needs four nets: {' '.join(words)!r}")
     return positional[0], positional[1:5], positional[5], [word for word in words if "=" in word]
@@ -240,12 +238,9 @@ def deck_lines(header, cells, cell, sources):
 
 def read_iz(path):
     try:
-        values = column(read_table(path), "i(vz)")
+        return one_positive(path, "i(vz)")
     except BenchError as error:
         raise GradientError(str(error)) from None
-    if len(values) != 1 or values[0] <= 0:
-        raise GradientError(f"{path}: Iz is {values}, not one positive value")
-    return values[0]
 
 
 def operating_points(directory, header, cells_text, cell, sources):

@@ -157,6 +157,12 @@ def unit_line(item, draws):
     return " ".join(words) + "\n"
 
 
+def is_kit_hbt(words):
+    """Whether a statement's words are an X line of the kit's npn13G2."""
+    positional = [word for word in words if "=" not in word]
+    return bool(words) and words[0][0].lower() == "x" and positional[-1].lower() == KIT_HBT
+
+
 def draws_off_line(raw, unit):
     """A unit's line as written, with the kit's draw of its area switched off."""
     if "mm_ok" in unit.params:
@@ -212,8 +218,7 @@ def merge(text, draws=KIT_DRAWS, junctions_of=None, outside_of=None):
         if words[0].lower() in names:
             raise MergeError(f"{where}: instance {words[0]} is named twice")
         names.add(words[0].lower())
-        positional = [word for word in words if "=" not in word]
-        if card[0] != "x" or positional[-1].lower() != KIT_HBT:
+        if not is_kit_hbt(words):
             plan.append((first, last, None))
             continue
 
@@ -272,8 +277,7 @@ def draws_off(text):
     for first, last, joined in found:
         raw = "".join(lines[first:last + 1])
         words = joined.split() if joined else []
-        positional = [word for word in words if "=" not in word]
-        if words and words[0][0].lower() == "x" and positional[-1].lower() == KIT_HBT:
+        if is_kit_hbt(words):
             raw = draws_off_line(raw, read_unit(words, f"line {first + 1}"))
         out.append(raw)
     return "".join(out)

@@ -1,12 +1,10 @@
 """Mid-scale Iz of the merged copy against the unmerged extracted netlist."""
 
-import os
-import pathlib
 import sys
 
 from turlix import merge
 from turlix.bench import loopsign, merged, spice
-from turlix.bench.wrdata import BenchError as TableError, column, read_table
+from turlix.bench.wrdata import BenchError as TableError, one_positive
 
 SUBCKT = "muldiv"
 MID = (20e-6, 10e-6)
@@ -43,12 +41,9 @@ def output_current(directory, title, header, cells_text):
     deck.write_text("\n".join(deck_lines(title, header.resolve(), "cells.spice")) + "\n")
     try:
         spice.run(deck)
-        values = column(read_table(directory / "iz.dat"), "i(vz)")
+        return one_positive(directory / "iz.dat", "i(vz)")
     except (spice.SimulationError, TableError) as error:
         raise merged.BenchError(str(error)) from None
-    if len(values) != 1 or not values[0] > 0:
-        raise merged.BenchError(f"{directory / 'iz.dat'}: Iz is {values}, not one positive value")
-    return values[0]
 
 
 def difference_pct(merged_iz, unmerged_iz):

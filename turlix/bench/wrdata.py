@@ -38,3 +38,11 @@ def column(table, name):
     if name not in table:
         raise BenchError(f"no column {name} (columns: {' '.join(table)})")
     return table[name]
+
+
+def one_positive(path, name):
+    """The one positive value of a column, as an op writes it."""
+    values = column(read_table(path), name)
+    if len(values) != 1 or values[0] <= 0:
+        raise BenchError(f"{path}: {name} is {values}, not one positive value")
+    return values[0]
