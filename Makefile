@@ -19,7 +19,7 @@ GDS = $(CELLS:%=build/gds/%.gds)
 INSTALLED = build/installed.stamp
 
 .PHONY: all spice lvs-views gds sizing test lock check-guard klayout-lvs check-lambda check-centroid \
-	check-latchup check-wide-metal check-returns gradient-inputs reference-table merge-study signoff clean
+	check-latchup check-wide-metal check-returns gradient-inputs reference-table merge-study ledger signoff clean
 
 all: spice lvs-views gds sizing
 
@@ -116,6 +116,10 @@ CORNERS = tt ss_wcs_cold ss_wcs_hot ff_bcs_cold ff_bcs_hot
 reference-table: build/lvs/muldiv/match
 	$(PYTHON) -m turlix.reference muldiv build/lvs/muldiv/muldiv_extracted.cir -o build/muldiv/reference.rst \
 	    $(foreach corner,$(CORNERS),--transfer $(corner)=build/signoff/muldiv/spec/transfer/$(corner)/transfer.dat)
+
+# CPU-minutes of the last run of .ci/run, from its step times and signoff's run folders
+ledger:
+	$(PYTHON) -m turlix.ledger build/ci/steps.tsv -o build/ci/ledger.rst
 
 # 200 mismatch samples of the mid bench on the merged copy, then the same headers on the
 # unmerged netlist and with the HBT draws off in both copies; run once, outside CI

@@ -9,6 +9,7 @@ import sys
 from turlix import netlist
 from turlix.bench.dc import FULL_SCALE, GRID, UNIT, check_current, grid_level
 from turlix.bench.wrdata import BenchError, column, read_table
+from turlix.rst import simple_table
 from turlix.rules import area_factor
 
 # the collector current that each muldiv junction carries, as the transfer bench names it
@@ -107,13 +108,7 @@ def residual_table(runs):
             rows.append([f"{x * 1e6:g}", f"{y * 1e6:g}", f"{predicted * 1e6:.4g}"]
                         + [f"{runs[title][(x, y)][2]:+.4f}" for title in titles])
     worst = ["worst", "", ""] + [f"{max(abs(r[2]) for r in runs[title].values()):.4f}" for title in titles]
-    widths = [max(len(row[k]) for row in [header, worst] + rows) for k in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-
-    def line(row):
-        return "  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip()
-
-    return "\n".join([rule, line(header), rule] + [line(row) for row in rows + [worst]] + [rule])
+    return simple_table(header, rows + [worst])
 
 
 def main(argv=None):
