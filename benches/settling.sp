@@ -4,8 +4,9 @@ settling: 5 % input steps of muldiv at the compensation pairs
 * currents, so it is the reference for the final value. turlix.bench.transient judges the waves.
 * The record of each pair is set by its slowest case at the slowest corner, so that a response
 * that has not settled by the end fails on its final value. At (1, 1) uA the output mirror pole
-* is slow, and Iz came within 1 % of the step 16.5 us after it (ff_bcs_hot), so that pair runs
-* to 40 us. The other pairs came within 1 % of the step in 2.4 us and run to 10 us.
+* is slow, and on the extracted netlist Iz stayed within 0.5 % of the step from 20.9 us after it
+* (ff_bcs_hot), so that pair runs to 30 us. The other pairs stayed within 0.5 % of the step from
+* 3.2 us after it and run to 6 us.
 .param vdd=3.3
 .param ix=1u iy=1u sx=1 sy=1 su=1
 
@@ -27,7 +28,7 @@ foreach input x y u
   reset
   op
   wrdata settling_1_1_{$input}_op.dat i(vz)
-  tran 20n 40u
+  tran 20n 30u
   wrdata settling_1_1_{$input}.dat i(vz)
   alterparam s$input = 1
 end
@@ -39,7 +40,7 @@ foreach input x y u
   reset
   op
   wrdata settling_20_20_{$input}_op.dat i(vz)
-  tran 10n 10u
+  tran 10n 6u
   wrdata settling_20_20_{$input}.dat i(vz)
   alterparam s$input = 1
 end
@@ -51,7 +52,7 @@ foreach input x y u
   reset
   op
   wrdata settling_20_1_{$input}_op.dat i(vz)
-  tran 10n 10u
+  tran 10n 6u
   wrdata settling_20_1_{$input}.dat i(vz)
   alterparam s$input = 1
 end

@@ -6,8 +6,9 @@ startup: power-up of muldiv from VDD = 0 at the four corners of the input grid
 * end of the ramp are written out, and turlix.bench.transient compares them. A loop left off
 * pins its node (K, Y or U) at VDD or on its cascode source, and the post fails the run on
 * that, also where the op has found the same latched state.
-* The slowest point is (1, 1) uA, where the 0.1 uA output mirror charges its gate slowly. It
-* came within 0.5 % of the op 52 us after the start (ss_wcs_cold), so the run lasts 100 us.
+* The slowest point is (1, 1) uA, where the 0.1 uA output mirror charges its gate slowly. On the
+* extracted netlist it stayed within 0.05 % of the op from 55 us after the start (ss_wcs_cold),
+* so that run lasts 80 us. The other points stayed within 0.05 % from 14.3 us and run to 30 us.
 .param vdd=3.3
 .param ix=1u iy=1u
 
@@ -33,7 +34,7 @@ alterparam iy = 1u
 reset
 op
 wrdata startup_1_1_op.dat i(vz) v(vdd) v(xdut.k) v(xdut.y) v(xdut.u) v(xdut.kc) v(xdut.yc) v(xdut.uc)
-tran 20n 100u
+tran 20n 80u
 wrdata startup_1_1.dat i(vz) v(vdd) v(xdut.k) v(xdut.y) v(xdut.u) v(xdut.kc) v(xdut.yc) v(xdut.uc)
 
 alterparam ix = 1u
@@ -41,7 +42,7 @@ alterparam iy = 20u
 reset
 op
 wrdata startup_1_20_op.dat i(vz) v(vdd) v(xdut.k) v(xdut.y) v(xdut.u) v(xdut.kc) v(xdut.yc) v(xdut.uc)
-tran 20n 100u
+tran 20n 30u
 wrdata startup_1_20.dat i(vz) v(vdd) v(xdut.k) v(xdut.y) v(xdut.u) v(xdut.kc) v(xdut.yc) v(xdut.uc)
 
 alterparam ix = 20u
@@ -49,7 +50,7 @@ alterparam iy = 1u
 reset
 op
 wrdata startup_20_1_op.dat i(vz) v(vdd) v(xdut.k) v(xdut.y) v(xdut.u) v(xdut.kc) v(xdut.yc) v(xdut.uc)
-tran 20n 100u
+tran 20n 30u
 wrdata startup_20_1.dat i(vz) v(vdd) v(xdut.k) v(xdut.y) v(xdut.u) v(xdut.kc) v(xdut.yc) v(xdut.uc)
 
 alterparam ix = 20u
@@ -57,7 +58,7 @@ alterparam iy = 20u
 reset
 op
 wrdata startup_20_20_op.dat i(vz) v(vdd) v(xdut.k) v(xdut.y) v(xdut.u) v(xdut.kc) v(xdut.yc) v(xdut.uc)
-tran 20n 100u
+tran 20n 30u
 wrdata startup_20_20.dat i(vz) v(vdd) v(xdut.k) v(xdut.y) v(xdut.u) v(xdut.kc) v(xdut.yc) v(xdut.uc)
 .endc
 .end

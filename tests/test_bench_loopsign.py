@@ -255,3 +255,23 @@ def test_command_without_muldiv_fails(tmp_path):
     assert result.returncode != 0
     assert "no .subckt muldiv" in result.stderr
     assert " = " not in result.stdout
+
+
+# kick length at each pair
+
+@pytest.mark.parametrize("ix, iy, width", [
+    (1e-6, 1e-6, 15e-6),          # Iz 0.1 uA
+    (1e-6, 9.99e-6, 15e-6),       # just under 1 uA
+    (1e-6, 10e-6, 5e-6),          # Iz 1 uA
+    (20e-6, 1e-6, 5e-6),
+    (20e-6, 10e-6, 5e-6),
+])
+def test_kick_width_follows_the_output_current(ix, iy, width):
+    timing = loopsign.kick_timing(ix, iy)
+    assert timing.width == pytest.approx(width)
+    assert timing.stop == pytest.approx(1e-6 + 10e-9 + width + 10e-9 + 4e-6)
+
+
+def test_every_pair_has_its_kick_width():
+    widths = [loopsign.kick_timing(ix, iy).width for ix, iy in loopsign.PAIRS]
+    assert widths == [pytest.approx(5e-6), pytest.approx(5e-6), pytest.approx(15e-6)]

@@ -11,6 +11,9 @@ from turlix.bench import merged, spice
 SUBCKT = "muldiv"
 IU = 10e-6
 PAIRS = [(20e-6, 10e-6), (20e-6, 1e-6), (1e-6, 1e-6)]
+# Iz follows a kick at Iz = 0.1 uA only after the output mirror has settled (Timing.width);
+# at the other pairs it stayed within 2 % of its kicked value from 1.9 us into the kick at worst
+SHORT_WIDTH = 5e-6
 KICK_SHARE = 0.01
 # node under test and the input current that flows into it
 NODES = {"K": "ix", "Y": "iy", "U": "iu"}
@@ -292,15 +295,21 @@ def worst(kicks):
     return residual, low, high, step
 
 
+def kick_timing(ix, iy):
+    """The long kick where Iz is below 1 uA, the short one elsewhere."""
+    return Timing() if ix * iy / IU < 1e-6 else Timing(width=SHORT_WIDTH)
+
+
 def kick_all(directory, header, netlist):
     kicks = []
     for ix, iy in PAIRS:
         currents = {"ix": ix, "iy": iy, "iu": IU}
+        timing = kick_timing(ix, iy)
         for node, source in NODES.items():
             run = directory / f"{node.lower()}_ix{ix * 1e6:g}u_iy{iy * 1e6:g}u"
             amplitude = KICK_SHARE * currents[source]
             response, [(rest, kicked)] = kick_node(run, header, netlist, SUBCKT, node, bench_lines(ix, iy),
-                                                   amplitude, outputs=["i(vz)"])
+                                                   amplitude, timing, outputs=["i(vz)"])
             kick = Kick(node, ix, iy, response, answer(rest, kicked, node, ix, iy))
             print(f"{node} at Ix {ix * 1e6:g} uA, Iy {iy * 1e6:g} uA: kick {amplitude * 1e9:.4g} nA, "
                   f"step {response.step_v * 1e3:.4g} mV, peak {response.peak_v * 1e3:.4g} mV, "
