@@ -369,9 +369,11 @@ def test_unit_count_that_does_not_tile_fails(units):
         sizing.candidate(units)
 
 
-def test_simulation_time_meets_its_two_timed_points():
-    assert sizing.candidate(400).sample_seconds == pytest.approx(2.3, rel=1e-9)
-    assert sizing.candidate(900).sample_seconds == pytest.approx(12.8, rel=1e-9)
+def test_monte_carlo_time_does_not_follow_the_unit_count():
+    report = sizing.muldiv_report()
+    assert "took 7.3 s with m = 16 and 7.5 s with m = 900" in report
+    assert "40 samples take about 5 CPU-minutes" in report
+    assert "Monte Carlo, 40 samples" not in report
 
 
 # command line

@@ -715,8 +715,9 @@ RETURN_ERROR_SHARE = 0.1
 SAMPLES = 40
 SIGNAL_MIRROR_COUNT = 4
 
-# ten Monte Carlo samples of the loop with ideal sources, default solver, one thread (architecture)
-TIMED_SAMPLES = ((1764, 2.3), (3844, 12.8))   # emitters with dummies, seconds a sample
+# CPU seconds of one mismatch sample of the mid bench on the merged copy of the extracted
+# muldiv, mean of seeds 1 to 5, with the junctions at m = 16 as extracted and at m = 900
+MERGED_SAMPLE_SECONDS = {16: 7.3, 900: 7.5}
 
 
 def regularized_gamma_upper(a, x):
@@ -786,12 +787,6 @@ class Candidate:
     def side(self):
         return self.sites * UNIT_PITCH
 
-    @property
-    def sample_seconds(self):
-        (small, small_time), (large, large_time) = TIMED_SAMPLES
-        power = math.log(large_time / small_time) / math.log(large / small)
-        return small_time * (self.emitters / small) ** power
-
 
 def candidate(units):
     from designs import muldiv as loop
@@ -832,14 +827,14 @@ def _where(point):
 def unit_table():
     lines = [
         "| units a junction | array sites | emitters | HBT sigma (%) | mirror sigma (%) | true sigma (%) "
-        "| P(40-sample estimate > 1 %) | array side (um) | array area (mm2) | Monte Carlo, 40 samples (s) |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "| P(40-sample estimate > 1 %) | array side (um) | array area (mm2) |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     for found in candidates():
         lines.append(
             f"| {found.units} | {found.sites} x {found.sites} | {found.emitters} | {found.hbt_sigma * 100:.2f}"
             f" | {found.mirror_sigma * 100:.2f} | {found.sigma * 100:.2f} | {found.above_limit:.3g}"
-            f" | {found.side:.0f} | {found.side ** 2 * 1e-6:.3f} | {SAMPLES * found.sample_seconds:.3g} |")
+            f" | {found.side:.0f} | {found.side ** 2 * 1e-6:.3f} |")
     return lines
 
 
@@ -980,9 +975,14 @@ def muldiv_report():
         "mirror_p_1to1. The probability that the 40-sample estimate reads above 1 % is taken from the "
         "chi-square distribution with 39 degrees of freedom. Every unit count that the common-centroid placer "
         f"tiles inside the {EMITTER_LIMIT:,} emitters of npn13G2.bR is listed, and {largest.units} is the largest. "
-        "The array side counts the dummy ring at a 7.1 um pitch. Simulation time is scaled as a power of the "
-        "emitter count from ten-sample runs of the loop with ideal sources (2.3 s a sample at 400 units, 12.8 s "
-        "at 900, default solver), so it is an extrapolation below 400 units and leaves out ngspice start-up.",
+        "The array side counts the dummy ring at a 7.1 um pitch.",
+        "",
+        "The Monte Carlo run takes the same time at every unit count, because the benches run on a merged copy "
+        "of the extracted netlist in which each junction is one kit instance with m = N. A mismatch sample of the "
+        f"mid bench took {MERGED_SAMPLE_SECONDS[16]:g} s with m = 16 and {MERGED_SAMPLE_SECONDS[900]:g} s with "
+        f"m = 900 in the same copy, so {SAMPLES} samples take about "
+        f"{SAMPLES * max(MERGED_SAMPLE_SECONDS.values()) / 60:.0f} CPU-minutes. The unmerged netlist at 900 units "
+        "took 763 s a sample, and no count is simulated that way.",
         "",
         *unit_table(),
         "",
