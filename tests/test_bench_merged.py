@@ -98,6 +98,8 @@ def test_deck_runs_on_the_copy_at_the_corners_supply(run_folder, capsys):
     run = run_folder / "run"
     assert (run / merged.MERGED_NAME).read_text() == CELLS
     assert (run / "run.log").is_file()
+    # the command's own CPU time, ngspice included, for make ledger
+    assert float((run / "cpu.txt").read_text()) > 0
 
 
 def test_post_output_is_printed_and_its_failure_fails(run_folder, capsys):
@@ -110,6 +112,7 @@ def test_post_output_is_printed_and_its_failure_fails(run_folder, capsys):
 def test_simulation_error_fails(run_folder, capsys):
     (run_folder / "deck.sp").write_text(DECK.replace("xdut vdd 0 out divider", "xdut vdd 0 out nothing"))
     assert merged.main([str(run_folder / "deck.sp")]) == 1
+    assert not (run_folder / "run" / "cpu.txt").exists()
 
 
 def test_missing_environment_fails(run_folder, monkeypatch, capsys):

@@ -1,9 +1,12 @@
 import os
 import pathlib
+import subprocess
+import sys
 
 import pytest
 
 from turlix import ledger
+from turlix.bench import spice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 START = 1_800_000_000
@@ -168,3 +171,36 @@ def test_run_folder_without_log_fails(run):
     (root / "muldiv/spec/ripple/tt").mkdir(parents=True)
     with pytest.raises(ledger.LedgerError, match="holds no tool log"):
         ledger.read(steps, root)
+
+
+# CPU records of the bench commands
+
+def test_recorded_cpu_counts_in_place_of_the_span(run):
+    steps, root = run
+    tt = root / "muldiv/spec/transfer/tt"
+    (tt / "cpu.txt").write_text("42.5\n")
+    fault_run = root / "muldiv/faults/q3_cascode_short_vce/run/spec/vce/tt"
+    (fault_run / "cpu.txt").write_text("7\n")
+    muldiv = ledger.read(steps, root).runs[0]
+    transfer = next(bench for bench in muldiv.benches if bench.name == "transfer")
+    assert transfer.corners["tt"].total == pytest.approx(42.5)
+    assert transfer.corners["ss_wcs_cold"].total == pytest.approx(90)
+    faults = {item.name: item.total for item in muldiv.faults}
+    assert faults["q3_cascode_short_vce"] == pytest.approx(24 + 7 + 80)
+
+
+@pytest.mark.parametrize("text", ["", "fast", "-3", "nan"])
+def test_garbled_cpu_record_fails(run, text):
+    steps, root = run
+    (root / "muldiv/spec/transfer/tt/cpu.txt").write_text(text)
+    with pytest.raises(ledger.LedgerError, match="not CPU seconds"):
+        ledger.read(steps, root)
+
+
+def test_cpu_record_against_a_child_that_burns_cpu(tmp_path):
+    burn = "import time\nend = time.process_time() + 0.4\nwhile time.process_time() < end:\n    pass\n"
+    before = spice.record_cpu(tmp_path)
+    subprocess.run([sys.executable, "-c", burn], check=True)
+    after = spice.record_cpu(tmp_path)
+    assert 0.35 < after - before < 1.0
+    assert float((tmp_path / "cpu.txt").read_text()) == pytest.approx(after, abs=1e-3)

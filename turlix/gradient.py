@@ -11,7 +11,7 @@ import sys
 import time
 
 from turlix import merge, netlist, reference
-from turlix.bench import loopsign
+from turlix.bench import loopsign, spice
 from turlix.bench.dc import MID, UNIT
 from turlix.bench.wrdata import BenchError, one_positive
 from turlix.devices import thermal_voltage
@@ -351,6 +351,7 @@ def main(argv=None):
         print(f"gradient: {error}", file=sys.stderr)
         return 1
     print(f"gradient: 4 operating points in {time.monotonic() - started:.0f} s", file=sys.stderr)
+    spice.record_cpu(directory)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

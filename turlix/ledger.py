@@ -1,4 +1,4 @@
-"""CPU-minutes of one run of .ci/run, from the times of its steps and the logs of signoff's runs."""
+"""CPU-minutes of one run of .ci/run, from the times of its steps and the run folders of signoff."""
 
 import argparse
 import dataclasses
@@ -7,6 +7,7 @@ import re
 import sys
 import tomllib
 
+from turlix.bench import spice
 from turlix.rst import simple_table
 
 # 60 minutes on two cores, less 20 %
@@ -77,15 +78,31 @@ def span(command_file):
     return seconds
 
 
+def recorded_cpu(path):
+    text = path.read_text().strip()
+    try:
+        seconds = float(text)
+    except ValueError:
+        raise LedgerError(f"{path} holds {text!r}, not CPU seconds") from None
+    if not seconds >= 0:
+        raise LedgerError(f"{path} holds {text!r}, not CPU seconds")
+    return seconds
+
+
 def tool_runs(folder):
-    """The span of every tool run under folder. A fault's own signoff run (run.log beside a
-    run/ folder) is counted by the runs inside it, which may overlap in time."""
+    """The CPU seconds of every tool run under folder: what a bench command recorded in its
+    run folder, and for any other tool the span of its log. A fault's own signoff run (run.log
+    beside a run/ folder) is counted by the runs inside it, which may overlap in time."""
     folder = pathlib.Path(folder)
     if not folder.is_dir():
         return []
-    seconds = []
+    records = sorted(folder.rglob(spice.CPU_RECORD))
+    seconds = [recorded_cpu(path) for path in records]
+    recorded = {path.parent for path in records}
     for command_file in sorted(folder.rglob("*.log.cmd")):
         if command_file.name == "run.log.cmd" and (command_file.parent / "run").is_dir():
+            continue
+        if recorded & {command_file.parent, *command_file.parents}:
             continue
         seconds.append(span(command_file))
     return seconds

@@ -64,6 +64,7 @@ def main():
         print(f"exactness: {error}", file=sys.stderr)
         return 1
     difference = difference_pct(joined, plain)
+    spice.record_cpu(directory)
     print(f"Iz {joined * 1e6:.9f} uA merged ({len(copy.merged)} instances), {plain * 1e6:.9f} uA unmerged, "
           f"merged - unmerged {difference:+.3e} % of Iz", file=sys.stderr)
     print(f"error_pct = {abs(difference):.3e}")

@@ -336,6 +336,7 @@ def main():
         print(f"loopsign: {error}", file=sys.stderr)
         return 1
     print(f"loopsign: {len(kicks)} kicks in {time.monotonic() - started:.0f} s", file=sys.stderr)
+    spice.record_cpu(directory)
 
     for node in NODES:
         residual, low, high, step = worst([k for k in kicks if k.node == node])

@@ -125,6 +125,7 @@ def main(argv=None):
               f"{len(result.dummies)} dummies left out", file=sys.stderr)
         if args.post:
             run_post(args.post, directory)
+        spice.record_cpu(directory)
     except BenchError as error:
         print(f"merged bench: {error}", file=sys.stderr)
         return 1

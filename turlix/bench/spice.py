@@ -1,5 +1,7 @@
 import os
+import pathlib
 import re
+import resource
 import subprocess
 
 # warnings that gmin or source stepping recovers from are left to the figures
@@ -7,8 +9,22 @@ FAILURES = re.compile(r"^\s*error\b|abort|interrupted|too small|no such vector|c
                       re.IGNORECASE)
 
 
+# the CPU time of a bench command, which make ledger reads from its run folder
+CPU_RECORD = "cpu.txt"
+
+
 class SimulationError(Exception):
     pass
+
+
+def record_cpu(directory):
+    """CPU seconds of this process and of every child that it waited for, ngspice and posts included."""
+    seconds = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        seconds += usage.ru_utime + usage.ru_stime
+    (pathlib.Path(directory) / CPU_RECORD).write_text(f"{seconds:.3f}\n")
+    return seconds
 
 
 def run(deck, log_name="deck.log"):
