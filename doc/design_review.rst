@@ -44,7 +44,7 @@ Serious findings
      - The CI budget did not close at full size.
      - serious
      - Every bench timed at full size and kept as a table, ring and pitch faults on the 16-unit primitive, fault builds that remake only what they touch.
-     - The two hbt_array faults are planted on the 16-unit primitive and remake only its GDS. The muldiv faults remake only the muldiv GDS, and the Q1 double-emitter fault also its netlist, which it simulates in the transfer bench alone. doc/muldiv.rst keeps the minutes of every muldiv bench at 16 units a junction, on the schematic and on the extracted netlist. The whole .ci/run on a fresh clone of commit 15f398f, pinned to two cores with taskset -c 0,1, took 45.3 minutes, and with the benches on the merged copy (commit e62a7c0) 36.4 minutes, so the budget closes at 16 units a junction. The ledger at full size comes with the 900-unit block (turlix:minutes in signoff/pending).
+     - The two hbt_array faults are planted on the 16-unit primitive and remake only its GDS. The muldiv faults remake only the muldiv GDS, and the Q1 double-emitter fault also its netlist, which it simulates in the transfer bench alone. The ledger of doc/run_time.rst gives the CPU-minutes of every step of .ci/run, every signoff check, every bench at each corner and every fault, from the CI run itself, and ``make ledger`` fails a run above 96 CPU-minutes. At 16 units a junction the whole .ci/run on a fresh clone of commit 2619d54 took 70.1 CPU-minutes and 36.7 minutes pinned to two cores. Its projection to 900 units reads about 169 CPU-minutes with "rc" extraction and 69 with "c", which does not yet converge in every run (turlix:minutes in signoff/pending).
    * - 7
      - npn13G2.bR allows at most 4,000 emitters in a chip, so 1,000 units a junction with dummies fails DRC.
      - serious
@@ -114,12 +114,12 @@ The plan to run every bench and the Monte Carlo on a merged copy of the extracte
      - The Budgets row on extraction at full size still kept every instance in the mismatch samples and compared every run with the unmerged netlist, which at 763 s a sample is 8.5 core-hours for 40 samples.
      - serious
      - Both sentences were struck from the plan. The mismatch samples run on the merged copy with the junction draw, and the comparison with the unmerged netlist is one nominal operating point.
-     - The mid bench runs its 40 samples on the merged copy (doc/muldiv.rst, Run time). The CPU-minute ledger is not built yet (turlix:minutes in signoff/pending).
+     - The mid bench runs its 40 samples on the merged copy, 5.3 CPU-minutes in the ledger run of doc/run_time.rst. A sample took 7.3 s with m = 16 and 7.5 s with m = 900 in the same copy, so build/muldiv/sizing.md gives one Monte Carlo time for every unit count.
    * - 11
      - The CI budget did not close. 108.7 CPU-minutes at 16 units a junction is above the 96 that 60 minutes on two cores less 20 % allows, and full size adds three extractions of 3,844 HBTs.
      - serious
      - A ledger of measured CPU-minutes with a ceiling of 96, "c" extraction with one "rc" bound outside CI, and the exactness check on a netlist that CI extracts anyway.
-     - The exactness check runs on the extracted 16-unit muldiv that the benches use. The ledger and the cuts are not built yet (turlix:minutes in signoff/pending).
+     - The ledger runs in every CI run (doc/run_time.rst), 70.1 CPU-minutes at 16 units a junction after the start-up, settling and loop-sign benches were shortened. "c" extraction moved no row by a tenth of its margin and ran the benches 1.9 times faster, but two runs did not converge on it, so CI keeps "rc" (doc/muldiv.rst, Extraction mode). The exactness check still runs on the extracted 16-unit muldiv that the benches use.
 
 .. list-table::
    :header-rows: 1

@@ -336,13 +336,13 @@ Every row of the specification is run by ``signoff run signoff/muldiv.toml`` on 
      - VDD current at Ix = Iy = 20 µA, and −3 dB frequency of Iz from Ix at mid-scale
      - supply_current, bandwidth (stretch)
    * - startup
-     - VDD ramped from 0 over 10 µs at the four grid corners, inputs drawn by sinks with compliance
+     - VDD ramped from 0 over 10 µs at the four grid corners, inputs drawn by sinks with compliance, for 80 µs at (1, 1) µA and 30 µs at the others
      - startup_error
    * - settling
-     - 5 % steps of Ix, Iy and Iu at (1, 1), (20, 20) and (20, 1) µA
+     - 5 % steps of Ix, Iy and Iu at (1, 1), (20, 20) and (20, 1) µA, each followed for 29 µs at (1, 1) µA and 5 µs at the other pairs
      - settling_final, settling_overshoot, settling_ringing
    * - loopsign
-     - a kick of 1 % of the node's current into K, Y and U in a copy of the netlist, at mid-scale, (20, 1) and (1, 1) µA
+     - a kick of 1 % of the node's current into K, Y and U in a copy of the netlist, at mid-scale and (20, 1) µA for 5 µs and at (1, 1) µA for 15 µs, each followed by 4 µs of recovery
      - loop_return, loop_answer_low, loop_answer_high
    * - gradient
      - mid-scale op of the compiled and of the row-major placement, each with and without a linear Is gradient in a copy of the netlist, at tt (doc/loop_proof.rst)
@@ -513,6 +513,121 @@ The first extracted runs used the default reltol of 1e-3. At ff_bcs_cold the ope
 
 The bandwidth stretch row is missed. The gates of the 240/6.4 µm mirror pairs of mirror_p_1to1 at the IX pin and at Z are the largest capacitances on the signal path, and smaller mirrors would cost the 0.2 % ratio σ that the Monte Carlo budget needs. The poles were not simulated apart.
 
+Extraction mode
+---------------
+
+Magic gives the wires to the HBTs no resistance in either mode, so "rc" extraction adds only the resistance of the MOS wiring. The rows were run once with both modes on the same layout and code: "rc" in the whole .ci/run on a fresh clone of commit 8bce5a9, and "c" in a ``signoff run signoff/muldiv.toml`` of the same build with parasitics = "c" on muldiv and muldiv_row_major. The table gives each row at its worst corner. A mode may leave CI only where no row moves by more than a tenth of its margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - bound
+     - "rc"
+     - "c"
+     - shift
+     - a tenth of the margin
+   * - transfer_error
+     - ≤ 3 %
+     - 0.1155 %
+     - 0.1149 %
+     - −0.0006 %
+     - 0.288 %
+   * - drift
+     - ≤ 2 %
+     - 0.01085 %
+     - 0.01080 %
+     - −0.00005 %
+     - 0.199 %
+   * - supply_change
+     - ≤ 0.5 %
+     - 0.00750 %
+     - 0.00756 %
+     - +0.00006 %
+     - 0.049 %
+   * - ripple_shift
+     - ≤ 1 %
+     - 0.156 %
+     - 0.183 %
+     - +0.027 %
+     - 0.084 %
+   * - vce_max
+     - ≤ 1.2 V
+     - 0.8506 V
+     - 0.8500 V
+     - −0.6 mV
+     - 35 mV
+   * - vce_min
+     - ≥ 0.35 V
+     - 0.4868 V
+     - 0.4867 V
+     - −0.1 mV
+     - 14 mV
+   * - startup_error
+     - ≤ 0.5 %
+     - 0.00008 %
+     - 0.000005 %
+     - −0.00007 %
+     - 0.05 %
+   * - settling_final
+     - ≤ 0.5 %
+     - 0.00024 %
+     - 0.00017 %
+     - −0.00007 %
+     - 0.05 %
+   * - settling_overshoot
+     - ≤ 10 %
+     - 0.0250 %
+     - 0.0243 %
+     - −0.0007 %
+     - 1.0 %
+   * - settling_ringing
+     - ≤ 1
+     - 0
+     - 0
+     - 0
+     - 0.1
+   * - loop_return
+     - ≤ 10 %
+     - 0.017 %
+     - 0.033 %
+     - +0.016 %
+     - 1.0 %
+   * - loop_answer_low, loop_answer_high
+     - 0.8 to 1.2
+     - 0.9745 to 1.0038
+     - 0.9743 to 1.0038
+     - −0.0002
+     - 0.017
+   * - merge_exactness (tt)
+     - ≤ 0.001 %
+     - 0.00000094 %
+     - 0.00000101 %
+     - +0.00000007 %
+     - 0.0001 %
+   * - supply_current (stretch)
+     - ≤ 250 µA
+     - 227.2 µA
+     - 226.8 µA
+     - −0.3 µA
+     - 2.3 µA
+   * - bandwidth (stretch)
+     - ≥ 5 MHz
+     - 1.656 MHz
+     - 1.661 MHz
+     - +0.005 MHz
+     - missed in both
+   * - mc_sigma
+     - ≤ 1 %
+     - 5.338 %
+     - 5.338 %
+     - 0.0000 %
+     - missed in both
+
+The ripple row moves most, by a third of its tenth, and no row moves by more. The muldiv benches took 35.2 CPU-minutes with "c" against 67.0 with "rc" in these two runs, 1.9 times less, counted as in doc/run_time.rst.
+
+"c" still stays out of CI. In the "c" run two runs did not finish: the gradient bench's first operating point at tt, on the unmerged netlist, and the vce bench at tt under the fault q3_cascode_short, so that fault was not caught. Both logs report a NaN in the self-heating temperature limiter of an npn13G2 before gmin stepping starts, and gmin stepping, source stepping and the transient operating point then all fail. With "rc" both converged in the run of 8bce5a9. The shunt to ground moves the failure about: without rshunt both of these converged, but the faulty vce bench failed at ss_wcs_cold and ff_bcs_cold, at its first point and at its second, and with rshunt = 1e11 the fault's vce bench converged at all five corners while the row-major gradient point failed and the shunt current at the input pins put the transfer and vce benches off their grid currents. With the 1 TΩ shunt, gmin = 1e-11 mended the faulty vce bench at tt and not the gradient point, and KLU mended both. Without the shunt, KLU failed the faulty vce bench at tt and at both cold corners. No setting was found under which every run of the "c" extraction converges, so CI keeps "rc" at 16 units a junction. The full size needs "c" (doc/run_time.rst, Full size), so this convergence failure is the first item of the scaling step.
+
 Known limits
 ------------
 
@@ -520,6 +635,7 @@ Known limits
 - The stretch rows on bandwidth (1.66 MHz at ss_wcs_hot after extraction) and on area (356.2 × 421.8 µm) are missed.
 - A 5 % step of Iu at (1, 1) µA first moves Iz the wrong way before it settles without overshoot, by 57 to 71 % of the step on the extracted netlist at the five corners (46 to 50 % on the schematic at tt, ss_wcs_cold and ff_bcs_hot), read from the settling waveforms of the runs above. The fixed sink SC at C is mirrored from Iu, so its step moves C through the VGS of the follower FC until the Q4 loop answers, and the 0.1 µA output mirror holds the excursion. No row judges this preshoot. Iu is fixed at 10 µA in the specification.
 - The vce bench covers VDD at three levels (3.0, 3.3 and 3.6 V), as said under Benches and rows.
+- CI extracts muldiv with parasitics = "rc". The "c" extraction moved no row by a tenth of its margin and ran the benches 1.9 times faster, but the gradient bench and the vce bench under q3_cascode_short did not converge on it (Extraction mode).
 - The whole run needs rshunt = 1e12 and itl1 = 1000 for the fully shorted dummy HBTs, and reltol = 1e-4 on the extracted netlist (Results). Every operating point still goes through dynamic gmin stepping, also on the merged copy without the dummies. A mismatch sample at tt takes about 9 s on the merged copy and took 13 s on the unmerged netlist (Run time), which is the whole of the mid bench.
 - The bias and cascode groups have no end dummies, unlike the signal mirrors. Their currents set bias points and the servo and follower operating points, which the loops correct, and the Monte Carlo run covers their mismatch. The end devices of the ten-device sink SC may carry a different current from the inner ones, which no figure isolates.
 - tests/test_sizing_muldiv.py compares the sizing lines with an operating point of the schematic, not yet of the extracted netlist.
@@ -528,115 +644,6 @@ Known limits
 Run time
 --------
 
-The table gives the core-minutes of each muldiv bench in two whole runs of .ci/run on fresh clones with an empty HOME on eight cores: on the merged copy (commit 8811a77, 15.5 minutes for the whole of CI) and on the unmerged extracted netlist (commit d18db3c, 17.8 minutes). Each time runs from the run folder's first file to its last, one ngspice thread a run, and the budget adds 25 % to the merged figure. The schematic column is a clean clone of commit cdb5ad6 run as CI runs it on two cores. The merged copy takes 65.3 core-minutes against 84.8, 23 % less. The operating-point benches, settling and loopsign take about a third less, and start-up gains least (5 %). In the merged run the four faults took 166 s. Pinned to two cores (taskset -c 0,1), the whole .ci/run on a fresh clone of commit e62a7c0 took 36.4 minutes: 28.4 minutes of muldiv benches on the merged copy and 4.5 minutes of its four faults.
+The CPU-minutes of every muldiv bench at each corner, with the budget of 25 % above them, are in the ledger of doc/run_time.rst, with the run that made it. The start-up, settling and loop-sign benches were shortened there, and the "c" extraction was tried and kept out of CI (Extraction mode).
 
-Earlier runs on the unmerged netlist: without noopiter the benches took 110.7 core-minutes (run of commit c1bb964), because every operating point first spent its 1000 direct iterations before gmin stepping. The whole .ci/run on a fresh clone of commit 9217bb3 took 43.5 minutes pinned to two cores (taskset -c 0,1), and on commit 15f398f, with the own layout measurements, the unit substrate ties and the gradient bench's single session, 45.3 minutes: 37.3 minutes of muldiv benches and 4.6 minutes of its four faults. The table at full size comes with the 900-unit block.
-
-.. list-table::
-   :header-rows: 1
-
-   * - bench
-     - runs
-     - core-minutes, merged copy
-     - longest run (min)
-     - budget with 25 % (core-minutes)
-     - core-minutes, unmerged extracted
-     - core-minutes, schematic
-   * - transfer
-     - 5
-     - 1.6
-     - 0.6
-     - 2.0
-     - 2.3
-     - 0.9
-   * - drift
-     - 5
-     - 1.7
-     - 0.4
-     - 2.1
-     - 1.8
-     - 1.2
-   * - supply
-     - 5
-     - 1.8
-     - 0.6
-     - 2.2
-     - 2.2
-     - 1.2
-   * - ripple
-     - 5
-     - 6.1
-     - 1.3
-     - 7.6
-     - 7.3
-     - 2.5
-   * - mid
-     - 40
-     - 5.8
-     - 0.2
-     - 7.2
-     - 8.9
-     - 4.7
-   * - vce
-     - 5
-     - 3.1
-     - 0.8
-     - 3.9
-     - 4.0
-     - 2.2
-   * - isupply
-     - 5
-     - 0.7
-     - 0.2
-     - 0.9
-     - 0.7
-     - 0.5
-   * - ac
-     - 5
-     - 0.8
-     - 0.2
-     - 1.0
-     - 0.8
-     - 0.6
-   * - startup
-     - 5
-     - 13.5
-     - 2.8
-     - 16.9
-     - 14.2
-     - 5.5
-   * - settling
-     - 5
-     - 18.3
-     - 3.9
-     - 22.9
-     - 26.4
-     - 12.3
-   * - loopsign
-     - 5
-     - 10.6
-     - 2.3
-     - 13.2
-     - 15.3
-     - 7.3
-   * - gradient
-     - 1
-     - 1.0
-     - 1.0
-     - 1.2
-     - 0.9
-     - not run
-   * - exactness
-     - 1
-     - 0.4
-     - 0.4
-     - 0.5
-     - no bench
-     - not run
-   * - all
-     - 92
-     - 65.3
-     - 
-     - 81.7
-     - 84.8
-     - 39.0 (without gradient)
+Earlier runs, each the whole .ci/run on a fresh clone with an empty HOME, timed from the first file of a run folder to its last: the muldiv benches took 84.8 core-minutes on the unmerged extracted netlist (commit d18db3c, 17.8 minutes on eight cores) and 65.3 on the merged copy (commit 8811a77, 15.5 minutes), and 110.7 before noopiter (commit c1bb964), when every operating point first spent its 1000 direct iterations. Pinned to two cores (taskset -c 0,1), .ci/run took 43.5 minutes on commit 9217bb3, 45.3 minutes on commit 15f398f and 36.4 minutes on commit e62a7c0, the first on the merged copy.

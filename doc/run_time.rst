@@ -1,0 +1,207 @@
+Run time
+========
+
+The specification asks .ci/run to end within 60 minutes on a machine of two cores. The project keeps a ledger of the CPU-minutes that one run of .ci/run takes, against a ceiling of 96 CPU-minutes, which is 60 minutes on two cores less 20 %. ``make ledger`` writes it at the end of every CI run and fails above the ceiling.
+
+Measurement
+-----------
+
+.ci/run runs every step under GNU time, which writes the step's wall time and its user and system CPU time, children included, to build/ci/steps.tsv. The sum over the steps is the ledger's total.
+
+turlix/ledger.py splits each ``signoff run`` step further, from the run folder that signoff leaves under build/signoff/. Every bench command of the project (turlix.bench.merged, loopsign, exactness and gradient) writes its own CPU time, with that of ngspice and of its post script, to cpu.txt in its run folder. Every other tool run (DRC, Magic and netgen, the deck benches of the primitives, a fault's patch and build) counts as the span of its log, from the command file that signoff writes as the tool starts to the last write of its log. These tools run on one thread, and signoff runs about as many of them at once as the machine has cores, so the span is close to the CPU time. A fault's own signoff run is counted by the runs inside it, because they overlap in time. What the step took beyond its parts is listed as signoff's own work, which holds the processing of signoff between runs and the copies that it makes for the faults.
+
+The ledger fails on a step that GNU time reports as failed, on a line of steps.tsv that it cannot read, on a signoff step without its report.json, on a log without its end or older than its command file, on a run folder that names no corner, and on a cpu.txt that holds no number of seconds (tests/test_ledger.py). The CPU record of a bench command was compared with a child process that burns 0.4 s of CPU time, and it read between 0.35 and 1.0 s more after it.
+
+Ledger at 16 units a junction
+-----------------------------
+
+The ledger below is the whole .ci/run on a fresh clone of commit 2619d54 with an empty HOME, pinned to two cores with taskset -c 0,1 (2026-12-26). It took 70.1 CPU-minutes, 73 % of the ceiling, and 36.7 minutes. The muldiv benches took 53.6 CPU-minutes of that, their four faults 9.6 and everything outside signoff 5.5. A small negative figure for signoff's own work means that tool runs overlapped on fewer cores than runs, which lengthens their spans, as DRC does when its three decks share two cores.
+
+.. include:: ci_ledger.rst
+
+Cuts
+----
+
+The whole .ci/run on a fresh clone of commit 8bce5a9, the last before the ledger, took 85.7 CPU-minutes on eight cores, as GNU time measured it around .ci/run, and its muldiv benches took 67.0 CPU-minutes by the spans of their logs. Three benches were shortened, and the "c" extraction was tried and not taken. The before column is that run, by the spans of the logs, and the after column the ledger run above. Settling gains least, because each of its nine cases solves two operating points, the stepped one and the start of the transient, and those take most of its time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cut
+     - CPU-minutes before
+     - CPU-minutes after
+     - effect on the rows
+   * - start-up runs 80 µs at (1, 1) µA and 30 µs at the other grid corners, in place of 100 µs at each
+     - 13.4
+     - 7.2
+     - none outside the solver's spread (table below)
+   * - settling runs 30 µs at (1, 1) µA and 6 µs at the other pairs, in place of 40 and 10 µs
+     - 19.0
+     - 15.9
+     - settling_final at ff_bcs_hot rises from 0.00024 % to 0.0027 % of Iz, against 0.5 %
+   * - loop-sign kicks last 5 µs where Iz is 1 µA or more, in place of 15 µs
+     - 11.2
+     - 9.3
+     - none
+   * - "c" in place of "rc" extraction of muldiv and muldiv_row_major
+     - 67.0 (muldiv benches)
+     - 35.2 (muldiv benches, in a trial run)
+     - no row moved by a tenth of its margin, but two runs did not converge, so the cut was not made (doc/muldiv.rst, Extraction mode)
+
+The spans were set from the slowest response of each bench in the "rc" run of commit 8bce5a9, over every corner. At (1, 1) µA the start-up output stayed within 0.05 % of its operating point from 55.2 µs after the ramp began (ss_wcs_cold), and at the other grid corners from 14.3 µs. After a 5 % step at (1, 1) µA the output stayed within 0.5 % of the step from 20.9 µs after it (ff_bcs_hot), and at the other pairs from 3.2 µs. Under a loop-sign kick at (20, 10) and (20, 1) µA the output stayed within 2 % of its kicked value from 1.9 µs into the kick (ss_wcs_hot and ff_bcs_hot), and every node came back within 1 % of its peak 1.8 µs after the kick. No corner, sample, row or fault was dropped.
+
+Each shortened bench is compared with its long form at the corner where the long form reads worst. The long form is the run of commit 8bce5a9 and the short form the run of commit 87618bb, both on the "rc" extraction of the same layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - corner
+     - long form
+     - short form
+     - bound
+   * - startup_error
+     - ss_wcs_hot
+     - 0.000077 %
+     - 0.000038 %
+     - ≤ 0.5 %
+   * - settling_final
+     - ff_bcs_hot
+     - 0.00024 %
+     - 0.0027 %
+     - ≤ 0.5 %
+   * - settling_overshoot
+     - ss_wcs_cold
+     - 0.02500 %
+     - 0.02500 %
+     - ≤ 10 %
+   * - settling_ringing
+     - every corner
+     - 0
+     - 0
+     - ≤ 1
+   * - loop_return
+     - ss_wcs_hot
+     - 0.017 %
+     - 0.017 %
+     - ≤ 10 %
+   * - loop_answer_low
+     - ss_wcs_hot
+     - 0.9745
+     - 0.9745
+     - ≥ 0.8
+   * - loop_answer_high
+     - ss_wcs_cold
+     - 1.0038
+     - 1.0038
+     - ≤ 1.2
+
+The start-up figure at each point is the residue of the solver, below 0.0001 % at every corner in both forms. The settling figure rises where the 30 µs run at (1, 1) µA ends on the slow tail of the output mirror, 0.05 % of the step from its final value, which is still 190 times below the bound.
+
+The Monte Carlo time in build/muldiv/sizing.md was a power of the emitter count fitted to ten-sample runs of the loop with ideal sources, and predicted 512 s for 40 samples at 900 units. The mid bench runs on the merged copy, in which every junction is one kit instance whatever its unit count. One sample of the mid bench on the merged copy of the run of commit 8bce5a9 took 7.3 s of CPU time with m = 16 as extracted and 7.5 s with m = 900 in the same copy (mean of seeds 1 to 5, one ngspice thread each, seconds from 5.5 to 9.6), so sizing.md now states one time for every unit count, about 5 CPU-minutes for 40 samples, and the column was dropped.
+
+Full size
+---------
+
+The table projects the ledger to 900 units a junction, step by step. The measured column is the ledger run above. Items that do not change with the unit count keep their measured figure. The full-size figures come from runs on hbt_array_900 (62 × 62 sites, 3,844 emitters): signoff's extraction of 2026-12-24 (lvs 212 to 240 s and pex 680 s with "rc", lvs and pex 215 s together with "c", recorded in the plan's budgets), and the project's own checks and the kit's LVS, timed one at a time on two cores of this machine on commit 8bce5a9. The "c" column also takes the benches 1.9 times faster, as in the trial of doc/muldiv.rst, Extraction mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - 16 units, measured
+     - 900 units, "rc"
+     - 900 units, "c"
+     - basis at 900 units
+   * - tests (make test)
+     - 1.89
+     - 1.9
+     - 1.9
+     - unchanged
+   * - views (make all)
+     - 0.24
+     - 0.7
+     - 0.7
+     - the GDS of hbt_array_900 took 16.6 s against 2.0 s for hbt_array_16, for muldiv and muldiv_row_major
+   * - own layout checks (guard, latch-up, wide metal, returns)
+     - 0.22
+     - 6.1
+     - 6.1
+     - on hbt_array_900 the guard rule took 6.2 s, latch-up 43.4 s, wide metal 2.8 s and returns 257.6 s; latch-up and wide metal run on both muldiv cells
+   * - kit LVS, area factor and centroid
+     - 0.33
+     - 0.9
+     - 0.9
+     - on hbt_array_900 the kit's LVS took 13.2 s, λ 0.2 s and the centroids 14.2 s
+   * - extraction of muldiv_row_major (make gradient-inputs)
+     - 0.39
+     - 15.3
+     - 3.6
+     - one extraction
+   * - signoff run primitives
+     - 2.20
+     - 2.2
+     - 2.2
+     - unchanged; the exactness check moves here from muldiv at a cost of about 0.4
+   * - muldiv drc
+     - 0.98
+     - 1.9
+     - 1.9
+     - 29 s for the 62 × 62 array flat on one core, for each cell
+   * - muldiv lvs and pex
+     - 1.13
+     - 30.7
+     - 7.2
+     - two extractions
+   * - muldiv benches but the gradient
+     - 52.60
+     - 52.6
+     - 27.7
+     - the merged copy holds the same devices at every unit count, and a mid sample took the same time with m = 900
+   * - gradient bench
+     - 0.96
+     - 0.5
+     - 0.5
+     - it keeps the units apart today, and an unmerged operating point of 3,600 units did not converge in 30 minutes; the merged form with m = Σ(1 + g·r) costs about as much as the exactness bench
+   * - four muldiv faults
+     - 9.62
+     - 55.9
+     - 16.2
+     - one extraction for each of the three layout faults, and the same benches
+   * - signoff's own work
+     - −0.47
+     - 0
+     - 0
+     - included in the extraction times above
+   * - all
+     - 70.1
+     - 168.8
+     - 68.9
+     -
+
+With "rc" the full-size run would take about 169 CPU-minutes, far above the ceiling of 96, because every one of its six extractions takes about 15 minutes. With "c" it would take about 69. The scaling step must therefore first make every run converge on the "c" extraction (doc/muldiv.rst, Extraction mode), put the gradient bench on the merged copy and move the exactness check to a netlist that CI extracts anyway. The returns check read −0.723 % of full scale on hbt_array_900 (high-end resistances) against its bound of 0.3 %, and −0.283 % on hbt_array_16, so the array's emitter and base feeds must also be redrawn for the larger array before that check passes at full size.
+
+Two cores
+---------
+
+Pinned to two cores with taskset -c 0,1, the whole .ci/run on a fresh clone of commit 2619d54 with an empty HOME took 36.7 minutes and ended with exit status 0 (the ledger run above). Its muldiv signoff run took 32.8 minutes, and everything before it 3.9. On six cores (taskset -c 2-7), beside another CI run on the other two, .ci/run on a fresh clone of commit 87618bb took 19.5 minutes, and on eight cores the run of commit 8bce5a9 took 16.9 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - commit
+     - cores
+     - minutes
+     - CPU-minutes
+   * - 8bce5a9
+     - 8
+     - 16.9
+     - 85.7
+   * - 87618bb
+     - 6
+     - 19.5
+     - 72.7
+   * - 2619d54
+     - 2
+     - 36.7
+     - 70.1

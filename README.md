@@ -6,7 +6,7 @@ The first release holds the primitives and the multiplier/divider `muldiv` (Iz =
 
 ## Set-up
 
-The machine must have the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout, ngspice, Magic, netgen, the `signoff` command, and make, patch, rsync and git. No other step comes first: `make test` and `make signoff` each install the Python package with its test extras (`pip install -e ".[test]"`) into the interpreter that make uses (`PYTHON`, python3 by default), once for each change of pyproject.toml.
+The machine must have the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout, ngspice, Magic, netgen, the `signoff` command, and make, patch, rsync, git and GNU time. No other step comes first: `make test` and `make signoff` each install the Python package with its test extras (`pip install -e ".[test]"`) into the interpreter that make uses (`PYTHON`, python3 by default), once for each change of pyproject.toml.
 
 ```
 make test
@@ -31,13 +31,14 @@ The locked specification is already in signoff/. `make lock` copies it again, un
 | `make check-centroid` | compares the emitter-window centroids of the clockwise and counter-clockwise junctions of every loop, from the deck's database; they must lie within 5 nm |
 | `make gradient-inputs` | has signoff extract muldiv_row_major (build/extracted/muldiv_row_major.spice) and runs the kit deck's LVS of both placements, whose databases give the unit positions; the gradient bench of signoff/muldiv.toml reads both |
 | `make merge-study` | runs 200 mismatch samples of the mid bench on the merged copy of the extracted muldiv, then the same samples on the unmerged netlist and with the HBT draws off in both, and compares the spreads with an F-test; build/merge_study/runs/report.md (doc/muldiv.rst, Merged junctions); run once, outside CI |
+| `make ledger` | reads the step times that .ci/run writes (build/ci/steps.tsv) and the run folders of signoff, and prints the CPU-minutes of every step, check, bench at each corner and fault against the ceiling of 96 CPU-minutes (60 minutes on two cores less 20 %); it fails above the ceiling (doc/run_time.rst) |
 | `make reference-table` | compares the reference model (eqn. 5 with the areas of the kit deck's extraction) with the transfer runs of the last `signoff run signoff/muldiv.toml`, a column a corner, and writes build/muldiv/reference.rst |
 
 ## Sign-off
 
 The project needs the `signoff` command, which runs the PDK's DRC, Magic and netgen LVS, extraction and the project's benches at every corner. Only a run whose last line reads SIGNOFF PASS is signed off. Items that are not met yet are listed, one row each with its reason, in signoff/pending, which CI prints.
 
-`.ci/run` installs what it uses, runs the tests, builds every view, runs the guard rule, the latch-up, wide-metal and return measurements, the KLayout LVS, the area factor and the centroid checks, builds the gradient bench's inputs, runs `signoff run` on each configuration, prints the reference model's residual against the transfer runs and prints signoff/pending.
+`.ci/run` installs what it uses, runs the tests, builds every view, runs the guard rule, the latch-up, wide-metal and return measurements, the KLayout LVS, the area factor and the centroid checks, builds the gradient bench's inputs, runs `signoff run` on each configuration, prints the reference model's residual against the transfer runs, times every step and prints the CPU-minute ledger, and prints signoff/pending.
 
 ## Cells
 
