@@ -166,6 +166,13 @@ def test_run_that_is_no_corner_fails(run):
         ledger.read(steps, root)
 
 
+def test_bench_without_runs_fails(run):
+    steps, root = run
+    (root / "muldiv/spec/ac").mkdir(parents=True)
+    with pytest.raises(ledger.LedgerError, match="holds no run"):
+        ledger.read(steps, root)
+
+
 def test_run_folder_without_log_fails(run):
     steps, root = run
     (root / "muldiv/spec/ripple/tt").mkdir(parents=True)

@@ -40,10 +40,6 @@ class Item:
     def total(self):
         return sum(self.seconds)
 
-    @property
-    def longest(self):
-        return max(self.seconds, default=0.0)
-
 
 def read_steps(path):
     """Each step's name, wall and CPU seconds, as GNU time wrote them with -f 'NAME\\t%e\\t%U\\t%S'."""
@@ -139,7 +135,9 @@ class Bench:
 def read_benches(folder, corners):
     benches = []
     spec = pathlib.Path(folder) / "spec"
-    for bench_folder in sorted(path for path in spec.iterdir() if path.is_dir()) if spec.is_dir() else []:
+    if not spec.is_dir():
+        return benches
+    for bench_folder in sorted(path for path in spec.iterdir() if path.is_dir()):
         bench = Bench(bench_folder.name, {corner: Item(corner) for corner in corners}, Item("samples"))
         for run in sorted(path for path in bench_folder.iterdir() if path.is_dir()):
             seconds = tool_runs(run)
@@ -152,6 +150,8 @@ def read_benches(folder, corners):
                 bench.corners[run.name].seconds.append(sum(seconds))
             else:
                 raise LedgerError(f"{run} is neither a corner nor a sample of one")
+        if not bench.runs:
+            raise LedgerError(f"{bench_folder} holds no run")
         benches.append(bench)
     return benches
 
@@ -165,8 +165,12 @@ class SignoffRun:
     faults: list
 
     @property
+    def bench_total(self):
+        return sum(sum(bench.runs) for bench in self.benches)
+
+    @property
     def parts(self):
-        return sum(item.total for item in self.checks + self.faults) + sum(sum(b.runs) for b in self.benches)
+        return sum(item.total for item in self.checks + self.faults) + self.bench_total
 
     @property
     def own(self):
@@ -231,10 +235,9 @@ def step_table(ledger):
             continue
         for item in run.checks:
             rows.append(["", item.name, minutes(item.total), ""])
-        rows.append(["", "benches", minutes(sum(sum(bench.runs) for bench in run.benches)), ""])
+        rows.append(["", "benches", minutes(run.bench_total), ""])
         for item in run.faults:
-            rows.append(["", f"fault {item.name}" if item.name != "clean copies" else "fault clean copies",
-                         minutes(item.total), ""])
+            rows.append(["", f"fault {item.name}", minutes(item.total), ""])
         rows.append(["", "signoff's own work", minutes(run.own), ""])
     rows.append(["all", "", minutes(ledger.total), minutes(ledger.wall)])
     rows.append(["ceiling", "", minutes(CEILING_MINUTES * 60), ""])
