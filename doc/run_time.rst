@@ -184,7 +184,7 @@ With "rc" the full-size run would take about 169 CPU-minutes, far above the ceil
 Two cores
 ---------
 
-Pinned to two cores with taskset -c 0,1, the whole .ci/run on a fresh clone of commit 2619d54 with an empty HOME took 36.7 minutes and ended with exit status 0 (the ledger run above). Its muldiv signoff run took 32.8 minutes, and everything before it 3.9. On six cores (taskset -c 2-7), beside another CI run on the other two, .ci/run on a fresh clone of commit 87618bb took 19.5 minutes, and on eight cores the run of commit 8bce5a9 took 16.9 minutes.
+Pinned to two cores with taskset -c 0,1, the whole .ci/run on a fresh clone of commit 2619d54 with an empty HOME took 36.7 minutes and ended with exit status 0 (the ledger run above). Its muldiv signoff run took 32.8 minutes, and everything before it 3.9. On eight cores .ci/run on a fresh clone of commit c663f16, which changes only the ledger's code, took 15.8 minutes and 76.4 CPU-minutes, and that of commit 8bce5a9 16.9 minutes. The same work takes more CPU time when eight runs share the machine than when two do. On six cores (taskset -c 2-7), beside another CI run on the other two, .ci/run on a fresh clone of commit 87618bb took 19.5 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -205,3 +205,7 @@ Pinned to two cores with taskset -c 0,1, the whole .ci/run on a fresh clone of c
      - 2
      - 36.7
      - 70.1
+   * - c663f16
+     - 8
+     - 15.8
+     - 76.4
