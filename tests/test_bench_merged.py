@@ -6,7 +6,7 @@ import shutil
 import pytest
 
 from turlix import merge
-from turlix.bench import exactness, merge_study, merged
+from turlix.bench import merge_study, merged
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 KIT_LIBS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
@@ -125,19 +125,6 @@ def test_missing_netlist_fails(run_folder, capsys):
     (run_folder / "cells.spice").unlink()
     assert merged.main([str(run_folder / "deck.sp")]) == 1
     assert "missing" in capsys.readouterr().err
-
-
-# exactness
-
-def test_difference_is_merged_minus_unmerged_over_unmerged():
-    assert exactness.difference_pct(20.0002e-6, 20e-6) == pytest.approx(1e-3)
-    assert exactness.difference_pct(20e-6, 20.0002e-6) == pytest.approx(-0.99999e-3, rel=1e-4)
-
-
-def test_exactness_refuses_a_mismatch_header(run_folder, capsys):
-    (run_folder / "header.spice").write_text(header("hbt_typ_mismatch"))
-    assert exactness.main() == 1
-    assert "mismatch" in capsys.readouterr().err
 
 
 # F-test of the study

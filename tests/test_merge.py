@@ -5,7 +5,7 @@ import shutil
 
 import pytest
 
-from turlix import merge
+from turlix import merge, netlist
 from turlix.bench import spice
 from turlix.bench.wrdata import column, read_table
 
@@ -57,6 +57,14 @@ def test_junction_on_two_pieces_of_a_net_gives_two_instances():
         ("Q2", ("OUT", "IN", "VSS__a_10_20", "VSS"), 2),
     ]
     assert len({item.name for item in result.merged}) == 4
+
+
+def test_array_cell_merges_by_its_ports_and_drops_the_vss_dummies():
+    result = merge.merge("\n".join(netlist.cell_lines("hbt_array_16")) + "\n")
+    assert [(item.name, item.nets, item.count) for item in result.merged] == [
+        (f"Xmerged_Q{index}_1", (f"C{index}", f"B{index}", f"E{index}", "VSS"), 16) for index in (1, 2, 3, 4)
+    ]
+    assert len(result.dummies) == 36 and not result.outside
 
 
 def test_double_emitter_unit_stays_apart_and_m_adds_up():
