@@ -98,6 +98,7 @@ def collector_currents(cell, directory, title, header, cells_text):
     directory.mkdir(parents=True, exist_ok=True)
     (directory / "cells.spice").write_text(cells_text)
     deck = directory / "deck.sp"
+    (directory / OUTPUT).unlink(missing_ok=True)
     ports = subckt_ports(cells_text, cell)
     deck.write_text("\n".join(deck_lines(cell, ports, title, header.resolve(), "cells.spice")) + "\n")
     try:
@@ -154,4 +155,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(main())
