@@ -109,7 +109,7 @@ The plan to run every bench and the Monte Carlo on a merged copy of the extracte
      - A merge that refused every resistor on a loop net would stop every bench, because with "rc" every resistor sits on VSS, the emitter net of Q1 and Q4 and the substrate net of every unit.
      - serious
      - Units merge only where their collector, base, emitter and substrate nets and their Nx, we and le agree. A junction on several pieces of a net becomes one instance for each piece, each with its own junction draw.
-     - tests/test_merge.py merges tests/cases/merge/split.spice, in which Q1 has a unit on a second piece of its base net (50 Ω) and Q2 two units on a second piece of VSS (20 Ω), into four instances, and the merged and unmerged copies give the same output current within 1e-7 in ngspice. The row ``merge_exactness`` compares the merged and the unmerged extracted muldiv at mid-scale in every CI run (doc/muldiv.rst, Merged junctions).
+     - tests/test_merge.py merges tests/cases/merge/split.spice, in which Q1 has a unit on a second piece of its base net (50 Ω) and Q2 two units on a second piece of VSS (20 Ω), into four instances, and the merged and unmerged copies give the same output current within 1e-7 in ngspice. The row ``merge_exactness`` compares the collector currents of the merged and the unmerged extracted hbt_array_16 in every CI run (doc/primitives.rst, Merge exactness). Up to commit cfb7c46 it compared Iz of the merged and the unmerged extracted muldiv at mid-scale.
    * - 10
      - The Budgets row on extraction at full size still kept every instance in the mismatch samples and compared every run with the unmerged netlist, which at 763 s a sample is 8.5 core-hours for 40 samples.
      - serious
@@ -119,7 +119,7 @@ The plan to run every bench and the Monte Carlo on a merged copy of the extracte
      - The CI budget did not close. 108.7 CPU-minutes at 16 units a junction is above the 96 that 60 minutes on two cores less 20 % allows, and full size adds three extractions of 3,844 HBTs.
      - serious
      - A ledger of measured CPU-minutes with a ceiling of 96, "c" extraction with one "rc" bound outside CI, and the exactness check on a netlist that CI extracts anyway.
-     - The ledger runs in every CI run (doc/run_time.rst), 70.1 CPU-minutes at 16 units a junction after the start-up, settling and loop-sign benches were shortened. "c" extraction moved no row by a tenth of its margin and ran the benches 1.9 times faster, but two runs did not converge on it, so CI keeps "rc" (doc/muldiv.rst, Extraction mode). The exactness check still runs on the extracted 16-unit muldiv that the benches use.
+     - The ledger runs in every CI run (doc/run_time.rst), 70.1 CPU-minutes at 16 units a junction after the start-up, settling and loop-sign benches were shortened. "c" extraction moved no row by a tenth of its margin and ran the benches 1.9 times faster, but two runs did not converge on it, so CI keeps "rc" (doc/muldiv.rst, Extraction mode). The exactness check runs on hbt_array_16 in signoff/primitives.toml from commit 30c2a7d on, where both decks took 0.52 CPU-seconds in the run of commit 8b7fde3, against 0.41 CPU-minutes on muldiv in the ledger run of commit 2619d54.
 
 .. list-table::
    :header-rows: 1
@@ -130,7 +130,7 @@ The plan to run every bench and the Monte Carlo on a merged copy of the extracte
      - test or run
    * - ngspice's default gmin of 1e-12 S across every junction makes N unmerged units leak N times what one merged instance does (0.0056 % at 900 units).
      - Both copies of the exactness comparison run with gmin = 1e-15. The 1 TΩ rshunt of the project's options leaks from every internal node of every unit in the same way (1.5e-4 % of Iz at 16 units), so both copies also run with rshunt = 1e18 Ω.
-     - The row ``merge_exactness`` (at most 0.001 % of Iz, tt) in every CI run.
+     - The row ``merge_exactness`` (at most 0.001 %, tt) in every CI run, on hbt_array_16 from commit 30c2a7d on (9.7e-8 % in the run of commit 8b7fde3).
    * - The kit's hv MOS switch their mismatch with the same mm_ok as npn13G2, so mm_ok = 0 on every line would drop the mirror mismatch, which at 16 units the spread of the HBTs hides.
      - mm_ok = 0 goes on merged HBT instances alone, and the F-test is repeated with the HBT draws off in both copies.
      - tests/test_merge.py checks that the mismatch form puts mm_ok only on the merged instances and that every other line, MOS lines with their parameters included, passes byte for byte. ``make merge-study`` compares 200 merged and 200 unmerged samples with every draw on and with the HBT draws off (doc/muldiv.rst, Merged junctions).

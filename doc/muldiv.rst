@@ -306,7 +306,7 @@ tests/test_sizing_muldiv.py compares the node voltages with an ngspice operating
 Benches and rows
 ----------------
 
-Every row of the specification is run by ``signoff run signoff/muldiv.toml`` on the merged copy of the netlist extracted from the layout (Merged junctions), and the project adds its own rows for the loop-sign, start-up and settling benches, the lowest VCE and the exactness of the copy. The decks under benches/ are plain ngspice decks. Each bench is a signoff command, ``python3 -m turlix.bench.merged DECK --post SCRIPT``, which writes the merged copy and the run deck (run.sp) into the run folder and runs the deck on it. The decks write their data with wrdata, and turlix/bench/ measures them, so each figure is picked by code that has its own tests.
+Every row of the specification is run by ``signoff run signoff/muldiv.toml`` on the merged copy of the netlist extracted from the layout (Merged junctions), and the project adds its own rows for the loop-sign, start-up and settling benches and the lowest VCE. The exactness of the copy is checked on hbt_array_16 (Merged junctions). The decks under benches/ are plain ngspice decks. Each bench is a signoff command, ``python3 -m turlix.bench.merged DECK --post SCRIPT``, which writes the merged copy and the run deck (run.sp) into the run folder and runs the deck on it. The decks write their data with wrdata, and turlix/bench/ measures them, so each figure is picked by code that has its own tests.
 
 .. list-table::
    :header-rows: 1
@@ -347,9 +347,6 @@ Every row of the specification is run by ``signoff run signoff/muldiv.toml`` on 
    * - gradient
      - mid-scale op of the compiled and of the row-major placement, each with and without a linear Is gradient in a copy of the netlist, at tt (doc/loop_proof.rst)
      - gradient_hold, gradient_reference, gradient_model_agreement
-   * - exactness
-     - mid-scale op of the merged copy and of the unmerged extracted netlist, at tt
-     - merge_exactness
 
 The vce bench takes three supply levels, because ngspice solves the first point of each inner sweep of a nested dc from scratch, and with finer supply steps one of those restarts failed at tt. Every VCE moved monotonically with VDD in a 13-level probe at tt.
 
@@ -366,7 +363,7 @@ The kit draws the area of every npn13G2 instance as agauss(1, 0.1, 1), and the s
 
 The copy is exact for the extracted netlist and no more. The resistance of the real wires to the units, which Magic does not extract, is bounded by the own return check (``make check-returns``, doc/layout_checks.rst). The gradient bench keeps the units apart, because it gives every unit its own base source.
 
-The exactness of the copy is shown by a second simulation. The bench exactness (row merge_exactness, at most 0.001 % of Iz, at tt) solves the mid-scale operating point of the merged copy and of the unmerged extracted netlist in every CI run, both with gmin = 1e-15 S, rshunt = 1e18 Ω and reltol = 1e-6. With ngspice's default gmin and the project's 1 TΩ rshunt, every unit leaks through its own junctions and internal nodes, so 16 unmerged units leak 16 times what one merged instance does. With rshunt = 1e12 Ω the two copies were 1.5e-4 % apart, and with rshunt = 1e18 Ω 1.1e-6 % (runs of the bench's command outside signoff, at tt, on the extraction of commit d18db3c). In the CI run of commit 8811a77 the row read 9.4e-7 %, and the two runs took 0.4 core-minutes.
+The exactness of the copy is shown by a second simulation, which compares the merged copy with the unmerged extracted netlist at one operating point. It runs on hbt_array_16 in ``signoff run signoff/primitives.toml`` (row merge_exactness, doc/primitives.rst, Merge exactness), because that cell is extracted in every CI run and its unmerged netlist stays at 16 units a junction, while an unmerged operating point of muldiv grows with the unit count. Up to commit cfb7c46 the bench solved the mid-scale operating point of the merged and the unmerged extracted muldiv and compared Iz, both with gmin = 1e-15 S, rshunt = 1e18 Ω and reltol = 1e-6. With ngspice's default gmin and the project's 1 TΩ rshunt, every unit leaks through its own junctions and internal nodes, so 16 unmerged units leak 16 times what one merged instance does. With rshunt = 1e12 Ω the two copies were 1.5e-4 % apart, and with rshunt = 1e18 Ω 1.1e-6 % (runs of the bench's command outside signoff, at tt, on the extraction of commit d18db3c). In the CI run of commit 8811a77 the row read 9.4e-7 %, and the two runs took 0.4 core-minutes. On hbt_array_16, where the check runs from commit 30c2a7d on, the row read 9.7e-8 % in the run of commit 8b7fde3, and the bench took 0.52 CPU-seconds. The array holds no replica and its extraction no resistor, so the outside HBTs and the junctions on several pieces of a net are checked by tests/test_merge.py alone.
 
 The copy in distribution was compared once, outside CI, by ``make merge-study`` with the merge and study code of commit 8811a77 on the extraction of commit d18db3c (2026-12-25, 26 minutes on six workers). It runs the mid bench on the merged copy for 200 fixed seeds through ``signoff sim``, and then the same 200 headers on the unmerged netlist, and on both copies with the HBT draws off (mm_ok = 0 on every HBT unit and on every merged instance with m = n), so that the MOS part is compared on its own. The 95 % band of the F-test for 199 and 199 degrees of freedom is 0.757 to 1.321 in the ratio of the variances.
 

@@ -40,6 +40,28 @@ The rule has known limits, found by reading its code and not yet covered by a te
 - isolation layers other than NWell are not looked at, so a ring cut by another such layer may pass;
 - units with Nx = 2 are reported as off the grid rather than as wrong devices, and in rare layouts it fails with "can't infer" where the array is sound.
 
+Merge exactness
+~~~~~~~~~~~~~~~
+
+The muldiv benches run on a merged copy of the extracted netlist, in which the units of a junction are one kit npn13G2 instance with m = n (doc/muldiv.rst, Merged junctions). The same merge is checked on hbt_array_16, whose extraction signoff makes in every run. The bench exactness (``python3 -m turlix.bench.exactness hbt_array_16``) writes two decks into its run folder, one on the extracted netlist and one on its merged copy, which holds four instances with m = 16 and leaves out the 36 dummies. In both decks the collector and base of each junction are forced to one VBE, and every emitter and VSS are grounded. The VBE of a junction is the one at which it carries its mid-scale current in muldiv when diode-connected, at tt and 27 °C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - junction
+     - VBE
+     - collector current at tt
+   * - Q1, Q3
+     - 0.6713 V
+     - 20.0014 µA
+   * - Q2, Q4
+     - 0.6529 V
+     - 9.9866 µA
+
+Both decks run with gmin = 1e-15 S, rshunt = 1e18 Ω, reltol = 1e-6, vntol = 1 nV and abstol = 1 fA. The default gmin and any rshunt leak from every unit, so 16 unmerged units would leak 16 times what one merged instance does. The figure error_pct is the greatest magnitude of Ic(merged) − Ic(unmerged) over the four junctions, in percent of Ic(unmerged). The bench fails on a failed simulation, on a missing or garbled output file, on ports other than the junctions' and VSS, and on a header that selects the HBT mismatch models.
+
+Magic gives the HBT wires no resistance and the array holds no replica, so the check covers the count and the nets of every merged instance. Junctions on several pieces of a net and HBTs outside the loop are covered by tests/test_merge.py. With every merged instance written with m = 17 in a copy of turlix/merge.py, the figure read 6.25 % on the extraction of the run of commit 8b7fde3, as it did with Q2 alone written so, and ``signoff sim signoff/primitives.toml exactness --corner tt`` on a copy of that tree with the first change reported merge_exactness as missed. tests/test_exactness.py repeats the first case on the schematic netlist.
+
 Rows
 ~~~~
 
@@ -62,6 +84,10 @@ Rows
      - highest collector current of a junction at VBE = 0 and VCB = 1 V
      - ≤ 2 nA at every corner
      - about 85 pA a unit at 125 °C, 0.004 % of the muldiv full scale for 16 units
+   * - merge_exactness
+     - greatest difference of merged and unmerged collector current of the four junctions, in percent (Merge exactness)
+     - ≤ 0.001 % at tt
+     - the merge is exact at every corner by the scaling of VBIC, so one operating point shows that the copy is written right
 
 Mirrors
 -------
@@ -187,3 +213,5 @@ The whole ``signoff run signoff/primitives.toml`` of 2026-12-24, on the cells bu
      - tt, 40 samples
 
 The extracted NMOS σ of 0.396 % lies 22 % above the predicted 0.325 %, about two standard errors of a 40-sample estimate; a 300-sample run has not been made.
+
+The run of commit 8b7fde3, with the exactness bench, ended SIGNOFF PASS in 95 s on two cores, with every check passed and all three faults caught. merge_exactness read 9.7e-8 % at tt, at Q4, and the bench took 0.52 CPU-seconds for both decks. The run of commit 30c2a7d, the bench's first, gave the same figure.

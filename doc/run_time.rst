@@ -142,7 +142,7 @@ The table projects the ledger to 900 units a junction, step by step. The measure
      - 2.20
      - 2.2
      - 2.2
-     - unchanged; the exactness check moves here from muldiv at a cost of about 0.4
+     - unchanged; the exactness check moved here from muldiv at commit 30c2a7d and took 0.01 on hbt_array_16 in the run of commit 8b7fde3
    * - muldiv drc
      - 0.98
      - 1.9
@@ -179,7 +179,7 @@ The table projects the ledger to 900 units a junction, step by step. The measure
      - 68.9
      -
 
-With "rc" the full-size run would take about 169 CPU-minutes, far above the ceiling of 96, because every one of its six extractions takes about 15 minutes. With "c" it would take about 69. The scaling step must therefore first make every run converge on the "c" extraction (doc/muldiv.rst, Extraction mode), put the gradient bench on the merged copy and move the exactness check to a netlist that CI extracts anyway. The returns check read −0.723 % of full scale on hbt_array_900 (high-end resistances) against its bound of 0.3 %, and −0.283 % on hbt_array_16, so the array's emitter and base feeds must also be redrawn for the larger array before that check passes at full size.
+With "rc" the full-size run would take about 169 CPU-minutes, far above the ceiling of 96, because every one of its six extractions takes about 15 minutes. With "c" it would take about 69. The scaling step must therefore first make every run converge on the "c" extraction (doc/muldiv.rst, Extraction mode) and put the gradient bench on the merged copy. The exactness check already runs on hbt_array_16, which CI extracts anyway (doc/primitives.rst, Merge exactness). The returns check read −0.723 % of full scale on hbt_array_900 (high-end resistances) against its bound of 0.3 %, and −0.283 % on hbt_array_16, so the array's emitter and base feeds must also be redrawn for the larger array before that check passes at full size.
 
 Two cores
 ---------
