@@ -6,7 +6,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PYTHONPATH := $(CURDIR)
 
 # muldiv_row_major is muldiv with its array in row-major order, the gradient test's
-# reference; it is built and extracted but never shipped
+# reference; it is built and passes the kit deck's LVS, but is never shipped
 CELLS = hbt_array_16 mirror_p_1to1 mirror_n_1to1 muldiv muldiv_row_major
 SOURCES = $(wildcard turlix/*.py turlix/layout/*.py designs/*.py)
 
@@ -19,7 +19,8 @@ GDS = $(CELLS:%=build/gds/%.gds)
 INSTALLED = build/installed.stamp
 
 .PHONY: all spice lvs-views gds sizing test lock check-guard klayout-lvs check-lambda check-centroid \
-	check-latchup check-wide-metal check-returns gradient-inputs reference-table merge-study ledger signoff clean
+	check-latchup check-wide-metal check-returns gradient-inputs gradient-forms reference-table merge-study ledger \
+	signoff clean
 
 all: spice lvs-views gds sizing
 
@@ -104,12 +105,20 @@ check-centroid: $(LOOP_CELLS:%=build/lvs/%/match)
 	    $(PYTHON) -m turlix.rules.centroid $$cell build/lvs/$$cell/$$cell.lvsdb || status=1; \
 	done; exit $$status
 
-# the gradient bench reads the row-major netlist as signoff extracts it, and the unit
-# positions of both placements from the kit deck's databases
-build/extracted/muldiv_row_major.spice: build/gds/muldiv_row_major.gds build/spice/muldiv_row_major.spice signoff/muldiv.toml
-	$(SIGNOFF) extract signoff/muldiv.toml muldiv_row_major
+# the gradient bench reads the unit positions of both placements from the kit deck's databases
+gradient-inputs: build/lvs/muldiv/match build/lvs/muldiv_row_major/match
 
-gradient-inputs: build/extracted/muldiv_row_major.spice build/lvs/muldiv/match build/lvs/muldiv_row_major/match
+# the gradient bench at tt, then its copy in both forms (merged, and every unit on its own
+# line) on the header and netlist of that run; run once, outside CI, because the per-unit
+# form grows with the unit count
+FORMS = build/gradient_forms
+FORMS_RUN = build/signoff/muldiv.sim.gradient/spec/gradient/tt
+gradient-forms: $(INSTALLED) gradient-inputs
+	$(SIGNOFF) sim signoff/muldiv.toml gradient --corner tt
+	rm -rf $(FORMS) && mkdir -p $(FORMS) && cp $(FORMS_RUN)/header.spice $(FORMS_RUN)/cells.spice $(FORMS)/
+	SIGNOFF_HEADER=$(CURDIR)/$(FORMS)/header.spice SIGNOFF_NETLIST=$(FORMS)/cells.spice SIGNOFF_DIR=$(FORMS) \
+	PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice \
+	    $(PYTHON) -m turlix.gradient --forms
 
 # the reference model against the transfer runs of the last signoff run, a column a corner
 CORNERS = tt ss_wcs_cold ss_wcs_hot ff_bcs_cold ff_bcs_hot

@@ -29,7 +29,8 @@ The locked specification is already in signoff/. `make lock` copies it again, un
 | `make klayout-lvs` | runs the PDK's KLayout LVS deck (run_lvs.py, compare mode, `--no_simplify`) on every cell against its LVS view build/lvs/CELL.cdl; the run folder build/lvs/CELL/ keeps the deck's log, extracted netlist and database |
 | `make check-lambda` | computes the area factor λ of every loop of hbt_array_16 and muldiv from the deck's extracted netlist; it must be exactly 1 |
 | `make check-centroid` | compares the emitter-window centroids of the clockwise and counter-clockwise junctions of every loop, from the deck's database; they must lie within 5 nm |
-| `make gradient-inputs` | has signoff extract muldiv_row_major (build/extracted/muldiv_row_major.spice) and runs the kit deck's LVS of both placements, whose databases give the unit positions; the gradient bench of signoff/muldiv.toml reads both |
+| `make gradient-inputs` | runs the kit deck's LVS of muldiv and muldiv_row_major, whose databases give the unit positions that the gradient bench of signoff/muldiv.toml reads |
+| `make gradient-forms` | runs the gradient bench at tt, then solves its copy both merged and with every unit on its own line, and fails where the shifts differ by more than 10⁻⁴ of the row-major shift (doc/loop_proof.rst); run once, outside CI |
 | `make merge-study` | runs 200 mismatch samples of the mid bench on the merged copy of the extracted muldiv, then the same samples on the unmerged netlist and with the HBT draws off in both, and compares the spreads with an F-test; build/merge_study/runs/report.md (doc/muldiv.rst, Merged junctions); run once, outside CI |
 | `make ledger` | reads the step times that .ci/run writes (build/ci/steps.tsv) and the run folders of signoff, and prints the CPU-minutes of every step, check, bench at each corner and fault against the ceiling of 96 CPU-minutes (60 minutes on two cores less 20 %); it fails above the ceiling (doc/run_time.rst) |
 | `make reference-table` | compares the reference model (eqn. 5 with the areas of the kit deck's extraction) with the transfer runs of the last `signoff run signoff/muldiv.toml`, a column a corner, and writes build/muldiv/reference.rst |
@@ -38,7 +39,7 @@ The locked specification is already in signoff/. `make lock` copies it again, un
 
 The project needs the `signoff` command, which runs the PDK's DRC, Magic and netgen LVS, extraction and the project's benches at every corner. Only a run whose last line reads SIGNOFF PASS is signed off. Items that are not met yet are listed, one row each with its reason, in signoff/pending, which CI prints.
 
-`.ci/run` installs what it uses, runs the tests, builds every view, runs the guard rule, the latch-up, wide-metal and return measurements, the KLayout LVS, the area factor and the centroid checks, builds the gradient bench's inputs, runs `signoff run` on each configuration, prints the reference model's residual against the transfer runs, times every step and prints the CPU-minute ledger, and prints signoff/pending.
+`.ci/run` installs what it uses, runs the tests, builds every view, runs the guard rule, the latch-up, wide-metal and return measurements, the KLayout LVS, the area factor and the centroid checks, runs `signoff run` on each configuration, prints the reference model's residual against the transfer runs, times every step and prints the CPU-minute ledger, and prints signoff/pending.
 
 ## Cells
 
@@ -48,4 +49,4 @@ The project needs the `signoff` command, which runs the PDK's DRC, Magic and net
 | mirror_p_1to1 | 1:1 low-voltage cascode mirror of sg13_hv_pmos, interleaved, with end dummies, an ntap ring and strip | VDD IN OUT VC |
 | mirror_n_1to1 | 1:1 low-voltage cascode mirror of sg13_hv_nmos, interleaved, with end dummies, a ptap ring and strip | VSS IN OUT VC |
 | muldiv | the multiplier/divider Iz = Ix·Iy/Iu at 16 units a junction, laid out flat with every group in its own tap ring (doc/muldiv.rst) | VDD VSS IX IY IU IZ |
-| muldiv_row_major | muldiv with its loop array in row-major order, the reference placement of the gradient test (doc/loop_proof.rst); built, checked and extracted, never shipped | VDD VSS IX IY IU IZ |
+| muldiv_row_major | muldiv with its loop array in row-major order, the reference placement of the gradient test (doc/loop_proof.rst); built and checked by the kit deck's LVS, never shipped | VDD VSS IX IY IU IZ |
