@@ -277,6 +277,7 @@ def test_merged_and_per_unit_copies_agree(tmp_path, ideal_header, sites):
     joined = simulated(tmp_path, ideal_header, sites, gradient.SLOPE_PER_UM, gradient.MERGED)
     units = simulated(tmp_path, ideal_header, sites, gradient.SLOPE_PER_UM, gradient.UNITS)
     assert joined.predicted_pct == units.predicted_pct
+    assert joined.areas == units.areas
     scale = abs(simulated(tmp_path / "rows", ideal_header, ROWS, gradient.SLOPE_PER_UM, gradient.UNITS).pct)
     assert scale > 0.1
     assert abs(joined.pct - units.pct) < gradient.FORMS_TOLERANCE * scale

@@ -299,6 +299,7 @@ class Shift:
     plain: float           # Iz at the plain areas
     moved: float           # Iz under the gradient
     predicted_pct: float   # eqn. 5 with each junction's summed factors
+    areas: dict = None     # each junction's m under the gradient
 
     @property
     def pct(self):
@@ -319,7 +320,7 @@ def measure(directory, header, text, subckt, cell, positions, form=MERGED, slope
         raise GradientError(f"form {form!r} is neither {MERGED} nor {UNITS}")
     plain, moved = operating_points(pathlib.Path(directory) / cell, header, copy, subckt, scalings,
                                     elements or kit_elements())
-    return Shift(cell, plain, moved, predicted_shift_pct(design, factors))
+    return Shift(cell, plain, moved, predicted_shift_pct(design, factors), junction_areas(factors))
 
 
 # the figures
@@ -361,8 +362,8 @@ def figures_of(form, directory, header, placements):
     for placement, (cell, text, subckt, positions) in inputs.items():
         shift = measure(directory, header, text, subckt, cell, positions, form, elements=elements)
         print(f"{placement} placement ({cell}, {form}): Iz {shift.plain * 1e6:.9g} uA, under the gradient "
-              f"{shift.moved * 1e6:.9g} uA, shift {shift.pct:+.7f} %, eqn. 5 {shift.predicted_pct:+.7f} %",
-              file=sys.stderr)
+              f"{shift.moved * 1e6:.9g} uA, shift {shift.pct:+.7f} %, eqn. 5 {shift.predicted_pct:+.7f} %, "
+              f"areas {', '.join(f'{name} {area:.12g}' for name, area in shift.areas.items())}", file=sys.stderr)
         shifts[placement] = shift
     return report(shifts["compiled"], shifts["reference"])
 
