@@ -29,7 +29,7 @@ Serious findings
      - At 625 units a junction the true σ of Iz is 0.86 to 0.96 %, so many 40-sample estimates read above 1 %.
      - serious
      - True σ budget of 0.79 %, 900 units a junction, each signal mirror near 0.2 %.
-     - The mirror rows ``mirror_p_ratio_sigma`` (at most 0.2 %) and ``mirror_n_ratio_sigma`` and the array row ``vbe_sigma`` in signoff/primitives.toml hold the per-device terms. build/muldiv/sizing.md (``make sizing``) prints the Monte Carlo budget for every unit count that tiles inside the emitter limit, with the HBT and mirror terms, the true σ and the probability that a 40-sample estimate reads above 1 %. At 900 units a junction the true σ is 0.73 % and that probability 0.07 %. The row ``mc_sigma`` runs 40 samples with the junction draw on the merged copy of the extracted muldiv at 16 units a junction and is missed there by design (doc/muldiv.rst, Merged junctions). The budget assumes no systematic area error in the loop: ``make check-lambda`` and ``make check-centroid`` in .ci/run hold the area factor λ at exactly 1 and the clockwise and counter-clockwise emitter centroids within 5 nm on the devices that the kit's KLayout deck extracts from the GDS of hbt_array_16 and muldiv (doc/invariants.rst). The fault ``q1_double_emitter`` (every Q1 unit with Nx=2, λ = 2) must fail both spec:transfer_error and ``make check-lambda``. The bench gradient of ``signoff run signoff/muldiv.toml`` applies a linear Is gradient of 1 % per 100 µm to every loop unit of the extracted netlist at tt: in the run of commit 067d8bf mid-scale Iz moved by 0.0000005 % with the compiled placement (row ``gradient_hold``, at most 0.2 %) and by 0.566 % with the row-major reference placement (row ``gradient_reference``), within 0.7 % of what eqn. 5 gives for each junction's mean Is factor (doc/loop_proof.rst).
+     - The mirror rows ``mirror_p_ratio_sigma`` (at most 0.2 %) and ``mirror_n_ratio_sigma`` and the array row ``vbe_sigma`` in signoff/primitives.toml hold the per-device terms. build/muldiv/sizing.md (``make sizing``) prints the Monte Carlo budget for every unit count that tiles inside the emitter limit, with the HBT and mirror terms, the true σ and the probability that a 40-sample estimate reads above 1 %. At 900 units a junction the true σ is 0.73 % and that probability 0.07 %. The row ``mc_sigma`` runs 40 samples with the junction draw on the merged copy of the extracted muldiv at 16 units a junction and is missed there by design (doc/muldiv.rst, Merged junctions). The budget assumes no systematic area error in the loop: ``make check-lambda`` and ``make check-centroid`` in .ci/run hold the area factor λ at exactly 1 and the clockwise and counter-clockwise emitter centroids within 5 nm on the devices that the kit's KLayout deck extracts from the GDS of hbt_array_16 and muldiv (doc/invariants.rst). The fault ``q1_double_emitter`` (every Q1 unit with Nx=2, λ = 2) must fail both spec:transfer_error and ``make check-lambda``. The bench gradient of ``signoff run signoff/muldiv.toml`` applies a linear Is gradient of 1 % per 100 µm to every loop unit at tt, on the merged copy of the extracted netlist with each junction's m the sum of its units' factors: in the run of commit 2f4973a mid-scale Iz did not move with the compiled placement (row ``gradient_hold``, at most 0.2 %) and moved by 0.569 % with the row-major reference placement (row ``gradient_reference``), within 0.05 % of what eqn. 5 gives for each junction's summed Is factors (doc/loop_proof.rst).
    * - 4
      - The locked rows ``muldiv:*`` and ``primitives:*`` excused every failing item, so a met row that broke again passed as open.
      - serious

@@ -345,7 +345,7 @@ Every row of the specification is run by ``signoff run signoff/muldiv.toml`` on 
      - a kick of 1 % of the node's current into K, Y and U in a copy of the netlist, at mid-scale and (20, 1) µA for 5 µs and at (1, 1) µA for 15 µs, each followed by 4 µs of recovery
      - loop_return, loop_answer_low, loop_answer_high
    * - gradient
-     - mid-scale op of the compiled and of the row-major placement, each with and without a linear Is gradient in a copy of the netlist, at tt (doc/loop_proof.rst)
+     - mid-scale op of the merged copy with each junction at m = N and at m = Σ(1 + g·r) over its units, for the compiled and for the row-major unit positions, at tt (doc/loop_proof.rst)
      - gradient_hold, gradient_reference, gradient_model_agreement
 
 The vce bench takes three supply levels, because ngspice solves the first point of each inner sweep of a nested dc from scratch, and with finer supply steps one of those restarts failed at tt. Every VCE moved monotonically with VDD in a 13-level probe at tt.
@@ -361,7 +361,7 @@ Magic gives the wires to the HBTs no resistance, so every unit of a junction lan
 
 The kit draws the area of every npn13G2 instance as agauss(1, 0.1, 1), and the sum of n such draws is n·(1 + 0.1·z/√n) with z standard normal. Where the run's header selects the kit's HBT mismatch models, each merged instance therefore carries mm_ok = 0, which switches the kit's own draw off, and m = {n*agauss(1,0.1/sqrt(n),1)}. The copy is then exact in distribution, though not sample for sample. The hv MOS devices switch their mismatch with the same mm_ok parameter, so it is placed on merged HBT instances alone, and the mirrors keep the kit's draws.
 
-The copy is exact for the extracted netlist and no more. The resistance of the real wires to the units, which Magic does not extract, is bounded by the own return check (``make check-returns``, doc/layout_checks.rst). The gradient bench keeps the units apart, because it gives every unit its own base source.
+The copy is exact for the extracted netlist and no more. The resistance of the real wires to the units, which Magic does not extract, is bounded by the own return check (``make check-returns``, doc/layout_checks.rst). The gradient bench writes its own merged copy, in which each junction's m is the sum of its units' Is factors (doc/loop_proof.rst).
 
 The exactness of the copy is shown by a second simulation, which compares the merged copy with the unmerged extracted netlist at one operating point. It runs on hbt_array_16 in ``signoff run signoff/primitives.toml`` (row merge_exactness, doc/primitives.rst, Merge exactness), because that cell is extracted in every CI run and its unmerged netlist stays at 16 units a junction, while an unmerged operating point of muldiv grows with the unit count. Up to commit cfb7c46 the bench solved the mid-scale operating point of the merged and the unmerged extracted muldiv and compared Iz, both with gmin = 1e-15 S, rshunt = 1e18 Ω and reltol = 1e-6. With ngspice's default gmin and the project's 1 TΩ rshunt, every unit leaks through its own junctions and internal nodes, so 16 unmerged units leak 16 times what one merged instance does. With rshunt = 1e12 Ω the two copies were 1.5e-4 % apart, and with rshunt = 1e18 Ω 1.1e-6 % (runs of the bench's command outside signoff, at tt, on the extraction of commit d18db3c). In the CI run of commit 8811a77 the row read 9.4e-7 %, and the two runs took 0.4 core-minutes. On hbt_array_16, where the check runs from commit 30c2a7d on, the row read 9.7e-8 % in the run of commit 8b7fde3, and the bench took 0.52 CPU-seconds. The array holds no replica and its extraction no resistor, so the outside HBTs and the junctions on several pieces of a net are checked by tests/test_merge.py alone.
 
