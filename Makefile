@@ -8,7 +8,7 @@ export PYTHONPATH := $(CURDIR)
 # muldiv_row_major is muldiv with its array in row-major order, the gradient test's
 # reference; it is built and passes the kit deck's LVS, but is never shipped
 CELLS = hbt_array_16 mirror_p_1to1 mirror_n_1to1 muldiv muldiv_row_major
-SOURCES = $(wildcard turlix/*.py turlix/layout/*.py designs/*.py)
+SOURCES = $(wildcard turlix/*.py turlix/layout/*.py turlix/sizing/*.py designs/*.py)
 
 # cells with a translinear loop, whose area factor and centroids are checked
 LOOP_CELLS = hbt_array_16 muldiv

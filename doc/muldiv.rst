@@ -136,7 +136,7 @@ Layout
 
 ``make`` draws the block with turlix/layout/muldiv.py, flat in its top cell from the kit's SG13_dev PCells, and writes the floorplan beside the GDS (build/gds/muldiv.floorplan.md). The unit count comes from the loop description (designs/muldiv.py), 16 a junction as built, so a larger array needs no change of code.
 
-Every device group of turlix/sizing.py is drawn as one row of PCell instances in its own tap ring, a ptap ring for NMOS, rhigh and the replica HBT, and an ntap ring in its own NWell for PMOS. Each group brings its nets out on Metal3 columns left of its ring, and Metal2 tracks pick up the source and drain strips across the fingers. The four signal mirrors are the mirror_p_1to1 drawing of the primitives, placed flat. The MIM capacitors take their top plate out on TopMetal1 to a Metal5 column. The groups sit on five shelves, and below each shelf runs a channel of Metal4 buses, one for every net of that shelf. Nets that two channels share, and the six ports, run on vertical Metal5 trunks at the left edge, and the pins are labelled on the trunks' top ends (Metal5, on the pin purpose for Magic and on the text purpose for the kit's KLayout deck). The nets that benches probe (A, B, C, K, Y, U, KC, YC, ZC, UC and RD) are labelled on the text purpose of their Metal4 buses, so probes such as v(xdut.zc) reach the extracted nodes by name also under a layout fault. The kit's KLayout LVS, the area factor λ and the common centroid of the loop are checked on this GDS as described in doc/invariants.rst.
+Every device group of turlix/sizing/muldiv.py is drawn as one row of PCell instances in its own tap ring, a ptap ring for NMOS, rhigh and the replica HBT, and an ntap ring in its own NWell for PMOS. Each group brings its nets out on Metal3 columns left of its ring, and Metal2 tracks pick up the source and drain strips across the fingers. The four signal mirrors are the mirror_p_1to1 drawing of the primitives, placed flat. The MIM capacitors take their top plate out on TopMetal1 to a Metal5 column. The groups sit on five shelves, and below each shelf runs a channel of Metal4 buses, one for every net of that shelf. Nets that two channels share, and the six ports, run on vertical Metal5 trunks at the left edge, and the pins are labelled on the trunks' top ends (Metal5, on the pin purpose for Magic and on the text purpose for the kit's KLayout deck). The nets that benches probe (A, B, C, K, Y, U, KC, YC, ZC, UC and RD) are labelled on the text purpose of their Metal4 buses, so probes such as v(xdut.zc) reach the extracted nodes by name also under a layout fault. The kit's KLayout LVS, the area factor λ and the common centroid of the loop are checked on this GDS as described in doc/invariants.rst.
 
 The loop array is the hbt_array drawing with the muldiv nets: one Metal4 track for each junction terminal in every row, fed from Metal5 straps on both sides of the array. Below the array, each net's straps meet on a Metal4 bar, and each bar is fed from the channel by two Metal5 drops placed symmetrically about the array centre, so that drops along the buses act as a gradient that the common centroid cancels. The emitters of Q1 and Q4 meet on one 2 µm bar, the star, whose single drop at the array centre is their only path to VSS. As in hbt_array_16, the p+ ring of every unit is contacted on both sides and joined to the array ring by a Metal1 strap along its row, which keeps every collector within 20 µm of a contacted tie (doc/layout_checks.rst).
 
@@ -299,7 +299,7 @@ The floorplan below is the one that ``make`` wrote for the runs of this page. Th
 Sizing
 ------
 
-``make sizing`` writes build/muldiv/sizing.md from turlix/sizing.py. Node voltages come from an EKV form of each hv MOS device with body effect and from VBE of a unit, with figures fitted to single-device ngspice sweeps at every corner and temperature by turlix/fit_kit.py, which writes turlix/kit_figures.py. The report holds the device and bias tables, every headroom line at 3.0 V and at the 2.9 V ripple trough for 16 and 900 units a junction, VCE of every HBT at both ends of the grid at every corner, and the Monte Carlo budget for every unit count that tiles inside the 4,000 emitters of npn13G2.bR.
+``make sizing`` writes build/muldiv/sizing.md from turlix/sizing/muldiv.py. Node voltages come from an EKV form of each hv MOS device with body effect and from VBE of a unit, with figures fitted to single-device ngspice sweeps at every corner and temperature by turlix/fit_kit.py, which writes turlix/kit_figures.py. The report holds the device and bias tables, every headroom line at 3.0 V and at the 2.9 V ripple trough for 16 and 900 units a junction, VCE of every HBT at both ends of the grid at every corner, and the Monte Carlo budget for every unit count that tiles inside the 4,000 emitters of npn13G2.bR.
 
 tests/test_sizing_muldiv.py compares the node voltages with an ngspice operating point of the schematic at tt at (1, 1), (20, 20) and (20, 10) µA. The test fails on any line more than 30 mV off.
 

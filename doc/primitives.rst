@@ -108,7 +108,7 @@ mirror_p_1to1 and mirror_n_1to1 are 1:1 low-voltage cascode mirrors of sg13_hv_p
    * - VC
      - cascode gates of M3 and M4
 
-``make sizing`` writes build/primitives/sizing.md with the sizes, gate areas, inversion levels, gm/ID, overdrives and VDS,sat of each device and the predicted ratio σ. The sizing function (turlix/sizing.py) takes the gate area from the PDK's Pelgrom constants for a ratio σ goal (0.15 % for the PMOS, 0.5 % for the NMOS) at gm/ID = 9 /V, and the aspect ratio from an EKV fit at 20 µA. It gives:
+``make sizing`` writes build/primitives/sizing.md with the sizes, gate areas, inversion levels, gm/ID, overdrives and VDS,sat of each device and the predicted ratio σ. The sizing function (mirror_plan in turlix/sizing/kit.py) takes the gate area from the PDK's Pelgrom constants for a ratio σ goal (0.15 % for the PMOS, 0.5 % for the NMOS) at gm/ID = 9 /V, and the aspect ratio from an EKV fit at 20 µA. It gives:
 
 .. list-table::
    :header-rows: 1

@@ -5,7 +5,7 @@ import subprocess
 import klayout.db as db
 import pytest
 
-from turlix import sizing
+from turlix.sizing.mirror import cell_plan, mirror_rows
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 KLAYOUT_PATH = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout"
@@ -47,7 +47,7 @@ def test_pins_are_the_ports(drawn):
 
 def test_one_pcell_a_netlist_device(drawn):
     name, layout, top = drawn
-    rows = sizing.mirror_rows(sizing.cell_plan(name))
+    rows = mirror_rows(cell_plan(name))
     assert top.child_instances() == sum(len(row) for row in rows)
 
 

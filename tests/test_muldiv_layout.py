@@ -4,8 +4,10 @@ import klayout.db as db
 import pytest
 
 from designs import muldiv as loop
-from turlix import placement, sizing
+from turlix import placement
 from turlix.layout import muldiv
+from turlix.sizing.mirror import cell_plan, mirror_rows
+from turlix.sizing.muldiv import BUILT_UNITS, SIGNAL_MIRRORS, muldiv_groups
 
 from test_mirror_layout import build, region
 
@@ -43,10 +45,10 @@ def test_one_pcell_a_device_of_the_schematic(drawn):
         counts[instance.cell.basic_name()] += 1
 
     expected = collections.Counter()
-    expected["npn13G2"] += len(placement.common_centroid(loop.design(sizing.BUILT_UNITS)).sites)
-    mirror = sum(len(row) for row in sizing.mirror_rows(sizing.cell_plan("mirror_p_1to1")))
-    expected["pmosHV"] += mirror * len(sizing.SIGNAL_MIRRORS)
-    for group in sizing.muldiv_groups():
+    expected["npn13G2"] += len(placement.common_centroid(loop.design(BUILT_UNITS)).sites)
+    mirror = sum(len(row) for row in mirror_rows(cell_plan("mirror_p_1to1")))
+    expected["pmosHV"] += mirror * len(SIGNAL_MIRRORS)
+    for group in muldiv_groups():
         expected[PCELL_OF_MODEL[group.model]] += group.count
     assert counts == expected
 
@@ -71,8 +73,8 @@ def test_each_group_has_its_own_closed_ring(drawn):
     layout, top = drawn
     taps = region(layout, top, (1, 0)).merged()
     rings = [polygon for polygon in taps.each() if polygon.holes() > 0]
-    drawn_groups = len(sizing.muldiv_groups()) - 3           # the three MIMs have no ring
-    assert len(rings) == 1 + len(sizing.SIGNAL_MIRRORS) + drawn_groups
+    drawn_groups = len(muldiv_groups()) - 3           # the three MIMs have no ring
+    assert len(rings) == 1 + len(SIGNAL_MIRRORS) + drawn_groups
 
 
 def test_array_feeds_are_symmetric_about_its_centre(drawn):
@@ -81,7 +83,7 @@ def test_array_feeds_are_symmetric_about_its_centre(drawn):
     layout, top = drawn
     windows = [polygon.bbox().to_dtype(layout.dbu).center() for polygon in region(layout, top, (33, 0), flat=True).each()]
     array = [p for p in windows if sum(1 for q in windows if p.distance(q) < 10) > 1]
-    assert len(array) == len(placement.common_centroid(loop.design(sizing.BUILT_UNITS)).sites)
+    assert len(array) == len(placement.common_centroid(loop.design(BUILT_UNITS)).sites)
     centre = (min(p.x for p in array) + max(p.x for p in array)) / 2
     bottom = min(p.y for p in array)
     drops = []

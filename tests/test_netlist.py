@@ -69,12 +69,12 @@ def test_garbled_array_name_fails():
     ("mirror_n_1to1", "VSS", "sg13_hv_nmos"),
 ])
 def test_mirror_ports_and_devices(name, rail, model):
-    from turlix import sizing
+    from turlix.sizing.mirror import cell_plan
 
     lines = netlist.cell_lines(name)
     assert lines[0] == f".subckt {name} {rail} IN OUT VC"
     assert lines[-1] == ".ends"
-    plan = sizing.cell_plan(name)
+    plan = cell_plan(name)
     found = devices(lines)
     assert all(d[5] == model and d[4] == rail for d in found)
     assert not any(re.search(r"\bm\s*=", line, re.IGNORECASE) for line in lines)

@@ -8,8 +8,9 @@ import klayout.db as db
 import klayout.pex as pex
 import pytest
 
-from turlix import devices, kit_figures, netlist, sizing
+from turlix import devices, kit_figures, netlist
 from turlix.rules import returns
+from turlix.sizing.muldiv import RETURN_ERROR_SHARE, TRANSFER_LIMIT
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests" / "cases" / "returns"))
@@ -81,7 +82,7 @@ def test_error_is_the_loop_offset_over_n_vt():
 
 
 def test_bound_is_a_tenth_of_the_transfer_row():
-    assert sizing.RETURN_ERROR_SHARE * sizing.TRANSFER_LIMIT == pytest.approx(0.003)
+    assert RETURN_ERROR_SHARE * TRANSFER_LIMIT == pytest.approx(0.003)
 
 
 # verdict

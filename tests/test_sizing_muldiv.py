@@ -8,7 +8,9 @@ import subprocess
 
 import pytest
 
-from turlix import devices, fit_kit, kit_figures, netlist, sizing
+from turlix import devices, fit_kit, kit_figures, netlist
+from turlix.sizing import kit, muldiv
+from turlix.sizing.__main__ import main
 
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
 TT_MODELS = f"""\
@@ -19,7 +21,7 @@ TT_MODELS = f"""\
 .temp 27
 """
 NODES = ("A", "C", "K", "Y", "U", "KC", "YC", "ZC", "UC", "Z", "GB", "RD")
-TT_POINTS = ((1e-6, 1e-6), (20e-6, 20e-6), sizing.MID_SCALE)
+TT_POINTS = ((1e-6, 1e-6), (20e-6, 20e-6), muldiv.MID_SCALE)
 
 
 def run_ngspice(folder, deck):
@@ -83,10 +85,10 @@ def simulated_point(point, voltages):
 def test_lines_against_ngspice_at_tt(ngspice_points, index):
     # the VDS,sat terms are sizing's own on both sides, so the node voltages are what is compared
     ix, iy = TT_POINTS[index]
-    predicted = sizing.operating_point("tt", ix, iy)
+    predicted = muldiv.operating_point("tt", ix, iy)
     simulated = simulated_point(predicted, ngspice_points[index])
     misses = []
-    for name, line in sizing.HEADROOM_LINES.items():
+    for name, line in muldiv.HEADROOM_LINES.items():
         ours, theirs = line.measure(predicted), line.measure(simulated)
         if abs(ours - theirs) > 0.030:
             misses.append(f"{name}: sizing {ours:.3f} V, ngspice {theirs:.3f} V")
@@ -126,7 +128,7 @@ wrdata knee.dat i(vd)
              / sum((drain - mean_drain) ** 2 for drain, _ in line))
     knee = next(drain for drain, current in curve
                 if drain > 0 and current >= 0.95 * (mean_current + slope * (drain - mean_drain)))
-    predicted = sizing.operating_point("tt", 20e-6, 20e-6).saturation["SA"]
+    predicted = muldiv.operating_point("tt", 20e-6, 20e-6).saturation["SA"]
     assert predicted == pytest.approx(knee, rel=0.3)
 
 
@@ -134,23 +136,23 @@ wrdata knee.dat i(vd)
 
 def test_kit_figures_cover_every_length_and_corner():
     for kind, length in fit_kit.lengths():
-        for where in sizing.CORNERS:
+        for where in kit.CORNERS:
             assert (devices.MOS_MODELS[kind], length, where.mos, where.temperature) in kit_figures.MOS
-    for where in sizing.CORNERS:
+    for where in kit.CORNERS:
         assert (where.hbt, where.temperature) in kit_figures.HBT
     for model, params in fit_kit.resistors():
-        for where in sizing.CORNERS:
+        for where in kit.CORNERS:
             assert (model, params, where.hbt, where.temperature) in kit_figures.RESISTOR
 
 
 def test_level_shift_resistor_by_hand():
     # rhigh is 1360 ohm a square on a width 40 nm narrower than drawn; the heads add a little
     squares = 40 / (0.5 - 0.04)
-    assert sizing.resistance("RS", sizing.corner("tt")) == pytest.approx(1360 * squares, rel=0.15)
+    assert muldiv.resistance("RS", kit.corner("tt")) == pytest.approx(1360 * squares, rel=0.15)
 
 
 def test_resistor_corners_straddle_typical():
-    typical = sizing.resistance("RS", sizing.corner("tt"))
+    typical = muldiv.resistance("RS", kit.corner("tt"))
     high = kit_figures.RESISTOR[("rhigh", "w=0.5u l=40u", "wcs", 27)]
     low = kit_figures.RESISTOR[("rhigh", "w=0.5u l=40u", "bcs", 27)]
     assert low < typical < high
@@ -159,7 +161,7 @@ def test_resistor_corners_straddle_typical():
 def test_missing_resistor_figures_fail(monkeypatch):
     monkeypatch.setattr(kit_figures, "RESISTOR", {})
     with pytest.raises(ValueError, match="no kit figures for rhigh"):
-        sizing.resistance("RS", sizing.corner("tt"))
+        muldiv.resistance("RS", kit.corner("tt"))
 
 
 @pytest.mark.parametrize("temperature, expected", [(-40, 0.673), (27, 0.556), (125, 0.374)])
@@ -180,13 +182,13 @@ def test_hbt_corners_straddle_typical():
 
 def test_missing_length_fails():
     with pytest.raises(ValueError, match="no kit figures"):
-        sizing.part("sg13_hv_nmos", "w=10u l=3u ng=1", 1, sizing.corner("tt"))
+        kit.part("sg13_hv_nmos", "w=10u l=3u ng=1", 1, kit.corner("tt"))
 
 
 @pytest.mark.parametrize("name", ["nokit", "", "TT", "ss_wcs"])
 def test_unknown_corner_fails(name):
     with pytest.raises(ValueError, match="unknown corner"):
-        sizing.operating_point(name, 1e-6, 1e-6)
+        muldiv.operating_point(name, 1e-6, 1e-6)
 
 
 @pytest.mark.parametrize("params", ["w=10u ng=1", "l=1u", "w=0u l=1u", ""])
@@ -254,64 +256,64 @@ def test_short_body_sweep_fails():
 @pytest.mark.parametrize("ix, iy", [(-1e-6, 1e-6), (1e-6, 0.0), (float("nan"), 1e-6), ("1u", 1e-6)])
 def test_bad_input_current_fails(ix, iy):
     with pytest.raises(ValueError, match="positive"):
-        sizing.operating_point("tt", ix, iy)
+        muldiv.operating_point("tt", ix, iy)
 
 
 def test_output_above_the_sink_at_c_fails():
     with pytest.raises(ValueError, match="sink at C"):
-        sizing.operating_point("tt", 30e-6, 20e-6)
+        muldiv.operating_point("tt", 30e-6, 20e-6)
 
 
 # headroom words
 
 def test_just_past_a_bound_is_a_miss():
-    assert sizing.word(0.149, 0.15, True) == "miss"
-    assert sizing.word(0.15, 0.15, True) == "pass"
-    assert sizing.word(0.161, 0.16, False) == "miss"
-    assert sizing.word(0.16, 0.16, False) == "pass"
+    assert muldiv.word(0.149, 0.15, True) == "miss"
+    assert muldiv.word(0.15, 0.15, True) == "pass"
+    assert muldiv.word(0.161, 0.16, False) == "miss"
+    assert muldiv.word(0.16, 0.16, False) == "pass"
 
 
 @pytest.mark.parametrize("pairs", [[(0.2, "a"), (0.1, "b")], [(0.1, "b"), (0.2, "a")]])
 def test_extreme_in_both_orders(pairs):
-    assert sizing.extreme(pairs, True) == (0.1, "b")
-    assert sizing.extreme(pairs, False) == (0.2, "a")
+    assert muldiv.extreme(pairs, True) == (0.1, "b")
+    assert muldiv.extreme(pairs, False) == (0.2, "a")
 
 
 def test_extreme_of_nothing_fails():
     with pytest.raises(ValueError):
-        sizing.extreme([], True)
+        muldiv.extreme([], True)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_judge_picks_the_worst_point(sign):
-    low = sizing.Line("test", "test", 0.0, True, lambda point: sign * point.ix, ("tt",), ())
+    low = muldiv.Line("test", "test", 0.0, True, lambda point: sign * point.ix, ("tt",), ())
     high = dataclasses.replace(low, lower=False)
-    (least, least_point), = sizing.judge(low)
-    (greatest, greatest_point), = sizing.judge(high)
-    first, last = sizing.INPUT_GRID[0], sizing.INPUT_GRID[-1]
+    (least, least_point), = muldiv.judge(low)
+    (greatest, greatest_point), = muldiv.judge(high)
+    first, last = muldiv.INPUT_GRID[0], muldiv.INPUT_GRID[-1]
     assert least_point.ix == (first if sign > 0 else last)
     assert greatest_point.ix == (last if sign > 0 else first)
     assert least == sign * least_point.ix and greatest == sign * greatest_point.ix
 
 
 def test_every_line_printed_with_its_word():
-    rows = [row for row in sizing.headroom_table() if row.startswith("| ") and not row.startswith("| line")]
-    expected = sum(len(line.supplies or (None,)) for line in sizing.HEADROOM_LINES.values())
+    rows = [row for row in muldiv.headroom_table() if row.startswith("| ") and not row.startswith("| line")]
+    expected = sum(len(line.supplies or (None,)) for line in muldiv.HEADROOM_LINES.values())
     assert len(rows) == expected
     for row in rows:
         cells = [cell.strip() for cell in row.strip("|").split("|")]
         value, bound, result = float(cells[2]), cells[3], cells[4]
         relation, limit = bound.split()
-        assert result == sizing.word(value, float(limit), relation == ">=")
+        assert result == muldiv.word(value, float(limit), relation == ">=")
 
 
 # matching and unit count
 
 def test_monte_carlo_budget_by_hand_at_16_units():
-    found = sizing.candidate(16)
+    found = muldiv.candidate(16)
     assert found.hbt_sigma == pytest.approx(0.10 * math.sqrt(4 / 16), rel=1e-12)
     assert found.hbt_sigma == pytest.approx(0.050, abs=1e-12)
-    mirror = sizing.mirror_plan("p").sigma_ratio
+    mirror = kit.mirror_plan("p").sigma_ratio
     assert found.sigma == pytest.approx(math.sqrt(0.05 ** 2 + 4 * mirror ** 2), rel=1e-12)
     assert found.sites == 10 and found.emitters == 100
     assert found.side == pytest.approx(71.0)
@@ -335,24 +337,24 @@ def chi_square_tail(freedom, start):
 def test_chi_square_probability_against_integration(sigma):
     # 0.0079 and 0.0096 land on the continued fraction, 0.0125 on the series
     start = 39 * (0.01 / sigma) ** 2
-    assert sizing.estimate_above(sigma) == pytest.approx(chi_square_tail(39, start), rel=1e-6)
+    assert muldiv.estimate_above(sigma) == pytest.approx(chi_square_tail(39, start), rel=1e-6)
 
 
 def test_true_sigma_of_0_79_percent_reads_above_1_percent_once_in_a_hundred():
-    assert 0.005 < sizing.estimate_above(0.0079) < 0.02
+    assert 0.005 < muldiv.estimate_above(0.0079) < 0.02
 
 
 def test_bad_gamma_arguments_fail():
     with pytest.raises(ValueError):
-        sizing.regularized_gamma_upper(0, 1.0)
+        muldiv.regularized_gamma_upper(0, 1.0)
     with pytest.raises(ValueError):
-        sizing.regularized_gamma_upper(1.0, -0.1)
+        muldiv.regularized_gamma_upper(1.0, -0.1)
     with pytest.raises(ValueError):
-        sizing.estimate_above(0.0)
+        muldiv.estimate_above(0.0)
 
 
 def test_largest_candidate_is_900():
-    found = sizing.candidates()
+    found = muldiv.candidates()
     assert [candidate.units for candidate in found][-1] == 900
     assert found[-1].emitters == 3844
     assert {16, 100, 400, 900} <= {candidate.units for candidate in found}
@@ -360,17 +362,17 @@ def test_largest_candidate_is_900():
 
 def test_unit_count_past_the_emitter_limit_fails():
     with pytest.raises(ValueError, match="npn13G2.bR"):
-        sizing.candidate(1024)
+        muldiv.candidate(1024)
 
 
 @pytest.mark.parametrize("units", [625, 17, 0, -16, 16.0, "16", True])
 def test_unit_count_that_does_not_tile_fails(units):
     with pytest.raises(ValueError):
-        sizing.candidate(units)
+        muldiv.candidate(units)
 
 
 def test_monte_carlo_time_does_not_follow_the_unit_count():
-    report = sizing.muldiv_report()
+    report = muldiv.muldiv_report()
     assert "took 7.3 s with m = 16 and 7.5 s with m = 900" in report
     assert "40 samples take about 5 CPU-minutes" in report
     assert "Monte Carlo, 40 samples" not in report
@@ -380,7 +382,7 @@ def test_monte_carlo_time_does_not_follow_the_unit_count():
 
 def test_muldiv_report_is_written(tmp_path):
     path = tmp_path / "muldiv" / "sizing.md"
-    sizing.main(["--cell", "muldiv", "-o", str(path)])
+    main(["--cell", "muldiv", "-o", str(path)])
     text = path.read_text()
     assert text.startswith("# muldiv sizing")
     for heading in ("## Unit count", "## Headroom", "## Collector-emitter voltages", "## Kit figures"):
@@ -389,11 +391,11 @@ def test_muldiv_report_is_written(tmp_path):
 
 def test_old_call_still_writes_the_mirror_report(tmp_path):
     path = tmp_path / "sizing.md"
-    sizing.main(["-o", str(path)])
+    main(["-o", str(path)])
     assert "| mirror_p_1to1 | M1, M2 |" in path.read_text()
 
 
 def test_unknown_cell_fails(tmp_path):
     with pytest.raises(SystemExit) as stopped:
-        sizing.main(["--cell", "nokit", "-o", str(tmp_path / "x.md")])
+        main(["--cell", "nokit", "-o", str(tmp_path / "x.md")])
     assert stopped.value.code != 0

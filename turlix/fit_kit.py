@@ -38,13 +38,14 @@ COLLECTOR_CURRENT = (1e-9, 8e-6)
 
 def lengths():
     """Every hv MOS gate length (um) that muldiv draws, as (kind, length)."""
-    from turlix import sizing
+    from turlix.sizing.kit import mirror_plan
+    from turlix.sizing.muldiv import muldiv_groups
 
     found = []
-    plan = sizing.mirror_plan("p")
+    plan = mirror_plan("p")
     for device in (plan.mirror, plan.cascode):
         found.append(("p", device.length))
-    for group in sizing.muldiv_groups():
+    for group in muldiv_groups():
         for kind, model in devices.MOS_MODELS.items():
             if group.model == model:
                 found.append((kind, devices.gate_length(group.params)))
@@ -53,9 +54,9 @@ def lengths():
 
 def resistors():
     """Every resistor that muldiv draws, as (model, params)."""
-    from turlix import sizing
+    from turlix.sizing.muldiv import muldiv_groups
 
-    return sorted({(group.model, group.params) for group in sizing.muldiv_groups() if group.model in RESISTOR_MODELS})
+    return sorted({(group.model, group.params) for group in muldiv_groups() if group.model in RESISTOR_MODELS})
 
 
 def reference_params(length):

@@ -45,14 +45,14 @@ def hbt_array_lines(name, design, plan):
 
 
 def mirror(name):
-    from turlix import sizing
+    from turlix.sizing.mirror import cell_plan, mirror_rows
 
-    plan = sizing.cell_plan(name)
+    plan = cell_plan(name)
     rail = plan.rail
     lines = [f".subckt {name} {rail} IN OUT VC"]
 
     # one instance a drawn PCell, row by row from the left, dummies included
-    for row, slots in zip(("mirror", "cascode"), sizing.mirror_rows(plan)):
+    for row, slots in zip(("mirror", "cascode"), mirror_rows(plan)):
         for column, slot in enumerate(slots):
             params = " ".join(f"{key}={value}" for key, value in slot.device.params().items())
             nets = f"{slot.drain} {slot.gate} {slot.source} {rail}"
@@ -75,7 +75,7 @@ def muldiv_placement(name):
 
 def muldiv(name, units=16):
     from designs import muldiv as loop
-    from turlix import sizing
+    from turlix.sizing.muldiv import SIGNAL_MIRRORS, muldiv_groups
 
     design = loop.design(units)
     plan = muldiv_placement(name)(design)
@@ -90,10 +90,10 @@ def muldiv(name, units=16):
             terminals = " ".join(nets[design.junctions[site.junction].name])
         lines.append(f"X{site.name} {terminals} VSS {KIT_HBT} Nx=1")
 
-    for role, pin, out, _ in sizing.SIGNAL_MIRRORS:
+    for role, pin, out, _ in SIGNAL_MIRRORS:
         lines.append(f"X{role} VDD {pin} {out} VC mirror_p_1to1")
 
-    for group in sizing.muldiv_groups():
+    for group in muldiv_groups():
         for index in range(1, group.count + 1):
             lines.append(f"X{group.name}_{index} {' '.join(group.nets)} {group.model} {group.params}")
     lines.append(".ends")
@@ -107,10 +107,10 @@ def loop_nets(cell):
     """The loop description of a cell with HBTs, and each junction's (collector, base,
     emitter) nets in that cell."""
     from designs import muldiv as loop
-    from turlix import sizing
+    from turlix.sizing.muldiv import BUILT_UNITS
 
     if cell in MULDIV_PLACEMENTS:
-        design = loop.design(sizing.BUILT_UNITS)
+        design = loop.design(BUILT_UNITS)
         return design, junction_nets(design)
     if cell.startswith("hbt_array_"):
         design = loop.design(int(cell.rsplit("_", 1)[1]))

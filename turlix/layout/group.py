@@ -8,8 +8,9 @@ import dataclasses
 
 import klayout.db as db
 
-from turlix import devices, sizing
+from turlix import devices
 from turlix.layout import hbt_array, kit, mirror
+from turlix.sizing.mirror import Slot
 
 MOS_PCELLS = {"sg13_hv_nmos": ("nmosHV", "n"), "sg13_hv_pmos": ("pmosHV", "p")}
 
@@ -78,7 +79,7 @@ def draw_mos(cell, group):
     pcell = kit.pcell(layout, pcell_name, params)
     probe = mirror.Instance.read(layout, pcell, fingers)
     drain, gate, source, body = group.nets
-    slot = sizing.Slot(group.name, None, drain, gate, source)
+    slot = Slot(group.name, None, drain, gate, source)
 
     instances, core = mirror.place_row(cell, pcell, probe, [False] * group.count, 0.0, kind)
     outer = mirror.ring_around(cell, core, kind)

@@ -10,7 +10,7 @@ and the columns of the ports carry the pins at their lower ends.
 
 import dataclasses
 
-from turlix import sizing
+from turlix.sizing.mirror import cell_plan, mirror_rows
 from turlix.layout import kit
 
 INSTANCE_GAP = 0.6     # Activ to Activ between neighbour instances in a row
@@ -182,7 +182,7 @@ def draw_columns(cell, outer, nets, metal=kit.METAL3):
 
 def draw(layout, name):
     top_cell = layout.create_cell(name)
-    draw_into(top_cell, sizing.cell_plan(name))
+    draw_into(top_cell, cell_plan(name))
     return top_cell
 
 
@@ -190,7 +190,7 @@ def draw_into(top_cell, plan, pins=True):
     """Draw the mirror about the origin of top_cell; returns the ring's outer box and the columns."""
     layout = top_cell.layout()
     rail = plan.rail
-    rows = sizing.mirror_rows(plan)  # mirror pair first; it is drawn above the cascodes
+    rows = mirror_rows(plan)  # mirror pair first; it is drawn above the cascodes
 
     # place the rows, cascodes at the bottom, each centred on x = 0; between
     # them runs a tap strip, so that every source and drain lies within the

@@ -9,9 +9,11 @@ edge, which carry the pins at their top ends.
 import dataclasses
 
 from designs import muldiv as loop
-from turlix import netlist, sizing
+from turlix import netlist
 from turlix.layout import group as groups
 from turlix.layout import hbt_array, kit
+from turlix.sizing.mirror import cell_plan
+from turlix.sizing.muldiv import BUILT_UNITS, SIGNAL_MIRRORS, muldiv_groups
 
 PORTS = ("VDD", "VSS", "IX", "IY", "IU", "IZ")
 
@@ -102,11 +104,11 @@ def array_block(layout, design, plan):
 
 def blocks(layout, design, plan):
     found = {"array": array_block(layout, design, plan)}
-    mirror_plan = sizing.cell_plan("mirror_p_1to1")
-    for role, pin, out, _ in sizing.SIGNAL_MIRRORS:
+    mirror_plan = cell_plan("mirror_p_1to1")
+    for role, pin, out, _ in SIGNAL_MIRRORS:
         nets = {"VDD": "VDD", "IN": pin, "OUT": out, "VC": "VC"}
         found[role] = groups.draw_mirror(layout, role, mirror_plan, nets)
-    for group in sizing.muldiv_groups():
+    for group in muldiv_groups():
         found[group.name] = groups.draw(layout, group)
     placed = {name for shelf in SHELVES for name in shelf}
     if placed != set(found):
@@ -150,7 +152,7 @@ def floorplan_table(rows, top):
     return "\n".join(lines) + "\n"
 
 
-def draw(layout, name, units=sizing.BUILT_UNITS):
+def draw(layout, name, units=BUILT_UNITS):
     """Draw the block; returns the top cell and its floorplan as a Markdown table."""
     design = loop.design(units)
     found = blocks(layout, design, netlist.muldiv_placement(name)(design))

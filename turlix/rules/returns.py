@@ -13,11 +13,12 @@ import klayout.db as db
 import klayout.pex as pex
 import numpy as np
 
-from turlix import devices, kit_figures, netlist, sizing
+from turlix import devices, kit_figures, netlist
 from turlix.bench.dc import FULL_SCALE, GRID, UNIT
 from turlix.layout import kit
 from turlix.rules.gds import LayoutError, flat, read
 from turlix.rules.guard import NSD_BLOCK
+from turlix.sizing.muldiv import RETURN_ERROR_SHARE, TRANSFER_LIMIT
 
 # collector current of each junction at full scale, Ix = Iy = 20 uA and Iu = 10 uA
 FULL_SCALE_CURRENTS = {"Q1": max(GRID), "Q2": max(GRID), "Q3": FULL_SCALE, "Q4": UNIT}
@@ -478,7 +479,7 @@ def measure(path, cell_name=None, frame=None, resistances=None):
 
     variants = {name: measure_variant(name, values, connectivity, units, loop, currents, reference, dbu)
                 for name, values in resistances.items()}
-    return Result(cell.name, description, variants, sizing.RETURN_ERROR_SHARE * sizing.TRANSFER_LIMIT)
+    return Result(cell.name, description, variants, RETURN_ERROR_SHARE * TRANSFER_LIMIT)
 
 
 def report(result):
