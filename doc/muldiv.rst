@@ -299,9 +299,11 @@ The floorplan below is the one that ``make`` wrote for the runs of this page. Th
 Sizing
 ------
 
-``make sizing`` writes build/muldiv/sizing.md from turlix/sizing/muldiv.py. Node voltages come from an EKV form of each hv MOS device with body effect and from VBE of a unit, with figures fitted to single-device ngspice sweeps at every corner and temperature by turlix/fit_kit.py, which writes turlix/kit_figures.py. The report holds the device and bias tables, every headroom line at 3.0 V and at the 2.9 V ripple trough for 16 and 900 units a junction, VCE of every HBT at both ends of the grid at every corner, and the Monte Carlo budget for every unit count that tiles inside the 4,000 emitters of npn13G2.bR.
+``make sizing`` writes build/muldiv/sizing.md from turlix/sizing/muldiv.py. Node voltages come from an EKV form of each hv MOS device with body effect and from VBE of a unit, with figures fitted to single-device ngspice sweeps at every corner and temperature by turlix/fit_kit.py, which writes turlix/kit_figures.py. The report holds the device and bias tables, every headroom line at 3.0 V and at the 2.9 V ripple trough at the built unit count and at 900 units a junction, VCE of every HBT at both ends of the grid at every corner, and the Monte Carlo budget for every unit count that tiles inside the 4,000 emitters of npn13G2.bR.
 
-tests/test_sizing_muldiv.py compares the node voltages with an ngspice operating point of the schematic at tt at (1, 1), (20, 20) and (20, 10) µA. The test fails on any line more than 30 mV off.
+The built unit count is ``UNITS`` in turlix/sizing/muldiv.py, which the netlist, the layout and the headroom and VCE tables read. It is the smallest count that the common-centroid placer tiles with four equal junctions inside the 4,000 emitters, dummies included, at which a 40-sample estimate of σ(Iz)/Iz reads above 1 % with a probability of at most 1 %. The mirror term of σ(Iz)/Iz takes the ratio σ of mirror_p_1to1 that the row mirror_p_ratio_sigma measured, 0.141 % in the primitives sign-off of 2026-12-24 (commit bdc6bff), and the report lists the predicted 0.149 % beside it. With these figures the rule gives 784 units a junction (58 × 58 sites, 3,364 emitters) at a probability of 0.43 %. Sizing fails when no count qualifies.
+
+tests/test_sizing_muldiv.py compares the node voltages with an ngspice operating point of the schematic at tt at (1, 1), (20, 20) and (20, 10) µA, with each junction merged into one instance of m = N. The test fails on any line more than 30 mV off.
 
 Benches and rows
 ----------------

@@ -7,7 +7,7 @@ from designs import muldiv as loop
 from turlix import placement
 from turlix.layout import muldiv
 from turlix.sizing.mirror import cell_plan, mirror_rows
-from turlix.sizing.muldiv import BUILT_UNITS, SIGNAL_MIRRORS, muldiv_groups
+from turlix.sizing.muldiv import SIGNAL_MIRRORS, UNITS, muldiv_groups
 
 from test_mirror_layout import build, region
 
@@ -45,7 +45,7 @@ def test_one_pcell_a_device_of_the_schematic(drawn):
         counts[instance.cell.basic_name()] += 1
 
     expected = collections.Counter()
-    expected["npn13G2"] += len(placement.common_centroid(loop.design(BUILT_UNITS)).sites)
+    expected["npn13G2"] += len(placement.common_centroid(loop.design(UNITS)).sites)
     mirror = sum(len(row) for row in mirror_rows(cell_plan("mirror_p_1to1")))
     expected["pmosHV"] += mirror * len(SIGNAL_MIRRORS)
     for group in muldiv_groups():
@@ -83,7 +83,7 @@ def test_array_feeds_are_symmetric_about_its_centre(drawn):
     layout, top = drawn
     windows = [polygon.bbox().to_dtype(layout.dbu).center() for polygon in region(layout, top, (33, 0), flat=True).each()]
     array = [p for p in windows if sum(1 for q in windows if p.distance(q) < 10) > 1]
-    assert len(array) == len(placement.common_centroid(loop.design(BUILT_UNITS)).sites)
+    assert len(array) == len(placement.common_centroid(loop.design(UNITS)).sites)
     centre = (min(p.x for p in array) + max(p.x for p in array)) / 2
     bottom = min(p.y for p in array)
     drops = []

@@ -1,8 +1,10 @@
+import math
 import re
 
 import pytest
 
 from turlix import netlist, placement
+from turlix.sizing.muldiv import UNITS
 
 
 @pytest.fixture(scope="module")
@@ -123,12 +125,13 @@ def test_muldiv_loop_units_and_dummies(muldiv_lines):
     from designs import muldiv
 
     found = devices(muldiv_lines)
-    for junction in muldiv.design(16).junctions:
+    for junction in muldiv.design(UNITS).junctions:
         nets = [junction.collector, junction.base, junction.emitter, "VSS"]
         units = [d for d in found if d[1:5] == nets and d[5:] == ["npn13G2", "Nx=1"]]
-        assert len(units) == 16, junction.name
+        assert len(units) == UNITS, junction.name
+    side = 2 * math.isqrt(UNITS) + 2
     dummies = [d for d in found if d[0].startswith("XD") and d[5:] == ["npn13G2", "Nx=1"]]
-    assert len(dummies) == 36
+    assert len(dummies) == 4 * side - 4 == side * side - 4 * UNITS
     assert all(d[1:5] == ["VSS"] * 4 for d in dummies)
 
 
@@ -247,7 +250,7 @@ def test_row_major_muldiv_holds_the_same_devices_in_another_order():
 def test_row_major_muldiv_fills_the_array_junction_by_junction():
     lines = netlist.cell_lines("muldiv_row_major")
     units = [line.split()[0][1:3] for line in lines if re.match(r"XQ[1-4]_", line)]
-    assert units == ["Q1"] * 16 + ["Q2"] * 16 + ["Q3"] * 16 + ["Q4"] * 16
+    assert units == ["Q1"] * UNITS + ["Q2"] * UNITS + ["Q3"] * UNITS + ["Q4"] * UNITS
     _, nets = netlist.loop_nets("muldiv_row_major")
     assert nets == netlist.loop_nets("muldiv")[1]
     assert netlist.outside_hbts("muldiv_row_major") == {("RD", "RD", "VSS"): 1}

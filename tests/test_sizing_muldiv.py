@@ -8,7 +8,7 @@ import subprocess
 
 import pytest
 
-from turlix import devices, fit_kit, kit_figures, netlist
+from turlix import devices, fit_kit, kit_figures, merge, netlist
 from turlix.sizing import kit, muldiv
 from turlix.sizing.__main__ import main
 
@@ -42,8 +42,11 @@ def run_ngspice(folder, deck):
 @pytest.fixture(scope="module")
 def ngspice_points(tmp_path_factory):
     """Node voltages of the schematic at tt, one operating point a grid point, from one ngspice run."""
+    # the junctions are merged into one instance each, because ngspice takes tens of minutes
+    # over the operating points of the unmerged array at the built unit count
     folder = tmp_path_factory.mktemp("muldiv_tt")
-    (folder / "muldiv.spice").write_text("\n".join(netlist.cell_lines("muldiv")) + "\n")
+    schematic = "\n".join(netlist.cell_lines("muldiv")) + "\n"
+    (folder / "muldiv.spice").write_text(merge.merge(schematic).text)
     control = []
     for index, (ix, iy) in enumerate(TT_POINTS):
         control += [f"alter iix = {ix}", f"alter iiy = {iy}", "op", f"echo point {index}",
@@ -313,10 +316,90 @@ def test_monte_carlo_budget_by_hand_at_16_units():
     found = muldiv.candidate(16)
     assert found.hbt_sigma == pytest.approx(0.10 * math.sqrt(4 / 16), rel=1e-12)
     assert found.hbt_sigma == pytest.approx(0.050, abs=1e-12)
-    mirror = kit.mirror_plan("p").sigma_ratio
-    assert found.sigma == pytest.approx(math.sqrt(0.05 ** 2 + 4 * mirror ** 2), rel=1e-12)
+    assert found.sigma == pytest.approx(math.sqrt(0.05 ** 2 + 4 * 0.00141 ** 2), rel=1e-12)
+    predicted = kit.mirror_plan("p").sigma_ratio
+    assert found.predicted_mirror_sigma == pytest.approx(2 * predicted, rel=1e-12)
     assert found.sites == 10 and found.emitters == 100
     assert found.side == pytest.approx(71.0)
+
+
+def test_unit_count_is_the_smallest_passing_candidate():
+    found = muldiv.candidates()
+    chosen = muldiv.smallest_passing(found)
+    assert chosen.units == muldiv.UNITS == 784
+    assert chosen.sites == 58 and chosen.emitters == 3364
+    assert chosen.above_limit == pytest.approx(0.0043, abs=0.0001)
+    assert all(item.above_limit > muldiv.ABOVE_LIMIT for item in found if item.units < chosen.units)
+
+
+def mirror_sigma_on_the_limit(units):
+    """Measured mirror sigma at which the estimate at units reads above 1 % exactly 1 % of the time."""
+    low, high = 1e-5, 0.01
+    for _ in range(100):
+        middle = (low + high) / 2
+        if muldiv.candidate(units, middle).above_limit > muldiv.ABOVE_LIMIT:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def test_mirror_sigma_just_past_the_limit_moves_the_count_up():
+    edge = mirror_sigma_on_the_limit(784)
+    assert edge == pytest.approx(0.00169, abs=0.00001)
+    assert muldiv.smallest_passing(muldiv.candidates(edge * (1 - 1e-6))).units == 784
+    assert muldiv.smallest_passing(muldiv.candidates(edge * (1 + 1e-6))).units == 900
+
+
+def test_mirror_sigma_past_every_count_fails():
+    edge = mirror_sigma_on_the_limit(900)
+    assert muldiv.smallest_passing(muldiv.candidates(edge * (1 - 1e-6))).units == 900
+    with pytest.raises(ValueError, match="no unit count"):
+        muldiv.smallest_passing(muldiv.candidates(edge * (1 + 1e-6)))
+
+
+def test_emitter_limit_one_below_the_sites_excludes_the_count():
+    assert [item.units for item in muldiv.candidates(emitter_limit=3364)][-1] == 784
+    assert muldiv.smallest_passing(muldiv.candidates(emitter_limit=3364)).units == 784
+    assert [item.units for item in muldiv.candidates(emitter_limit=3363)][-1] == 676
+    with pytest.raises(ValueError, match="npn13G2.bR"):
+        muldiv.candidate(784, emitter_limit=3363)
+    with pytest.raises(ValueError, match="no unit count"):
+        muldiv.smallest_passing(muldiv.candidates(emitter_limit=3363))
+
+
+@pytest.mark.parametrize("counts, chosen", [((784, 900), 784), ((900, 784), 784),
+                                            ((676, 900), 900), ((900, 676), 900)])
+def test_choice_does_not_follow_the_order(counts, chosen):
+    assert muldiv.smallest_passing([muldiv.candidate(units) for units in counts]).units == chosen
+
+
+def test_no_candidate_fails():
+    with pytest.raises(ValueError, match="no unit count"):
+        muldiv.smallest_passing([])
+
+
+@pytest.mark.parametrize("sigma", [-0.00141, 0.0, float("nan"), float("inf"), "0.141 %", None, True])
+def test_garbled_mirror_sigma_fails(sigma):
+    with pytest.raises(ValueError, match="mirror ratio sigma"):
+        muldiv.candidates(sigma)
+    with pytest.raises(ValueError, match="mirror ratio sigma"):
+        muldiv.candidate(784, sigma)
+
+
+@pytest.mark.parametrize("limit", [-1, 0, 3364.0, "4000", True])
+def test_garbled_emitter_limit_fails(limit):
+    with pytest.raises(ValueError, match="emitter limit"):
+        muldiv.candidates(emitter_limit=limit)
+
+
+def test_report_names_the_count_the_rule_and_the_run():
+    report = muldiv.muldiv_report()
+    assert "The array has 784 units a junction on 58 x 58 sites" in report
+    assert "with a probability of at most 1 %" in report
+    assert "0.141 % over 40 samples at tt (signoff run signoff/primitives.toml of 2026-12-24, commit bdc6bff)" in report
+    assert "| mirror sigma, predicted (%) | mirror sigma, measured (%) |" in report
+    assert "| 784 | 58 x 58 | 3364 | 0.71 | 0.30 | 0.28 | 0.77 | 0.00429 |" in report
 
 
 def chi_square_tail(freedom, start):

@@ -3,6 +3,8 @@ import pathlib
 import sys
 
 from turlix import devices, placement
+from turlix.sizing.mirror import cell_plan, mirror_rows
+from turlix.sizing.muldiv import SIGNAL_MIRRORS, UNITS, muldiv_groups
 
 KIT_HBT = "npn13G2"
 KIT_NMOS = "sg13_hv_nmos"
@@ -45,8 +47,6 @@ def hbt_array_lines(name, design, plan):
 
 
 def mirror(name):
-    from turlix.sizing.mirror import cell_plan, mirror_rows
-
     plan = cell_plan(name)
     rail = plan.rail
     lines = [f".subckt {name} {rail} IN OUT VC"]
@@ -73,9 +73,8 @@ def muldiv_placement(name):
     return MULDIV_PLACEMENTS[name]
 
 
-def muldiv(name, units=16):
+def muldiv(name, units=UNITS):
     from designs import muldiv as loop
-    from turlix.sizing.muldiv import SIGNAL_MIRRORS, muldiv_groups
 
     design = loop.design(units)
     plan = muldiv_placement(name)(design)
@@ -107,10 +106,9 @@ def loop_nets(cell):
     """The loop description of a cell with HBTs, and each junction's (collector, base,
     emitter) nets in that cell."""
     from designs import muldiv as loop
-    from turlix.sizing.muldiv import BUILT_UNITS
 
     if cell in MULDIV_PLACEMENTS:
-        design = loop.design(BUILT_UNITS)
+        design = loop.design(UNITS)
         return design, junction_nets(design)
     if cell.startswith("hbt_array_"):
         design = loop.design(int(cell.rsplit("_", 1)[1]))

@@ -13,7 +13,7 @@ from turlix import netlist
 from turlix.layout import group as groups
 from turlix.layout import hbt_array, kit
 from turlix.sizing.mirror import cell_plan
-from turlix.sizing.muldiv import BUILT_UNITS, SIGNAL_MIRRORS, muldiv_groups
+from turlix.sizing.muldiv import SIGNAL_MIRRORS, UNITS, muldiv_groups
 
 PORTS = ("VDD", "VSS", "IX", "IY", "IU", "IZ")
 
@@ -152,7 +152,7 @@ def floorplan_table(rows, top):
     return "\n".join(lines) + "\n"
 
 
-def draw(layout, name, units=BUILT_UNITS):
+def draw(layout, name, units=UNITS):
     """Draw the block; returns the top cell and its floorplan as a Markdown table."""
     design = loop.design(units)
     found = blocks(layout, design, netlist.muldiv_placement(name)(design))

@@ -100,12 +100,155 @@ SIGNAL_MIRRORS = (
 )
 
 
+# matching and unit count
+
+UNIT_PITCH = 7.1
+SIGMA_LIMIT = 0.01
+ABOVE_LIMIT = 0.01          # largest allowed P(40-sample estimate > SIGMA_LIMIT)
+
+# transfer-error row, and the share of it that the loop's emitter and base returns may take
+TRANSFER_LIMIT = 0.03
+RETURN_ERROR_SHARE = 0.1
+SAMPLES = 40
+SIGNAL_MIRROR_COUNT = 4
+
+# mirror_p_ratio_sigma on the extracted mirror_p_1to1, tt, 40 samples
+MEASURED_MIRROR_SIGMA = 0.00141
+MEASURED_MIRROR_RUN = "signoff run signoff/primitives.toml of 2026-12-24, commit bdc6bff"
+
+# CPU seconds of one mismatch sample of the mid bench on the merged copy of the extracted
+# muldiv, mean of seeds 1 to 5, with the junctions at m = 16 as extracted and at m = 900
+MERGED_SAMPLE_SECONDS = {16: 7.3, 900: 7.5}
+
+
+def _whole(name, value):
+    if not isinstance(value, int) or isinstance(value, bool) or value <= 0:
+        raise ValueError(f"{name} must be a positive integer, not {value!r}")
+
+
+def _positive(name, value):
+    if (not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value)
+            or value <= 0):
+        raise ValueError(f"{name} must be a positive number, not {value!r}")
+
+
+def regularized_gamma_upper(a, x):
+    """Q(a, x) = Gamma(a, x) / Gamma(a), by series below a + 1 and a continued fraction above."""
+    if a <= 0 or x < 0:
+        raise ValueError(f"Q(a, x) needs a > 0 and x >= 0, not a = {a!r}, x = {x!r}")
+    if x == 0:
+        return 1.0
+    log_front = a * math.log(x) - x - math.lgamma(a)
+    if x < a + 1:
+        term = total = 1.0 / a
+        denominator = a
+        for _ in range(10000):
+            denominator += 1
+            term *= x / denominator
+            total += term
+            if abs(term) < abs(total) * 1e-16:
+                return 1.0 - total * math.exp(log_front)
+        raise ArithmeticError("incomplete gamma series did not converge")
+    tiny = 1e-300
+    b = x + 1 - a
+    c = 1 / tiny
+    d = 1 / b
+    h = d
+    for index in range(1, 10000):
+        an = -index * (index - a)
+        b += 2
+        d = an * d + b
+        d = tiny if abs(d) < tiny else d
+        c = b + an / c
+        c = tiny if abs(c) < tiny else c
+        d = 1 / d
+        step = d * c
+        h *= step
+        if abs(step - 1) < 1e-16:
+            return math.exp(log_front) * h
+    raise ArithmeticError("incomplete gamma fraction did not converge")
+
+
+def estimate_above(sigma, limit=SIGMA_LIMIT, samples=SAMPLES):
+    """Probability that the sample sigma of samples draws reads above limit, for true sigma."""
+    _positive("sigma", sigma)
+    freedom = samples - 1
+    return regularized_gamma_upper(freedom / 2, freedom * (limit / sigma) ** 2 / 2)
+
+
+@dataclasses.dataclass(frozen=True)
+class Candidate:
+    units: int
+    sites: int                      # a side of the array, dummy ring included
+    hbt_sigma: float
+    mirror_sigma: float             # four signal mirrors at the measured ratio sigma
+    predicted_mirror_sigma: float   # the same at the predicted ratio sigma
+
+    @property
+    def emitters(self):
+        return self.sites * self.sites
+
+    @property
+    def sigma(self):
+        return math.hypot(self.hbt_sigma, self.mirror_sigma)
+
+    @property
+    def above_limit(self):
+        return estimate_above(self.sigma)
+
+    @property
+    def side(self):
+        return self.sites * UNIT_PITCH
+
+
+def candidate(units, mirror_sigma=MEASURED_MIRROR_SIGMA, emitter_limit=EMITTER_LIMIT):
+    from designs import muldiv as loop
+
+    _whole("unit count", units)
+    _positive("mirror ratio sigma", mirror_sigma)
+    _whole("emitter limit", emitter_limit)
+    plan = placement.common_centroid(loop.design(units))
+    if plan.rows * plan.columns > emitter_limit:
+        raise ValueError(f"{units} units a junction take {plan.rows * plan.columns} emitters with the dummy ring, "
+                         f"above the {emitter_limit} of npn13G2.bR")
+    junctions = [units] * 4
+    hbt = HBT_SIGMA * math.sqrt(sum(1 / count for count in junctions))
+    mirrors = math.sqrt(SIGNAL_MIRROR_COUNT)
+    return Candidate(units, plan.rows, hbt, mirrors * mirror_sigma, mirrors * mirror_plan("p").sigma_ratio)
+
+
+def candidates(mirror_sigma=MEASURED_MIRROR_SIGMA, emitter_limit=EMITTER_LIMIT):
+    """Every unit count that the common-centroid placer tiles inside the emitter limit."""
+    _positive("mirror ratio sigma", mirror_sigma)
+    _whole("emitter limit", emitter_limit)
+    found = []
+    for units in range(1, emitter_limit // 4 + 1):
+        try:
+            found.append(candidate(units, mirror_sigma, emitter_limit))
+        except ValueError:
+            continue
+    return found
+
+
+def smallest_passing(found):
+    """The candidate of fewest units whose estimate reads above SIGMA_LIMIT at most ABOVE_LIMIT of the time."""
+    passing = [item for item in found if item.above_limit <= ABOVE_LIMIT]
+    if not passing:
+        best = min((item.above_limit for item in found), default=None)
+        reach = "no candidate" if best is None else f"the best of {len(found)} candidates reads {best:.3g}"
+        raise ValueError(f"no unit count keeps P(40-sample estimate > {SIGMA_LIMIT:.0%}) at or below "
+                         f"{ABOVE_LIMIT:.0%}; {reach}")
+    return min(passing, key=lambda item: item.units)
+
+
+UNITS = smallest_passing(candidates()).units
+
+
 # operating point
 
 RIPPLE_TROUGH = 2.9
 INPUT_GRID = (1e-6, 2e-6, 5e-6, 10e-6, 20e-6)
 MID_SCALE = (20e-6, 10e-6)
-BUILT_UNITS = 16
 
 
 @functools.lru_cache(maxsize=None)
@@ -212,13 +355,8 @@ def _mirror_sides(where, vdd, gate, current):
     return source_gate, drop, output, need
 
 
-def _positive(name, value):
-    if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise ValueError(f"{name} must be a positive number, not {value!r}")
-
-
 @functools.lru_cache(maxsize=None)
-def operating_point(corner_name, ix, iy, vdd=None, units=BUILT_UNITS):
+def operating_point(corner_name, ix, iy, vdd=None, units=UNITS):
     """Node voltages of muldiv and the device figures that the headroom lines need."""
     where = corner(corner_name)
     vdd = where.vdd if vdd is None else vdd
@@ -354,7 +492,7 @@ def extreme(pairs, lower):
     return chosen
 
 
-def judge(line, units=BUILT_UNITS):
+def judge(line, units=UNITS):
     """The worst value of a headroom line where it is judged, with its point, for every supply named."""
     results = []
     for supply in line.supplies or (None,):
@@ -363,7 +501,7 @@ def judge(line, units=BUILT_UNITS):
     return results
 
 
-def vce_range(hbt, units=BUILT_UNITS):
+def vce_range(hbt, units=UNITS):
     """Least and greatest VCE of one HBT over every corner, the grid's corners and VDD from 2.9 to 3.6 V."""
     first, last = INPUT_GRID[0], INPUT_GRID[-1]
     values = []
@@ -373,116 +511,6 @@ def vce_range(hbt, units=BUILT_UNITS):
                 point = operating_point(where.name, ix, iy, supply, units)
                 values.append((point.vce[hbt], point))
     return extreme(values, True), extreme(values, False)
-
-
-# matching and unit count
-
-UNIT_PITCH = 7.1
-SIGMA_LIMIT = 0.01
-
-# transfer-error row, and the share of it that the loop's emitter and base returns may take
-TRANSFER_LIMIT = 0.03
-RETURN_ERROR_SHARE = 0.1
-SAMPLES = 40
-SIGNAL_MIRROR_COUNT = 4
-
-# CPU seconds of one mismatch sample of the mid bench on the merged copy of the extracted
-# muldiv, mean of seeds 1 to 5, with the junctions at m = 16 as extracted and at m = 900
-MERGED_SAMPLE_SECONDS = {16: 7.3, 900: 7.5}
-
-
-def regularized_gamma_upper(a, x):
-    """Q(a, x) = Gamma(a, x) / Gamma(a), by series below a + 1 and a continued fraction above."""
-    if a <= 0 or x < 0:
-        raise ValueError(f"Q(a, x) needs a > 0 and x >= 0, not a = {a!r}, x = {x!r}")
-    if x == 0:
-        return 1.0
-    log_front = a * math.log(x) - x - math.lgamma(a)
-    if x < a + 1:
-        term = total = 1.0 / a
-        denominator = a
-        for _ in range(10000):
-            denominator += 1
-            term *= x / denominator
-            total += term
-            if abs(term) < abs(total) * 1e-16:
-                return 1.0 - total * math.exp(log_front)
-        raise ArithmeticError("incomplete gamma series did not converge")
-    tiny = 1e-300
-    b = x + 1 - a
-    c = 1 / tiny
-    d = 1 / b
-    h = d
-    for index in range(1, 10000):
-        an = -index * (index - a)
-        b += 2
-        d = an * d + b
-        d = tiny if abs(d) < tiny else d
-        c = b + an / c
-        c = tiny if abs(c) < tiny else c
-        d = 1 / d
-        step = d * c
-        h *= step
-        if abs(step - 1) < 1e-16:
-            return math.exp(log_front) * h
-    raise ArithmeticError("incomplete gamma fraction did not converge")
-
-
-def estimate_above(sigma, limit=SIGMA_LIMIT, samples=SAMPLES):
-    """Probability that the sample sigma of samples draws reads above limit, for true sigma."""
-    _positive("sigma", sigma)
-    freedom = samples - 1
-    return regularized_gamma_upper(freedom / 2, freedom * (limit / sigma) ** 2 / 2)
-
-
-@dataclasses.dataclass(frozen=True)
-class Candidate:
-    units: int
-    sites: int           # a side of the array, dummy ring included
-    hbt_sigma: float
-    mirror_sigma: float
-
-    @property
-    def emitters(self):
-        return self.sites * self.sites
-
-    @property
-    def sigma(self):
-        return math.hypot(self.hbt_sigma, self.mirror_sigma)
-
-    @property
-    def above_limit(self):
-        return estimate_above(self.sigma)
-
-    @property
-    def side(self):
-        return self.sites * UNIT_PITCH
-
-
-def candidate(units):
-    from designs import muldiv as loop
-
-    if not isinstance(units, int) or isinstance(units, bool) or units <= 0:
-        raise ValueError(f"unit count must be a positive integer, not {units!r}")
-    plan = placement.common_centroid(loop.design(units))
-    if plan.rows * plan.columns > EMITTER_LIMIT:
-        raise ValueError(f"{units} units a junction take {plan.rows * plan.columns} emitters with the dummy ring, "
-                         f"above the {EMITTER_LIMIT} of npn13G2.bR")
-    junctions = [units] * 4
-    hbt = HBT_SIGMA * math.sqrt(sum(1 / count for count in junctions))
-    mirror = math.sqrt(SIGNAL_MIRROR_COUNT) * mirror_plan("p").sigma_ratio
-    return Candidate(units, plan.rows, hbt, mirror)
-
-
-def candidates():
-    """Every unit count that the common-centroid placer tiles inside the emitter limit."""
-    found = []
-    for units in range(1, EMITTER_LIMIT // 4 + 1):
-        try:
-            found.append(candidate(units))
-        except ValueError:
-            continue
-    return found
 
 
 # muldiv report
@@ -495,17 +523,18 @@ def _where(point):
     return f"{point.corner.name}, {point.vdd:.1f} V, ({_micro(point.ix)}, {_micro(point.iy)}) uA"
 
 
-def unit_table():
+def unit_table(found):
     lines = [
-        "| units a junction | array sites | emitters | HBT sigma (%) | mirror sigma (%) | true sigma (%) "
-        "| P(40-sample estimate > 1 %) | array side (um) | array area (mm2) |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "| units a junction | array sites | emitters | HBT sigma (%) | mirror sigma, predicted (%) "
+        "| mirror sigma, measured (%) | true sigma (%) | P(40-sample estimate > 1 %) | array side (um) "
+        "| array area (mm2) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
-    for found in candidates():
+    for item in found:
         lines.append(
-            f"| {found.units} | {found.sites} x {found.sites} | {found.emitters} | {found.hbt_sigma * 100:.2f}"
-            f" | {found.mirror_sigma * 100:.2f} | {found.sigma * 100:.2f} | {found.above_limit:.3g}"
-            f" | {found.side:.0f} | {found.side ** 2 * 1e-6:.3f} |")
+            f"| {item.units} | {item.sites} x {item.sites} | {item.emitters} | {item.hbt_sigma * 100:.2f}"
+            f" | {item.predicted_mirror_sigma * 100:.2f} | {item.mirror_sigma * 100:.2f} | {item.sigma * 100:.2f}"
+            f" | {item.above_limit:.3g} | {item.side:.0f} | {item.side ** 2 * 1e-6:.3f} |")
     return lines
 
 
@@ -549,7 +578,7 @@ def bias_table():
     return lines
 
 
-def headroom_table(units=BUILT_UNITS):
+def headroom_table(units=UNITS):
     lines = ["| line | worst at | value (V) | bound (V) | result |", "|---|---|---|---|---|"]
     for line in HEADROOM_LINES.values():
         relation = ">=" if line.lower else "<="
@@ -571,7 +600,7 @@ def mirror_need_table():
     return lines
 
 
-def vce_table(units=BUILT_UNITS):
+def vce_table(units=UNITS):
     ends = ((INPUT_GRID[0], INPUT_GRID[0]), (INPUT_GRID[-1], INPUT_GRID[-1]))
     lines = [f"| HBT | corner | VCE at (1, 1) uA (V) | VCE at (20, 20) uA (V) | {VCE_LOW:g} to {VCE_HIGH:g} V "
              f"| < {BREAKDOWN:g} V |", "|---|---|---|---|---|---|"]
@@ -622,8 +651,19 @@ def _return_offset():
 
 
 def muldiv_report():
-    chosen = candidate(BUILT_UNITS)
-    largest = candidates()[-1]
+    found = candidates()
+    chosen = smallest_passing(found)
+    largest = found[-1]
+    smaller = [item for item in found if item.units < chosen.units]
+    predicted = estimate_above(math.hypot(chosen.hbt_sigma, chosen.predicted_mirror_sigma))
+    below = ""
+    if smaller:
+        below = (f" At {smaller[-1].units} units the probability is {smaller[-1].above_limit * 100:.2f} %, "
+                 "past the limit.")
+    beyond = []
+    if largest.units != chosen.units:
+        beyond = ["", f"The same lines with {largest.units} units a junction, the most that tile, where every VBE "
+                  "is lower:", "", *headroom_table(largest.units)]
     text = [
         "# muldiv sizing",
         "",
@@ -640,13 +680,22 @@ def muldiv_report():
         "",
         "## Unit count",
         "",
-        f"The schematic is built with {BUILT_UNITS} units a junction. The HBT term of sigma(Iz)/Iz is "
-        f"{HBT_SIGMA * 100:g} % sqrt(1/N1 + 1/N2 + 1/N3 + 1/N4), because the kit draws an independent area factor "
-        "for every instance. The mirror term counts four signal mirrors at the predicted ratio sigma of "
-        "mirror_p_1to1. The probability that the 40-sample estimate reads above 1 % is taken from the "
-        "chi-square distribution with 39 degrees of freedom. Every unit count that the common-centroid placer "
-        f"tiles inside the {EMITTER_LIMIT:,} emitters of npn13G2.bR is listed, and {largest.units} is the largest. "
-        "The array side counts the dummy ring at a 7.1 um pitch.",
+        f"The array has {chosen.units} units a junction on {chosen.sites} x {chosen.sites} sites, "
+        f"{chosen.emitters:,} emitters with the dummy ring. That count is the smallest that the common-centroid "
+        f"placer tiles with four equal junctions inside the {EMITTER_LIMIT:,} emitters of npn13G2.bR, dummies "
+        f"included, at which the {SAMPLES}-sample estimate of sigma(Iz)/Iz reads above {SIGMA_LIMIT * 100:g} % "
+        f"with a probability of at most {ABOVE_LIMIT * 100:g} %. At {chosen.units} units the true sigma is "
+        f"{chosen.sigma * 100:.2f} % and that probability {chosen.above_limit * 100:.2f} %.{below}",
+        "",
+        f"The HBT term of sigma(Iz)/Iz is {HBT_SIGMA * 100:g} % sqrt(1/N1 + 1/N2 + 1/N3 + 1/N4), because the kit "
+        "draws an independent area factor for every instance. The mirror term counts four signal mirrors at the "
+        "ratio sigma of mirror_p_1to1 that the row mirror_p_ratio_sigma measured on the extracted cell, "
+        f"{MEASURED_MIRROR_SIGMA * 100:.3f} % over 40 samples at tt ({MEASURED_MIRROR_RUN}). The predicted "
+        f"{mirror_plan('p').sigma_ratio * 100:.3f} % is listed beside it, and with it the probability at "
+        f"{chosen.units} units would be {predicted * 100:.2f} %. The probability is taken from the chi-square "
+        f"distribution with {SAMPLES - 1} degrees of freedom. Every unit count that tiles inside the emitter limit "
+        f"is listed, and {largest.units} is the largest. The array side counts the dummy ring at a "
+        f"{UNIT_PITCH:g} um pitch.",
         "",
         "The Monte Carlo run takes the same time at every unit count, because the benches run on a merged copy "
         "of the extracted netlist in which each junction is one kit instance with m = N. A mismatch sample of the "
@@ -655,10 +704,7 @@ def muldiv_report():
         f"{SAMPLES * max(MERGED_SAMPLE_SECONDS.values()) / 60:.0f} CPU-minutes. The unmerged netlist at 900 units "
         "took 763 s a sample, and no count is simulated that way.",
         "",
-        *unit_table(),
-        "",
-        f"At {chosen.units} units a junction the true sigma is {chosen.sigma * 100:.2f} %, so the Monte Carlo row "
-        f"cannot be met. At {largest.units} units it is {largest.sigma * 100:.2f} %, inside the 0.79 % budget.",
+        *unit_table(found),
         "",
         "## Emitter and base returns",
         "",
@@ -678,7 +724,7 @@ def muldiv_report():
         "",
         "## Headroom",
         "",
-        f"Each line is judged with {BUILT_UNITS} units a junction, as built, at every grid point (Ix and Iy in "
+        f"Each line is judged with {UNITS} units a junction, as built, at every grid point (Ix and Iy in "
         "1, 2, 5, 10, 20 uA) of the corners named in the architecture, and the worst point is shown. "
         "VDD - V(out) lines are judged with VDD at 3.0 V and at the 2.9 V ripple trough. The cascode lines are "
         "judged at all five corners. The servo margin of 0.1 V follows from the architecture's figures for "
@@ -686,10 +732,7 @@ def muldiv_report():
         "is not in the architecture's table. It is printed because GB comes within 0.3 V of VDD at the cold corner.",
         "",
         *headroom_table(),
-        "",
-        f"The same lines with {largest.units} units a junction, where every VBE is lower:",
-        "",
-        *headroom_table(largest.units),
+        *beyond,
         "",
         "The need of each signal mirror is its output cascode's source drop, set by VC from the replica, "
         "plus the VDS,sat of that cascode.",
