@@ -6,7 +6,7 @@ import re
 import sys
 import time
 
-from turlix.bench import merged, spice
+from turlix.bench import guess, merged, spice
 
 SUBCKT = "muldiv"
 IU = 10e-6
@@ -159,12 +159,13 @@ def read_header(path):
     return path.resolve()
 
 
-def write_deck(directory, header, cells, bench, probes, timing):
+def write_deck(directory, header, cells, bench, probes, timing, start=None):
     deck = [
         f"loopsign: kick into {probes[0]}",
         f".include {header}",
         f".include {cells}",
         *bench,
+        *([start] if start else []),
         ".options reltol=1e-4 method=gear",
         ".control",
         "set num_threads=1",
@@ -237,14 +238,14 @@ def judge(rows, node, timing, floor=1e-7):
     return Response(node, 100 * residual / peak, step, peak)
 
 
-def kick_node(directory, header, netlist, subckt, node, bench, amplitude, timing=Timing(), outputs=()):
+def kick_node(directory, header, netlist, subckt, node, bench, amplitude, timing=Timing(), outputs=(), start=None):
     directory = pathlib.Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
     header = read_header(header)
     cells = directory / "cells.spice"
     cells.write_text(kick_copy(netlist, subckt, node, amplitude, timing))
     probes = [f"v(xdut.{node})", *outputs]
-    deck = write_deck(directory, header, cells.name, bench, probes, timing)
+    deck = write_deck(directory, header, cells.name, bench, probes, timing, start)
     run_ngspice(deck)
     rows = read_wave(directory / "kick.dat", timing, len(probes))
     response = judge(column(rows, 0), node, timing)
@@ -300,7 +301,7 @@ def kick_timing(ix, iy):
     return Timing() if ix * iy / IU < 1e-6 else Timing(width=SHORT_WIDTH)
 
 
-def kick_all(directory, header, netlist):
+def kick_all(directory, header, netlist, start=None):
     kicks = []
     for ix, iy in PAIRS:
         currents = {"ix": ix, "iy": iy, "iu": IU}
@@ -309,7 +310,7 @@ def kick_all(directory, header, netlist):
             run = directory / f"{node.lower()}_ix{ix * 1e6:g}u_iy{iy * 1e6:g}u"
             amplitude = KICK_SHARE * currents[source]
             response, [(rest, kicked)] = kick_node(run, header, netlist, SUBCKT, node, bench_lines(ix, iy),
-                                                   amplitude, timing, outputs=["i(vz)"])
+                                                   amplitude, timing, outputs=["i(vz)"], start=start)
             kick = Kick(node, ix, iy, response, answer(rest, kicked, node, ix, iy))
             print(f"{node} at Ix {ix * 1e6:g} uA, Iy {iy * 1e6:g} uA: kick {amplitude * 1e9:.4g} nA, "
                   f"step {response.step_v * 1e3:.4g} mV, peak {response.peak_v * 1e3:.4g} mV, "
@@ -331,8 +332,8 @@ def main():
     try:
         draws = merged.header_draws(merged.read_header(header))
         copy = merged.write_merged(netlist_path, directory, draws)
-        kicks = kick_all(directory, header, copy.text)
-    except (LoopSignError, merged.BenchError) as error:
+        kicks = kick_all(directory, header, copy.text, guess.for_netlist(copy.text))
+    except (LoopSignError, merged.BenchError, guess.GuessError) as error:
         print(f"loopsign: {error}", file=sys.stderr)
         return 1
     print(f"loopsign: {len(kicks)} kicks in {time.monotonic() - started:.0f} s", file=sys.stderr)

@@ -8,7 +8,7 @@ import subprocess
 import sys
 
 from turlix import merge
-from turlix.bench import spice
+from turlix.bench import guess, spice
 
 MERGED_NAME = "merged.spice"
 HBT_LIBRARY = re.compile(r"^\s*\.lib\s+\S*cornerHBT\.lib\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
@@ -76,9 +76,10 @@ def deck_body(path):
     raise BenchError(f"deck {path} has no .end")
 
 
-def write_run(directory, title, body, header_path, header, cells):
-    """The run deck: the corner's header, the cells, the deck, and the header's .param
-    lines again after it, so that the corner's values win over the deck's defaults."""
+def write_run(directory, title, body, header_path, header, cells, guess=None):
+    """The run deck: the corner's header, the cells, the deck, the first guess of the
+    operating point if given, and the header's .param lines again after it, so that the
+    corner's values win over the deck's defaults."""
     params = [line for line in header.splitlines() if PARAM.match(line)]
     lines = [
         title,
@@ -88,6 +89,7 @@ def write_run(directory, title, body, header_path, header, cells):
         "set num_threads=1",
         ".endc",
         *body,
+        *([guess] if guess else []),
         *params,
         ".end",
     ]
@@ -115,7 +117,8 @@ def main(argv=None):
         header = read_header(header_path)
         title, body = deck_body(args.deck)
         result = write_merged(netlist_path, directory, header_draws(header))
-        deck = write_run(directory, title, body, header_path, header, MERGED_NAME)
+        deck = write_run(directory, title, body, header_path, header, MERGED_NAME,
+                         guess.for_netlist(result.text))
         try:
             log = spice.run(deck, "run.log")
         except spice.SimulationError as error:
@@ -126,7 +129,7 @@ def main(argv=None):
         if args.post:
             run_post(args.post, directory)
         spice.record_cpu(directory)
-    except BenchError as error:
+    except (BenchError, guess.GuessError) as error:
         print(f"merged bench: {error}", file=sys.stderr)
         return 1
     return 0
