@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT / "tests" / "cases" / "returns"))
 import cases  # noqa: E402
 
 # x of the left strap of E3 in hbt_array_16
-LEFT_E3 = -11.27
+LEFT_E3 = -16.87
 TYPICAL = returns.Resistances((0.110, 0.088, 0.088, 0.088, 0.088), (9.0, 9.0, 9.0, 9.0))
 
 
@@ -131,14 +131,23 @@ def test_array_fed_from_both_sides_passes(array):
     assert result.passed, returns.report(result)
     assert {name for name in result.variants} == {"typical", "high"}
     assert all(junction.units == 16 for junction in result.worst.junctions.values())
-    assert -0.003 < result.worst.error < -0.002
+    assert -0.0025 < result.worst.error < -0.0012
 
 
-def test_array_fed_from_one_side_fails(array, tmp_path):
+def test_array_fed_from_one_side_reads_lower(array, tmp_path):
+    # the 2 um emitter straps keep even a one-sided feed inside the bound
+    both = returns.measure(array).worst.error
     path = cases.edit(array, tmp_path / "one_side.gds", keep_pins=lambda x: x < 30)
     result = returns.measure(path, "hbt_array_16")
+    assert result.worst.error < both - 0.0005
+    assert result.passed
+
+
+def test_array_fed_from_one_side_with_a_narrow_strap_fails(array, tmp_path):
+    path = cases.edit(array, tmp_path / "one_side_cut.gds", keep_pins=lambda x: x < 30, strap=(LEFT_E3, 0.4))
+    result = returns.measure(path, "hbt_array_16")
     assert not result.passed
-    assert result.worst.error < -0.004
+    assert result.worst.error < -0.006
 
 
 def test_strap_cut_in_width_on_one_side_fails(array, tmp_path):
@@ -146,7 +155,8 @@ def test_strap_cut_in_width_on_one_side_fails(array, tmp_path):
     result = returns.measure(path, "hbt_array_16")
     assert not result.passed
     heavy = result.worst.junctions["Q3"]
-    assert max(heavy.emitter_resistance) > 70
+    intact = returns.measure(array).worst.junctions["Q3"]
+    assert max(heavy.emitter_resistance) > max(intact.emitter_resistance) + 3
 
 
 def test_pins_of_the_pcells_are_not_the_cells(array):
@@ -159,7 +169,8 @@ def test_cli_pass_and_fail(array, tmp_path):
     passed = run(array)
     assert passed.returncode == 0, passed.stdout + passed.stderr
     assert passed.stdout.splitlines()[-1].startswith("returns: PASS hbt_array_16")
-    failed = run(cases.edit(array, tmp_path / "one_side.gds", keep_pins=lambda x: x < 30), "--cell", "hbt_array_16")
+    failed = run(cases.edit(array, tmp_path / "one_side_cut.gds", keep_pins=lambda x: x < 30, strap=(LEFT_E3, 0.4)),
+                 "--cell", "hbt_array_16")
     assert failed.returncode == 1, failed.stdout + failed.stderr
     assert failed.stdout.splitlines()[-1].startswith("returns: FAIL hbt_array_16")
 
@@ -173,7 +184,7 @@ def test_net_without_a_pin_fails(array, tmp_path):
 
 def test_unit_off_every_junction_fails(array, tmp_path):
     # without its strap texts E3 is named by no label, so the Q3 units sit on no junction's nets
-    path = cases.edit(array, tmp_path / "unnamed.gds", keep_pins=lambda x: abs(abs(x - 31.95) - 43.22) > 0.01)
+    path = cases.edit(array, tmp_path / "unnamed.gds", keep_pins=lambda x: abs(abs(x - 31.95) - 48.82) > 0.01)
     with pytest.raises(returns.ReturnsError, match="belongs to no junction"):
         returns.measure(path, "hbt_array_16")
 

@@ -1,4 +1,5 @@
 import dataclasses
+import math
 
 from designs import muldiv
 from turlix import devices, placement
@@ -39,10 +40,16 @@ CONT_PITCH = 0.34
 PSD_OVER_ACTIV = 0.03
 STRAP_GAP = 0.9
 
+# an emitter strap carries its junction's whole current along the array, so it is drawn
+# at most this many squares long, and its drop stays the same at every unit count
+EMITTER_STRAP = 2.0
+EMITTER_STRAP_SQUARES = 100
+
 
 @dataclasses.dataclass(frozen=True)
 class Straps:
-    x: dict
+    x: dict         # track net to (left x, right x)
+    width: dict     # track net to strap width
     bottom: float
     ring: tuple
 
@@ -54,6 +61,31 @@ def track_nets(count):
     nets += [f"E{index}" for index in range(1, count + 1)]
     nets += [f"C{index}" for index in range(1, count + 1)]
     return nets
+
+
+def strap_order(design):
+    """Straps from the array outwards: bases on no emitter net, ground, each emitter
+    with the bases on its net just outside it, then the collectors.
+
+    A base strap outside its emitter strap meets their common bar where the bar
+    carries no emitter current, so the base sees the emitter's foot potential.
+    """
+    junctions = design.junctions
+    emitter_nets = [junction.emitter for junction in junctions]
+    order = [f"B{index}" for index, junction in enumerate(junctions, start=1)
+             if junction.base not in emitter_nets]
+    order.append("VSS")
+    for net in dict.fromkeys(emitter_nets):
+        order += [f"E{index}" for index, junction in enumerate(junctions, start=1) if junction.emitter == net]
+        order += [f"B{index}" for index, junction in enumerate(junctions, start=1) if junction.base == net]
+    order += [f"C{index}" for index in range(1, len(junctions) + 1)]
+    return order
+
+
+def strap_width(net, length):
+    if not net.startswith("E"):
+        return STRAP
+    return max(EMITTER_STRAP, math.ceil(length / EMITTER_STRAP_SQUARES / (2 * kit.GRID)) * 2 * kit.GRID)
 
 
 def unit_nets(site):
@@ -89,8 +121,8 @@ def draw(layout, name):
 def draw_into(top, design, plan, pins=True):
     """Draw the array with its lower-left unit at the origin of top.
 
-    Returns the straps: track net to (left x, right x), with the straps' common
-    bottom and the ring's outer box.
+    Returns the straps: their centres and widths by track net, with the straps'
+    common bottom and the ring's outer box.
     """
     layout = top.layout()
     unit = kit.pcell(layout, "npn13G2", {"Nx": 1, "le": devices.HBT_LE, "we": devices.HBT_WE})
@@ -131,31 +163,38 @@ def draw_into(top, design, plan, pins=True):
         kit.box(top, kit.METAL1, ring_left, y - TIE_STRAP / 2, ring_right, y + TIE_STRAP / 2)
 
     # straps on both sides, fed symmetrically
-    first_left = ring_left - STRAP_GAP - STRAP / 2
-    first_right = ring_right + STRAP_GAP + STRAP / 2
-    left_x = [first_left - index * STRAP_PITCH for index in range(len(nets))]
-    right_x = [first_right + index * STRAP_PITCH for index in range(len(nets))]
-    track_left = left_x[-1] - STRAP / 2
-    track_right = right_x[-1] + STRAP / 2
     strap_bottom = offsets[0] - TRACK / 2
     strap_top = (plan.rows - 1) * PITCH_Y + offsets[-1] + TRACK / 2
+    widths = {net: strap_width(net, strap_top - strap_bottom) for net in nets}
+    left_x, right_x = {}, {}
+    left_edge = ring_left - STRAP_GAP
+    right_edge = ring_right + STRAP_GAP
+    for net in strap_order(design):
+        left_x[net] = kit.snap(left_edge - widths[net] / 2)
+        right_x[net] = kit.snap(right_edge + widths[net] / 2)
+        left_edge -= widths[net] + STRAP_PITCH - STRAP
+        right_edge += widths[net] + STRAP_PITCH - STRAP
+    track_left = left_edge + STRAP_PITCH - STRAP
+    track_right = right_edge - STRAP_PITCH + STRAP
     for row in range(plan.rows):
         for index, net in enumerate(nets):
             y = row * PITCH_Y + offsets[index]
             kit.box(top, kit.METAL4, track_left, y - TRACK / 2, track_right, y + TRACK / 2)
-            for x in (left_x[index], right_x[index]):
-                stack(top, 4, 5, x, y)
+            half = widths[net] / 2
+            for x in (left_x[net], right_x[net]):
+                kit.via_stack(top, 4, 5, x - half, y - TRACK / 2, x + half, y + TRACK / 2)
             if net == "VSS":
                 for x in (ring_left + RING_WIDTH / 2, ring_right - RING_WIDTH / 2):
                     stack(top, 1, 4, x, y)
-    # a pin on both straps of a net, so that a user feeds the junction from both sides:
-    # fed from one side, the strap drops of hbt_array_16 move Iz by 0.4 % of full scale
+
+    # a pin on both straps of a net, so that a user feeds the junction from both sides
     straps = {}
-    for index, net in enumerate(nets):
-        for x in (left_x[index], right_x[index]):
-            kit.box(top, kit.METAL5, x - STRAP / 2, strap_bottom, x + STRAP / 2, strap_top)
+    for net in nets:
+        half = widths[net] / 2
+        for x in (left_x[net], right_x[net]):
+            kit.box(top, kit.METAL5, x - half, strap_bottom, x + half, strap_top)
             if pins:
-                kit.pin(top, kit.METAL5, net, x - STRAP / 2, strap_top - 1.0, x + STRAP / 2, strap_top)
-        straps[net] = (left_x[index], right_x[index])
+                kit.pin(top, kit.METAL5, net, x - half, strap_top - 1.0, x + half, strap_top)
+        straps[net] = (left_x[net], right_x[net])
     ring = (ring_left, array_bottom - RING_GAP - RING_WIDTH, ring_right, array_top + RING_GAP + RING_WIDTH)
-    return Straps(straps, strap_bottom, ring)
+    return Straps(straps, widths, strap_bottom, ring)

@@ -77,16 +77,26 @@ def array_block(layout, design, plan):
         y -= width + BAR_SPACE
     bottom = y - 1.0
 
-    left = min(min(pair) for pair in straps.x.values()) - hbt_array.STRAP / 2
-    right = max(max(pair) for pair in straps.x.values()) + hbt_array.STRAP / 2
+    left = min(pair[0] - straps.width[net] / 2 for net, pair in straps.x.items())
+    right = max(pair[1] + straps.width[net] / 2 for net, pair in straps.x.items())
     for net, (y1, y2) in bars.items():
         kit.box(cell, kit.METAL4, left, y1, right, y2)
-    half = hbt_array.STRAP / 2
-    for track, pair in straps.x.items():
-        y1, y2 = bars[nets[track]]
-        for x in pair:
-            kit.box(cell, kit.METAL5, x - half, y1, x + half, straps.bottom)
-            kit.via_stack(cell, 4, 5, x - half, y1, x + half, y2)
+
+    # the straps of one net stand side by side and share a foot on their bar, so a base
+    # strap meets its emitter strap above the foot's vias and their drop is common
+    for side in (0, 1):
+        feet = {}
+        for track, pair in straps.x.items():
+            x1, x2 = pair[side] - straps.width[track] / 2, pair[side] + straps.width[track] / 2
+            low, high = feet.get(nets[track], (x1, x2))
+            feet[nets[track]] = (min(low, x1), max(high, x2))
+        for net, (x1, x2) in feet.items():
+            crossed = [track for track, pair in straps.x.items() if nets[track] != net and x1 < pair[side] < x2]
+            if crossed:
+                raise ValueError(f"the straps of {net} are split by {', '.join(crossed)}")
+            y1, y2 = bars[net]
+            kit.box(cell, kit.METAL5, x1, y1, x2, straps.bottom)
+            kit.via_stack(cell, 4, 5, x1, y1, x2, y2)
 
     # drops to the channel, symmetric about the centre
     ports = []
