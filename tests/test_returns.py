@@ -189,6 +189,19 @@ def test_unit_off_every_junction_fails(array, tmp_path):
         returns.measure(path, "hbt_array_16")
 
 
+def test_part_without_a_terminal_is_left_out():
+    # a second strip with its own reference and no terminal changes nothing
+    shapes, ports = cases.strap(None, 20.0, 0.2, [(0, 0, 0.2, 0.2), (19.8, 0, 20.0, 0.2)])
+    alone = pex.RNetExtractor(0.001).extract(returns.technology(TYPICAL), shapes, {}, ports)
+    expected = returns.solve(alone, {(8, 1): 2.5e-6}, {(8, 0)})
+    shapes[8] = shapes[8] + db.Region(db.Box(0, 1000, 20000, 1200))
+    ports[8].append(db.Polygon(db.Box(0, 1000, 200, 1200)))
+    network = pex.RNetExtractor(0.001).extract(returns.technology(TYPICAL), shapes, {}, ports)
+    found = returns.solve(network, {(8, 1): 2.5e-6}, {(8, 0), (8, 2)})
+    assert found[0][(8, 1)] == pytest.approx(expected[0][(8, 1)], rel=1e-9)
+    assert found[1][(8, 1)] == pytest.approx(expected[1][(8, 1)], rel=1e-9)
+
+
 def test_terminal_without_a_path_fails():
     shapes, ports = cases.strap(None, 20.0, 0.2, [(0, 0, 0.2, 0.2)])
     shapes[8] = shapes[8] + db.Region(db.Box(30000, 0, 40000, 200))
@@ -257,6 +270,32 @@ FLOORPLAN = """| shelf | group | x (um) | y (um) | width (um) | height (um) |
 |---|---|---|---|---|---|
 | 4 | array | 0.000 | -324.650 | 94.840 | 90.450 |
 """
+
+
+def edge_case(inside, outside):
+    """Metal5 of one net, clipped to a 10 um frame, as the edge reference reads it."""
+    frame = db.Box(0, 0, 10000, 10000)
+    whole = {index: db.Region() for index in range(9)}
+    for box in inside + outside:
+        whole[8].insert(db.Box(*box))
+    clipped = {index: region & db.Region(frame) for index, region in whole.items()}
+    return returns.edge_ports(clipped, whole, frame, 50)
+
+
+def test_metal_crossing_the_frame_is_a_port():
+    ports = edge_case([(4000, 0, 5000, 9000)], [(4000, -2000, 5000, 0)])
+    assert [polygon.bbox() for polygon in ports[8]] == [db.Box(4000, 0, 5000, 50)]
+
+
+def test_metal_ending_on_the_frame_is_no_port():
+    # the array's tracks end on its box, and were once taken as references
+    assert edge_case([(0, 4000, 9000, 4300)], []) == {}
+    assert edge_case([(0, 4000, 10000, 4300)], [(10000, 5000, 12000, 5300)]) == {}
+
+
+def test_one_track_ending_and_one_crossing():
+    ports = edge_case([(0, 4000, 10000, 4300), (0, 6000, 10000, 6300)], [(10000, 6000, 12000, 6300)])
+    assert [polygon.bbox() for polygon in ports[8]] == [db.Box(9950, 6000, 10000, 6300)]
 
 
 def test_floorplan_group_is_read(tmp_path):

@@ -239,13 +239,19 @@ def group_box(floorplan, name):
     return found[0]
 
 
-def edge_ports(shapes, frame, strip):
-    """The net's metal in a strip just inside the frame: where it crosses the frame's edge."""
+def edge_ports(shapes, outside, frame, strip):
+    """The net's metal in a strip just inside the frame where the same metal goes on
+    outside it: where the net crosses the frame's edge. Metal that merely ends on the
+    edge, as the array's tracks do on its box, is no port."""
     band = db.Region(frame) - db.Region(frame.enlarged(-strip, -strip))
+    beyond = db.Region(frame.enlarged(strip, strip)) - db.Region(frame)
     ports = {}
     for layer in range(0, len(shapes), 2):
+        leaving = outside[layer] & beyond
         pieces = []
         for polygon in (shapes[layer] & band).each():
+            if (db.Region(polygon).sized(1) & leaving).is_empty():
+                continue
             pieces.extend([polygon] if polygon.is_box() else polygon.decompose_convex())
         if pieces:
             ports[layer] = pieces
@@ -262,6 +268,8 @@ def solve(network, injections, references):
     terminal's key to the current that it drives into the net (A); references holds
     the keys of the reference ports.
     """
+    # series resistors and dangling ends through internal nodes are joined first
+    network.simplify()
     nodes = list(network.each_node())
     order = {node.object_id(): position for position, node in enumerate(nodes)}
     terminal = {}
@@ -280,33 +288,48 @@ def solve(network, injections, references):
     if not grounded:
         raise ReturnsError("the net has no reference port")
 
-    conductance = np.zeros((len(nodes), len(nodes)))
+    neighbours = [[] for _ in nodes]
     for element in network.each_element():
         a = order[element.a().object_id()]
         b = order[element.b().object_id()]
         value = 1.0 / element.resistance()
-        conductance[a, a] += value
-        conductance[b, b] += value
-        conductance[a, b] -= value
-        conductance[b, a] -= value
+        neighbours[a].append((b, value))
+        neighbours[b].append((a, value))
 
-    # nodes that reach a reference; a terminal without that path is an open
-    reached = set(grounded)
-    frontier = list(grounded)
-    while frontier:
-        node = frontier.pop()
-        for other in np.nonzero(conductance[node])[0]:
-            other = int(other)
-            if other not in reached:
-                reached.add(other)
-                frontier.append(other)
-    opened = [key for key, position in terminal.items() if position not in reached]
+    # the parts of the net that hold terminals, each bounded by its references; a part
+    # without a terminal stays at 0 V, and leaving it out keeps the matrix to the loop's
+    # own metal, where the whole VSS net of a full-size block would not fit in memory
+    reached = set()
+    opened = []
+    for start in terminal.values():
+        if start in reached:
+            continue
+        part = {start}
+        frontier = [start]
+        bounded = False
+        while frontier:
+            node = frontier.pop()
+            for other, _ in neighbours[node]:
+                if other in grounded:
+                    bounded = True
+                elif other not in part:
+                    part.add(other)
+                    frontier.append(other)
+        reached |= part
+        if not bounded:
+            opened += [key for key, position in terminal.items() if position in part]
     if opened:
         raise ReturnsError(f"{len(opened)} unit terminals have no path to a reference port")
 
-    free = sorted(reached - grounded)
+    free = sorted(reached)
     where = {node: position for position, node in enumerate(free)}
-    matrix = conductance[np.ix_(free, free)]
+    matrix = np.zeros((len(free), len(free)))
+    for node in free:
+        row = where[node]
+        for other, value in neighbours[node]:
+            matrix[row, row] += value
+            if other in where:
+                matrix[row, where[other]] -= value
     keys = list(injections)
     rows = [where[terminal[key]] for key in keys]
     drive = np.zeros(len(free))
@@ -472,7 +495,7 @@ def measure(path, cell_name=None, frame=None, resistances=None):
 
         def reference(net):
             shapes = connectivity.geometry(net, db.Region(box))
-            ports = edge_ports(shapes, box, strip)
+            ports = edge_ports(shapes, connectivity.geometry(net), box, strip)
             if not ports:
                 raise ReturnsError(f"net {net.expanded_name()} does not cross the edge of group {frame[1]}")
             return shapes, ports
