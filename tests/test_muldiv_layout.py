@@ -16,12 +16,28 @@ PCELL_OF_MODEL = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV", "npn13G2":
 
 
 @pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
+def built(tmp_path_factory):
     run, out = build(tmp_path_factory.mktemp("muldiv"), "muldiv")
     assert run.returncode == 0, run.stdout + run.stderr
+    return out
+
+
+@pytest.fixture(scope="module")
+def drawn(built):
     layout = db.Layout()
-    layout.read(str(out))
+    layout.read(str(built))
     return layout, layout.cell("muldiv")
+
+
+def floorplan(built):
+    """Each group's placed box from the table that the build writes beside the GDS."""
+    boxes = {}
+    for line in built.with_suffix(".floorplan.md").read_text().splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) == 6 and cells[0].isdigit():
+            x, y, width, height = (float(value) for value in cells[2:])
+            boxes[cells[1]] = db.DBox(x, y, x + width, y + height)
+    return boxes
 
 
 def labels(layout, top, spec):
@@ -94,3 +110,22 @@ def test_array_feeds_are_symmetric_about_its_centre(drawn):
     assert drops.count(0.0) == 1
     assert sorted(drops) == sorted(-offset for offset in drops)
     assert len(drops) > 1
+
+
+def test_array_stands_alone_left_of_the_pins(built, drawn):
+    layout, top = drawn
+    boxes = floorplan(built)
+    array = boxes.pop("array")
+    others = min(box.left for box in boxes.values())
+    pins = [shape.dbbox().center().x for shape in top.shapes(layout.layer(67, 2)).each() if not shape.is_text()]
+    assert len(pins) == len(muldiv.PORTS)
+    assert all(array.right < x < others for x in pins)
+    assert all(not box.overlaps(other) for name, box in boxes.items() for other_name, other in boxes.items()
+               if name != other_name)
+
+
+def test_right_column_sits_above_the_array_channel(built):
+    # no two channels of different columns may share a height
+    boxes = floorplan(built)
+    array = boxes.pop("array")
+    assert min(box.bottom for box in boxes.values()) > array.bottom

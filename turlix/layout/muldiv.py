@@ -1,9 +1,10 @@
 """The muldiv block, laid out flat in its top cell.
 
-Groups are placed on shelves. Below each shelf runs a channel of Metal4 buses,
+Groups are placed on shelves in two columns, the loop array alone on the left and
+the other groups on the right. Below each shelf runs a channel of Metal4 buses,
 one a net of that shelf, and the groups' Metal3 and Metal5 columns drop into it.
-Nets that two channels share, and the ports, run on Metal5 trunks at the left
-edge, which carry the pins at their top ends.
+Nets that two channels share, and the ports, run on Metal5 trunks between the
+columns, which carry the pins at their top ends.
 """
 
 import dataclasses
@@ -20,13 +21,18 @@ PORTS = ("VDD", "VSS", "IX", "IY", "IU", "IZ")
 # the nets that benches probe, labelled on their buses
 PROBED = ("A", "B", "C", "K", "Y", "U", "KC", "YC", "ZC", "UC", "RD")
 
-SHELVES = (
-    ("MX", "MY"),
-    ("MU", "MZ"),
-    ("PB", "PR", "PG", "VCM", "VCC", "CK", "CY", "CU"),
-    ("array", "C1", "C2", "C3", "C4", "FB", "DG"),
-    ("NB", "SB", "SV", "SA", "LS", "RS", "FC", "SC", "DR", "QR"),
+# left and right of the trunks, shelves from the top down; the right column's last
+# channel runs just above the left one's, so the cascodes, followers and servos of the
+# loop nets sit level with the foot of the array
+COLUMNS = (
+    (("array",),),
+    (("MX", "MY"),
+     ("MU", "MZ"),
+     ("PB", "PR", "PG", "VCM", "VCC", "CK", "CY", "CU"),
+     ("C1", "C2", "C3", "C4", "FB", "DG"),
+     ("NB", "SB", "SV", "SA", "LS", "RS", "FC", "SC", "DR", "QR")),
 )
+SHELVES = tuple(shelf for column in COLUMNS for shelf in column)
 
 GROUP_GAP = 3.0
 SHELF_GAP = 3.0
@@ -162,39 +168,44 @@ def floorplan_table(rows, top):
     return "\n".join(lines) + "\n"
 
 
+@dataclasses.dataclass
+class Shelf:
+    members: list   # (name, dx, dy) of each group, in column coordinates
+    channel: Channel
+
+
+def stack_column(found, shelves):
+    """Shelves from y = 0 down, each above its channel, every shelf from x = 0."""
+    stacked = []
+    y = 0.0
+    for shelf in shelves:
+        height = max(found[name].box.height() for name in shelf)
+        base = y - height
+        x = 0.0
+        members = []
+        nets = set()
+        for name in shelf:
+            block = found[name]
+            members.append((name, x - block.box.left, base - block.box.bottom))
+            nets.update(port.net for port in block.ports)
+            x += block.box.width() + GROUP_GAP
+        channel = channel_below(base - SHELF_GAP, sorted(nets, key=str))
+        stacked.append(Shelf(members, channel))
+        y = channel.bottom - SHELF_GAP
+    return stacked
+
+
 def draw(layout, name, units=UNITS):
     """Draw the block; returns the top cell and its floorplan as a Markdown table."""
     design = loop.design(units)
     found = blocks(layout, design, netlist.muldiv_placement(name)(design))
     top = layout.create_cell(name)
-    rows = []
-
-    # shelves from the top down, each above its channel
-    y = 0.0
-    ports = []          # (shelf index, port)
-    channels = []
-    for index, shelf in enumerate(SHELVES):
-        height = max(found[n].box.height() for n in shelf)
-        base = y - height
-        x = 0.0
-        for member in shelf:
-            block = found[member]
-            dx = x - block.box.left
-            dy = base - block.box.bottom
-            groups.insert(top, block, dx, dy)
-            rows.append((index + 1, member, block.box.moved(dx, dy)))
-            ports += [(index, port) for port in groups.placed(block, dx, dy)]
-            x += block.box.width() + GROUP_GAP
-        nets = sorted({port.net for shelf_index, port in ports if shelf_index == index}, key=str)
-        channel = channel_below(base - SHELF_GAP, nets)
-        channels.append(channel)
-        y = channel.bottom - SHELF_GAP
-    top.flatten(1, True)
+    left, right = (stack_column(found, shelves) for shelves in COLUMNS)
 
     # trunks for the ports and for nets that several channels share
     uses = {}
-    for index, channel in enumerate(channels):
-        for net in channel.buses:
+    for index, shelf in enumerate(left + right):
+        for net in shelf.channel.buses:
             uses.setdefault(net, []).append(index)
     trunk_nets = [net for net in sorted(uses) if net in PORTS or len(uses[net]) > 1]
     trunks = {}
@@ -203,9 +214,32 @@ def draw(layout, name, units=UNITS):
         width = RAIL_TRUNK_WIDTH if rail(net) else TRUNK_WIDTH
         trunks[net] = (x - width, x)
         x -= width + TRUNK_SPACE
-    layout_top = GROUP_GAP + PIN_LENGTH
 
-    # buses, from the trunk or the first port to the last port
+    # the left column ends a gap short of the trunks; buses of both columns reach into
+    # the trunks' span, so no two channels of different columns may share a height
+    left_width = max(dx + found[member].box.right for shelf in left for member, dx, _ in shelf.members)
+    left_dx = x + TRUNK_SPACE - GROUP_GAP - left_width
+    right_dy = left[-1].channel.top + SHELF_GAP - right[-1].channel.bottom
+    for one in left:
+        for other in right:
+            if one.channel.bottom < other.channel.top + right_dy and other.channel.bottom + right_dy < one.channel.top:
+                raise ValueError("a channel of the left column runs level with one of the right column")
+    layout_top = max(0.0, right_dy) + GROUP_GAP + PIN_LENGTH
+    rows = []
+    ports = []          # (shelf index, port)
+    channels = []
+    for index, (shelf, dx, dy) in enumerate([(shelf, left_dx, 0.0) for shelf in left]
+                                            + [(shelf, 0.0, right_dy) for shelf in right]):
+        for member, x0, y0 in shelf.members:
+            block = found[member]
+            groups.insert(top, block, x0 + dx, y0 + dy)
+            rows.append((index + 1, member, block.box.moved(x0 + dx, y0 + dy)))
+            ports += [(index, port) for port in groups.placed(block, x0 + dx, y0 + dy)]
+        channels.append(Channel(shelf.channel.top + dy,
+                                {net: (y1 + dy, y2 + dy) for net, (y1, y2) in shelf.channel.buses.items()}))
+    top.flatten(1, True)
+
+    # buses, over the ports of their shelf and on to their trunk
     spans = {}
     for index, port in ports:
         low, high = spans.get((index, port.net), (port.x1, port.x2))
@@ -215,7 +249,7 @@ def draw(layout, name, units=UNITS):
             low, high = spans[(index, net)]
             if net in trunks:
                 x1, x2 = trunks[net]
-                low = x1
+                low, high = min(low, x1), max(high, x2)
                 via_between(top, 4, 5, x1, y1, x2, y2)
             kit.box(top, kit.METAL4, low, y1, high, y2)
             if net in PROBED:
