@@ -18,11 +18,11 @@ LVS_VIEWS = $(CELLS:%=build/lvs/%.cdl)
 GDS = $(CELLS:%=build/gds/%.gds)
 INSTALLED = build/installed.stamp
 
-.PHONY: all spice lvs-views gds sizing test lock check-guard klayout-lvs check-lambda check-centroid \
+.PHONY: all spice lvs-views gds picture sizing test lock check-guard klayout-lvs check-lambda check-centroid \
 	check-latchup check-wide-metal check-returns gradient-inputs gradient-forms reference-table merge-study ledger \
 	signoff clean
 
-all: spice lvs-views gds sizing
+all: spice lvs-views gds picture sizing
 
 spice: $(SPICE)
 lvs-views: $(LVS_VIEWS)
@@ -44,6 +44,12 @@ build/gds/%.gds: $(SOURCES)
 	@mkdir -p $(@D)
 	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -zz -r turlix/layout/build.py -rd cell=$* -rd out=$@; \
 	status=$$?; rm -rf $$tmp; exit $$status
+
+# a picture of the block with the kit's layer colours, drawn by klayout without a display
+picture: build/gds/muldiv.png
+
+build/gds/%.png: build/gds/%.gds turlix/layout/picture.py
+	$(KLAYOUT) -zz -r turlix/layout/picture.py -rd gds=$< -rd out=$@
 
 sizing: build/primitives/sizing.md build/muldiv/sizing.md
 
