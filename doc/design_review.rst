@@ -86,7 +86,7 @@ Minor findings
      - The ripple bench (row ``ripple_shift``) at every corner.
    * - Emitter-return drops are not extracted with parasitics = "c".
      - Star return for Q1 and Q4, symmetric buses, "rc" where Magic allows it, an own drop check where not.
-     - hbt_array_16 feeds every bus from straps on both sides of the array and has a pin on both straps of every net. Magic extracts no resistance in the wires to an npn13G2 even with "rc", so ``make check-returns`` in .ci/run measures the returns with KLayout's resistance extractor and fails an Iz error above 0.3 % of full scale. In the run of 65504a4 it read −0.130 % on muldiv and −0.283 % on hbt_array_16 at the kit's high-end resistances (doc/layout_checks.rst). The row turlix:emitter_drop stays in signoff/pending with its 'tool:' reason.
+     - hbt_array_16 feeds every bus from straps on both sides of the array and has a pin on both straps of every net. Magic extracts no resistance in the wires to an npn13G2 even with "rc", so ``make check-returns`` in .ci/run measures the returns with KLayout's resistance extractor and fails an Iz error above 0.3 % of full scale. In the run of 65504a4 it read −0.130 % on muldiv and −0.283 % on hbt_array_16 at the kit's high-end resistances, but on muldiv it took every track end on the array's edge as a reference. With that mended (fffdcd6) and the emitter straps widened to at most 100 squares (44a93c7), it reads −0.213 % on muldiv and −0.178 % on hbt_array_16, and −0.101 % on muldiv at 784 units (doc/layout_checks.rst). The row turlix:emitter_drop stays in signoff/pending with its 'tool:' reason.
    * - Collector-substrate leakage of about 85 pA a unit at 125 °C was not named.
      - Named in the plan.
      - The ``leakage`` row of hbt_array_16 (at most 2 nA a junction at every corner).

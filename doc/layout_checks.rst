@@ -74,13 +74,13 @@ The kit's deck compares each layer with its own wide part, with shielding, so wh
 Emitter and base returns
 ------------------------
 
-Magic's extraction gives the wires to an npn13G2 no resistance, so the transfer benches of ``signoff run`` do not see the drops in the loop's returns. The return check finds every unit by its emitter window and its base contacts, names their nets with KLayout's netlist extraction of Metal1 to Metal5 and their labels, and sorts the units to the junctions of the loop. For each loop net it extracts the resistor network of the net with KLayout's resistance extractor (klayout.pex, RNetExtractor, square counting). The unit terminals are ports on Metal1, and the net's pins are the reference at 0 V. In muldiv the array has no pins, so the reference is the net's metal where it crosses the edge of the array group, whose box the floorplan gives. Past that edge each loop net carries only the current of its servo, follower or star return, which is common to all its units and cancels in the loop.
+Magic's extraction gives the wires to an npn13G2 no resistance, so the transfer benches of ``signoff run`` do not see the drops in the loop's returns. The return check finds every unit by its emitter window and its base contacts, names their nets with KLayout's netlist extraction of Metal1 to Metal5 and their labels, and sorts the units to the junctions of the loop. For each loop net it extracts the resistor network of the net with KLayout's resistance extractor (klayout.pex, RNetExtractor, square counting). The unit terminals are ports on Metal1, and the net's pins are the reference at 0 V. In muldiv the array has no pins, so the reference is the net's metal where it crosses the edge of the array group, whose box the floorplan gives. Only metal that goes on outside the box counts, because the array's Metal4 tracks and bars end exactly on its edge. Past that edge each loop net carries only the current of its servo, follower or star return, which is common to all its units and cancels in the loop.
 
-Each emitter drives its unit's emitter current into the network and each base draws its base current, both at full scale (Ix = Iy = 20 µA, Iu = 10 µA, Iz = 40 µA), with a current gain of 200. The solve gives the potential of every terminal. The drop of a junction is its mean emitter potential less its mean base potential, and the loop offset is the sum of the clockwise drops less the sum of the counter-clockwise ones. Iz moves by exp(offset / (n VT)) − 1, with n = 1.0239 (the kit fit at tt, 27 °C) and VT at 27 °C. The own resistance of each terminal to the reference is printed as well.
+Each emitter drives its unit's emitter current into the network and each base draws its base current, both at full scale (Ix = Iy = 20 µA, Iu = 10 µA, Iz = 40 µA), with a current gain of 200. The solve gives the potential of every terminal. A part of a net that holds no terminal (on VSS the ring, the ties, the ground tracks and the dummies) carries no current, stays at 0 V and is left out of the solve, after KLayout has joined serial resistors. The drop of a junction is its mean emitter potential less its mean base potential, and the loop offset is the sum of the clockwise drops less the sum of the counter-clockwise ones. Iz moves by exp(offset / (n VT)) − 1, with n = 1.0239 (the kit fit at tt, 27 °C) and VT at 27 °C. The own resistance of each terminal to the reference is printed as well.
 
 Sheet and via resistances are read from the kit's Magic extraction file, once with its typical values (Metal1 0.110 Ω/sq, Metal2 to Metal5 0.088 Ω/sq, 9 Ω a via) and once with its high-end corner (0.135 and 0.103 Ω/sq, 20 Ω a via). The verdict takes the larger error. Contacts, silicide and the device's own terminal resistance are left out, because every unit has the same. The temperature coefficient of the metals is left out too, since VT changes with temperature in nearly the same proportion.
 
-Most of a unit's return is its via stack. Each emitter reaches its track through one Via2 and one Via3, and each track meets its strap through one Via4, at 9 Ω a via at typical values. The drop therefore grows with each junction's unit current, and the loop offset follows Ix + Iy − Iz − Iu, which is −10 µA at full scale.
+Each emitter reaches its track through one Via2 and one Via3, at 9 Ω a via at typical values, and its junction's current then runs along the track and the emitter strap. With 16 units a junction most of a unit's return is its via stack. At full size the unit current is 49 times smaller and the strap, which carries the junction's whole current along the array, takes most of it. Each drop grows with its junction's current, so the loop offset follows Ix + Iy − Iz − Iu, which is −10 µA at full scale. In muldiv the drops that a net's emitter and base share (the foot of their straps, the bar and the drops to the channel) cancel in the loop.
 
 Results
 -------
@@ -137,7 +137,120 @@ The return drops of each junction at the high-end values:
      - 67.3, 67.1, 134.8, 33.8
      - −0.45, −0.45, −0.89, −0.22
 
-hbt_array_16 is measured to its pins at the top of its straps, so its drops include the whole strap length. Fed from the left pins only, it read −0.416 % at the high-end values, which fails the bound, and with a left E3 strap narrowed to 0.2 µm it read −0.448 %.
+The muldiv figures of this run were read with every end of a Metal4 track or bar on the array group's edge taken as a reference, so they left out the straps, the bars and the star. The same drawing read −0.812 % with the reference of commit fffdcd6.
+
+The drawing of commit 44a93c7 widens the emitter straps and joins each base strap to its emitter strap on one foot (doc/primitives.rst, doc/muldiv.rst). The return check of commit fffdcd6 at the kit's high-end resistances, with the drop of each junction (mean emitter potential less mean base potential), before and after that drawing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - drawing
+     - drop Q1, Q2, Q3, Q4 (µV)
+     - loop offset (µV)
+     - Iz error (% of full scale, typical and high-end)
+   * - hbt_array_16
+     - before 44a93c7
+     - 158.8, 157.5, 313.4, 77.9
+     - −74.9
+     - −0.181 and −0.283
+   * - hbt_array_16
+     - 44a93c7
+     - 85.3, 86.8, 176.4, 42.9
+     - −47.1
+     - −0.106 and −0.178
+   * - muldiv, 16 units
+     - before 44a93c7
+     - 275.5, 392.7, 790.9, 93.1
+     - −215.8
+     - −0.519 and −0.812
+   * - muldiv, 16 units
+     - 9be5b34
+     - 127.6, 226.1, 437.6, −27.6
+     - −56.4
+     - −0.136 and −0.213
+   * - hbt_array_784
+     - before 44a93c7
+     - 372.7, 371.3, 739.9, 184.3
+     - −180.2
+     - −0.576 and −0.678
+   * - hbt_array_784
+     - 44a93c7
+     - 43.4, 43.8, 88.0, 21.6
+     - −22.4
+     - −0.071 and −0.085
+   * - muldiv, 784 units
+     - before 44a93c7
+     - 402.3, 829.2, 1661.2, −108.7
+     - −321.0
+     - −0.912 and −1.205
+   * - muldiv, 784 units
+     - 9be5b34
+     - −4.0, 402.9, 788.7, −363.0
+     - −26.8
+     - −0.086 and −0.101
+   * - hbt_array_900
+     - before 44a93c7
+     - 396.9, 395.5, 788.2, 196.4
+     - −192.3
+     - −0.615 and −0.723
+   * - hbt_array_900
+     - 44a93c7
+     - 43.2, 43.7, 87.7, 21.6
+     - −22.4
+     - −0.071 and −0.084
+   * - muldiv, 900 units
+     - before 44a93c7
+     - 419.2, 872.0, 1746.5, −122.3
+     - −333.1
+     - −0.951 and −1.250
+   * - muldiv, 900 units
+     - 9be5b34
+     - −11.4, 421.0, 825.3, −389.1
+     - −26.5
+     - −0.085 and −0.100
+
+The full-size muldiv was drawn with BUILT_UNITS set to 784 or 900 in turlix/sizing.py. On muldiv the check took 415 s at 784 units and 635 s at 900, on one core. In muldiv the drops of Q1 and Q4 hold the bar and the foot of nets A and C, which Q2 and Q3 share, so only the loop offset compares with hbt_array. Q3 carries twice the current of Q1 and Q2 and four times that of Q4, so its drop is about twice theirs.
+
+At 784 units a junction (commit ad9ab2e with BUILT_UNITS = 784, one core each) every own check passed on muldiv, muldiv_row_major and hbt_array_784. The times:
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - wall (s)
+     - CPU (s)
+   * - ``make gds spice lvs-views``
+     - 37.0
+     - 36.9
+   * - ``make check-guard``
+     - 14.8
+     - 14.7
+   * - ``make check-latchup``
+     - 81.9
+     - 81.8
+   * - ``make check-wide-metal``
+     - 6.5
+     - 6.5
+   * - ``make check-returns``
+     - 428.5
+     - 428.4
+   * - ``make klayout-lvs``
+     - 37.3
+     - 37.1
+   * - ``make check-lambda``
+     - 0.4
+     - 0.4
+   * - ``make check-centroid``
+     - 31.5
+     - 31.4
+   * - return check of hbt_array_784
+     - 188.6
+     - 188.5
+
+The return check of muldiv solves each net's part with the unit terminals as one dense matrix. Its process held about 3.6 GB at 784 units and 4.5 GB at 900.
+
+hbt_array_16 is measured to its pins at the top of its straps, so its drops include the whole strap length. With 0.4 µm straps and fed from the left pins only, it read −0.416 % at the high-end values, which fails the bound, and with a left E3 strap narrowed to 0.2 µm it read −0.448 %. With the straps of commit 44a93c7 the same cases read −0.246 % and −0.337 %, and fed from the left with the left E3 strap narrowed to 0.4 µm, −0.802 %.
 
 Second sources
 --------------

@@ -136,11 +136,11 @@ Layout
 
 ``make`` draws the block with turlix/layout/muldiv.py, flat in its top cell from the kit's SG13_dev PCells, and writes the floorplan beside the GDS (build/gds/muldiv.floorplan.md). The unit count comes from the loop description (designs/muldiv.py), 16 a junction as built, so a larger array needs no change of code.
 
-Every device group of turlix/sizing/muldiv.py is drawn as one row of PCell instances in its own tap ring, a ptap ring for NMOS, rhigh and the replica HBT, and an ntap ring in its own NWell for PMOS. Each group brings its nets out on Metal3 columns left of its ring, and Metal2 tracks pick up the source and drain strips across the fingers. The four signal mirrors are the mirror_p_1to1 drawing of the primitives, placed flat. The MIM capacitors take their top plate out on TopMetal1 to a Metal5 column. The groups sit on five shelves, and below each shelf runs a channel of Metal4 buses, one for every net of that shelf. Nets that two channels share, and the six ports, run on vertical Metal5 trunks at the left edge, and the pins are labelled on the trunks' top ends (Metal5, on the pin purpose for Magic and on the text purpose for the kit's KLayout deck). The nets that benches probe (A, B, C, K, Y, U, KC, YC, ZC, UC and RD) are labelled on the text purpose of their Metal4 buses, so probes such as v(xdut.zc) reach the extracted nodes by name also under a layout fault. The kit's KLayout LVS, the area factor λ and the common centroid of the loop are checked on this GDS as described in doc/invariants.rst.
+Every device group of turlix/sizing/muldiv.py is drawn as one row of PCell instances in its own tap ring, a ptap ring for NMOS, rhigh and the replica HBT, and an ntap ring in its own NWell for PMOS. Each group brings its nets out on Metal3 columns left of its ring, and Metal2 tracks pick up the source and drain strips across the fingers. The four signal mirrors are the mirror_p_1to1 drawing of the primitives, placed flat. The MIM capacitors take their top plate out on TopMetal1 to a Metal5 column. The groups sit on shelves in two columns, the loop array alone on the left and the other groups on five shelves on the right, and below each shelf runs a channel of Metal4 buses, one for every net of that shelf. Nets that two channels share, and the six ports, run on vertical Metal5 trunks between the columns, and the pins are labelled on the trunks' top ends (Metal5, on the pin purpose for Magic and on the text purpose for the kit's KLayout deck). The nets that benches probe (A, B, C, K, Y, U, KC, YC, ZC, UC and RD) are labelled on the text purpose of their Metal4 buses, so probes such as v(xdut.zc) reach the extracted nodes by name also under a layout fault. The kit's KLayout LVS, the area factor λ and the common centroid of the loop are checked on this GDS as described in doc/invariants.rst.
 
-The loop array is the hbt_array drawing with the muldiv nets: one Metal4 track for each junction terminal in every row, fed from Metal5 straps on both sides of the array. Below the array, each net's straps meet on a Metal4 bar, and each bar is fed from the channel by two Metal5 drops placed symmetrically about the array centre, so that drops along the buses act as a gradient that the common centroid cancels. The emitters of Q1 and Q4 meet on one 2 µm bar, the star, whose single drop at the array centre is their only path to VSS. As in hbt_array_16, the p+ ring of every unit is contacted on both sides and joined to the array ring by a Metal1 strap along its row, which keeps every collector within 20 µm of a contacted tie (doc/layout_checks.rst).
+The loop array is the hbt_array drawing with the muldiv nets: one Metal4 track for each junction terminal in every row, fed from Metal5 straps on both sides of the array. Below the array, each net's straps meet on a Metal4 bar, and each bar is fed from the channel by two Metal5 drops placed symmetrically about the array centre, so that drops along the buses act as a gradient that the common centroid cancels. The emitters of Q1 and Q4 meet on one 2 µm bar, the star, whose single drop at the array centre is their only path to VSS. The straps of one net stand side by side (the emitter strap of Q2 with the base strap of Q1 on A, that of Q3 with the base strap of Q4 on C, and the emitter straps of Q1 and Q4) and share one Metal5 foot on their bar. A base thus meets its emitter net above the foot's vias, and the drop in the foot, the bar and the drops is common to both sides of the loop. The emitter straps are as wide as doc/primitives.rst gives. As in hbt_array_16, the p+ ring of every unit is contacted on both sides and joined to the array ring by a Metal1 strap along its row, which keeps every collector within 20 µm of a contacted tie (doc/layout_checks.rst).
 
-The floorplan below is the one that ``make`` wrote for the runs of this page. The block measures 356.2 × 421.8 µm (0.150 mm²). The four signal mirrors take two of the five shelves, so both area stretch rows are missed. Magic extracted 207 devices, 50 after parallel devices were merged, and netgen matched them to the schematic.
+The floorplan below is the one that ``make`` wrote for the runs of this page, before commit 9be5b34 gave the array a column of its own. The block measures 356.2 × 421.8 µm (0.150 mm²). With the two columns it measures 474.8 × 373.0 µm at 16 units a junction and 832.6 × 450.2 µm at 784, where the array group alone is 465.4 × 431.3 µm. ``make picture`` draws the block into build/gds/muldiv.png. At 784 units (commit ad9ab2e with BUILT_UNITS = 784) ``signoff run signoff/muldiv.toml --only drc,lvs`` matched both cells in lvs and took 534 s on one core. Its drc failed npn13G2.bR alone, because signoff checks muldiv and muldiv_row_major in one GDS and the rule counts their 6,730 emitters together. The kit's deck on muldiv alone found nothing, with 3,365 emitters. The four signal mirrors take two of the five shelves, so both area stretch rows are missed. Magic extracted 207 devices, 50 after parallel devices were merged, and netgen matched them to the schematic.
 
 .. list-table::
    :header-rows: 1

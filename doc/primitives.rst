@@ -24,7 +24,51 @@ The array holds the four junctions of the muldiv loop (Q1 to Q4), each of 16 npn
 
 The unit pitch is 7.1 µm in x and y. The pSD outline of the PCell is 6.70 µm wide, and rule pSD.b asks 0.31 µm between outlines that do not merge, so a pitch between 6.69 and 7.01 µm fails DRC. In y the outlines overlap by 0.01 µm and merge.
 
-Each unit terminal is raised to a short Metal3 stub. The stubs reach horizontal Metal4 tracks, one track a net in every row (bases at the bottom, then VSS, emitters and collectors). The tracks end on vertical Metal5 straps on both sides of the array, and every net has a pin on both of its straps, so that a user feeds each bus from both sides and a drop along it acts as a gradient that the common centroid cancels. With the pins on the left straps only, the own return check read an Iz error of −0.42 % of full scale at the kit's high-end resistances, against −0.28 % with both. The VSS tracks also drop to the ring's Metal1 on both sides.
+Each unit terminal is raised to a short Metal3 stub. The stubs reach horizontal Metal4 tracks, one track a net in every row (bases at the bottom, then VSS, emitters and collectors). The tracks end on vertical Metal5 straps on both sides of the array, and every net has a pin on both of its straps, so that a user feeds each bus from both sides and a drop along it acts as a gradient that the common centroid cancels. The VSS tracks also drop to the ring's Metal1 on both sides.
+
+An emitter strap carries its junction's whole current along the array, so its width follows its length. It is at most 100 squares long and at least 2 µm wide (2 µm in hbt_array_16, 4.13 µm at 58 rows and 4.41 µm at 62 rows), and the Via4 array at each track crossing fills the strap's width. The base, collector and VSS straps are 0.4 µm wide. From the array outwards the straps are ordered B2, B3, VSS, E1, E4, E2, B1, E3, B4 and C1 to C4, so that each base strap stands just outside the emitter strap on the same net of muldiv (doc/muldiv.rst).
+
+The own return check at the kit's high-end resistances (doc/layout_checks.rst):
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - straps
+     - fed from
+     - Iz error (% of full scale)
+   * - hbt_array_16
+     - all 0.4 µm (before 44a93c7)
+     - both sides
+     - −0.283
+   * - hbt_array_16
+     - all 0.4 µm (before 44a93c7)
+     - left side
+     - −0.416
+   * - hbt_array_16
+     - emitters 2 µm (44a93c7)
+     - both sides
+     - −0.178
+   * - hbt_array_16
+     - emitters 2 µm (44a93c7)
+     - left side
+     - −0.246
+   * - hbt_array_784
+     - all 0.4 µm (before 44a93c7)
+     - both sides
+     - −0.678
+   * - hbt_array_784
+     - emitters 4.13 µm (44a93c7)
+     - both sides
+     - −0.085
+   * - hbt_array_900
+     - all 0.4 µm (before 44a93c7)
+     - both sides
+     - −0.723
+   * - hbt_array_900
+     - emitters 4.41 µm (44a93c7)
+     - both sides
+     - −0.084
 
 The PCell's p+ Activ ring around each unit carries no contact of its own. Every unit gets a contact on the middle of the left and right sides of that ring, 2.0 µm below its centre, and a 0.3 µm Metal1 strap along each row joins the contacts to the Metal1 of the array ring. Without them the collectors in the centre of the array lie 33 µm from the nearest contacted tie, past the 20 µm of LU.b. The ties were first stacked up to each row's VSS track. That split the VSS tracks at every unit and added 1,517 resistors to signoff's extraction of muldiv (4,346 against 2,829 at commit a6d66f8). The start-up deck at tt then took 211 s on one core in place of 162 s, and the whole .ci/run of commit 9e3f8f4, pinned to two cores, took 62.2 minutes. The strap adds 266 resistors, and the same deck took 173 s. The kit's deck does not see this, because it takes any p+ area as a tie, contacted or not (doc/layout_checks.rst).
 

@@ -179,7 +179,7 @@ The table projects the ledger to 900 units a junction, step by step. The measure
      - 68.9
      -
 
-With "rc" the full-size run would take about 169 CPU-minutes, far above the ceiling of 96, because every one of its six extractions takes about 15 minutes. With "c" it would take about 69. The scaling step must therefore first make every run converge on the "c" extraction (doc/muldiv.rst, Extraction mode). The exactness check already runs on hbt_array_16, which CI extracts anyway (doc/primitives.rst, Merge exactness). The returns check read −0.723 % of full scale on hbt_array_900 (high-end resistances) against its bound of 0.3 %, and −0.283 % on hbt_array_16, so the array's emitter and base feeds must also be redrawn for the larger array before that check passes at full size.
+With "rc" the full-size run would take about 169 CPU-minutes, far above the ceiling of 96, because every one of its six extractions takes about 15 minutes. With "c" it would take about 69. The scaling step must therefore first make every run converge on the "c" extraction (doc/muldiv.rst, Extraction mode). The exactness check already runs on hbt_array_16, which CI extracts anyway (doc/primitives.rst, Merge exactness). The returns check read −0.723 % of full scale on hbt_array_900 (high-end resistances) against its bound of 0.3 %, and −0.283 % on hbt_array_16, so the array's emitter and base feeds were redrawn for the larger array. With the feeds of commit 44a93c7 it reads −0.084 % on hbt_array_900 and −0.101 % on muldiv at 784 units (doc/layout_checks.rst).
 
 Since commit 3d9c7c9 the gradient bench runs on the merged copy of the muldiv extraction (doc/loop_proof.rst), and the row-major cell is neither extracted by ``make gradient-inputs`` nor checked by ``signoff run``. That takes the row of the muldiv_row_major extraction, one of the two extractions in muldiv lvs and pex and one of the two cells of muldiv drc out of the table, 31.6 CPU-minutes with "rc" and 8.2 with "c" by the figures above, so the projection falls to about 137 and 61 CPU-minutes. No whole run has been made since. In ``signoff sim signoff/muldiv.toml gradient --corner tt`` at 16 units, pinned to two cores, the bench took 37.9 CPU-seconds on commit 2f4973a against 67.6 on commit cfb7c46.
 

@@ -22,6 +22,7 @@ The locked specification is already in signoff/. `make lock` copies it again, un
 | `make signoff` | the main job: builds every view and the gradient bench's inputs, then runs `signoff run` on signoff/primitives.toml and signoff/muldiv.toml |
 | `make test` | runs the tests |
 | `make` | builds every view of every cell (build/spice, build/lvs, build/gds, build/primitives/sizing.md, build/muldiv/sizing.md) |
+| `make picture` | draws the block into build/gds/muldiv.png with the kit's layer colours; `make` builds it too |
 | `make check-guard` | runs the own guard-ring and dummy rule on hbt_array_16 and muldiv |
 | `make check-latchup` | measures, on every cell, the distance from each point of N+ Activ outside a well to the nearest contacted p+ tie; LU.b allows 20 µm |
 | `make check-wide-metal` | measures, on every cell, the least space beside wide lines on Metal1 to Metal5 and TopMetal2 (M1.e, M1.f, M2.e to M5.f, TM2.bR) |
