@@ -12,6 +12,8 @@ import sys
 import klayout.db as db
 import klayout.pex as pex
 import numpy as np
+from scipy.sparse import csc_matrix
+from scipy.sparse.linalg import splu
 
 from turlix import devices, kit_figures, netlist
 from turlix.bench.dc import FULL_SCALE, GRID, UNIT
@@ -32,6 +34,9 @@ MAGIC_TECH = "ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech"
 
 # the kit's resistance variants: typical, and the high-end corner that the verdict takes
 VARIANTS = {"typical": "(),(lvs)", "high": "(hrhc),(hrlc)"}
+
+# unit terminals solved together for their own resistances
+OWN_BLOCK = 256
 
 # reference ports are the net's metal within this distance of the frame's edge
 EDGE_STRIP = 0.05
@@ -323,24 +328,37 @@ def solve(network, injections, references):
 
     free = sorted(reached)
     where = {node: position for position, node in enumerate(free)}
-    matrix = np.zeros((len(free), len(free)))
+    entries, row_index, column_index = [], [], []
     for node in free:
         row = where[node]
         for other, value in neighbours[node]:
-            matrix[row, row] += value
+            entries.append(value)
+            row_index.append(row)
+            column_index.append(row)
             if other in where:
-                matrix[row, where[other]] -= value
+                entries.append(-value)
+                row_index.append(row)
+                column_index.append(where[other])
+    size = len(free)
+    factor = splu(csc_matrix((entries, (row_index, column_index)), shape=(size, size)))
     keys = list(injections)
     rows = [where[terminal[key]] for key in keys]
-    drive = np.zeros(len(free))
-    sources = np.zeros((len(free), len(keys)))
+    drive = np.zeros(size)
     for column, key in enumerate(keys):
         drive[rows[column]] = injections[key]
-        sources[rows[column], column] = 1.0
-    potentials = np.linalg.solve(matrix, drive)
-    own = np.linalg.solve(matrix, sources)
+    potentials = factor.solve(drive)
+
+    # each terminal's own resistance is a diagonal entry of the inverse, found a block of
+    # columns at a time so that the whole inverse is never held
+    own = np.zeros(len(keys))
+    for first in range(0, len(keys), OWN_BLOCK):
+        block = rows[first:first + OWN_BLOCK]
+        sources = np.zeros((size, len(block)))
+        sources[block, range(len(block))] = 1.0
+        solved = factor.solve(sources)
+        own[first:first + len(block)] = solved[block, range(len(block))]
     return ({key: float(potentials[rows[column]]) for column, key in enumerate(keys)},
-            {key: float(own[rows[column], column]) for column, key in enumerate(keys)})
+            {key: float(own[column]) for column, key in enumerate(keys)})
 
 
 @dataclasses.dataclass
