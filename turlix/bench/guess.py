@@ -7,8 +7,9 @@ from turlix.sizing import muldiv as sizing
 
 BLOCK = re.compile(r"^\s*\.subckt\s+muldiv\s", re.IGNORECASE | re.MULTILINE)
 
-# the nets labelled in the top cell, which the benches probe
-NETS = ("A", "B", "C", "K", "Y", "U", "KC", "YC", "ZC", "UC")
+# the loop's own nodes; a collector node is left out, because under the Q3 cascode
+# fault ZC sits at Z, and the op failed from a guess there at ss_wcs_cold
+NETS = ("A", "B", "C", "K", "Y", "U")
 
 
 class GuessError(ValueError):
@@ -18,10 +19,10 @@ class GuessError(ValueError):
 def nodeset(corner_name, vdd, instance="xdut"):
     """A .nodeset card for the loop nodes at mid-scale.
 
-    At 784 units a junction the operating point of the merged copy at ss_wcs_cold failed
-    from the default start: the npn13G2 self-heating limiter received a NaN and gmin and
-    source stepping both gave up. Started from the hand model's voltages it converges, and
-    ngspice releases the nodes before the final solution.
+    At 900 units a junction the operating point of the merged copy at ss_wcs_cold failed
+    from the default start in six benches: the npn13G2 self-heating limiter received a NaN,
+    and gmin and source stepping both gave up. Started from the hand model's voltages it
+    converges, and ngspice releases the nodes before the final solution.
     """
     try:
         point = sizing.operating_point(corner_name, *sizing.MID_SCALE, float(vdd))
