@@ -326,7 +326,7 @@ def test_monte_carlo_budget_by_hand_at_16_units():
 def test_unit_count_is_the_smallest_passing_candidate():
     found = muldiv.candidates()
     chosen = muldiv.smallest_passing(found)
-    assert chosen.units == muldiv.UNITS == 784
+    assert chosen.units == muldiv.FULL_SIZE_UNITS == 784
     assert chosen.sites == 58 and chosen.emitters == 3364
     assert chosen.above_limit == pytest.approx(0.0043, abs=0.0001)
     assert all(item.above_limit > muldiv.ABOVE_LIMIT for item in found if item.units < chosen.units)

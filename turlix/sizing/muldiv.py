@@ -241,7 +241,12 @@ def smallest_passing(found):
     return min(passing, key=lambda item: item.units)
 
 
-UNITS = smallest_passing(candidates()).units
+# the count that the Monte Carlo row needs
+FULL_SIZE_UNITS = smallest_passing(candidates()).units
+
+# the count that is built; the loops are compensated for 16 units a junction, and at the full
+# size the HBT and wiring capacitance at A, B and C puts their second poles near crossover
+UNITS = 16
 
 
 # operating point
@@ -660,10 +665,11 @@ def muldiv_report():
     if smaller:
         below = (f" At {smaller[-1].units} units the probability is {smaller[-1].above_limit * 100:.2f} %, "
                  "past the limit.")
-    beyond = []
+    beyond = ["", f"The same lines with {chosen.units} units a junction, the full size, where every VBE is lower:",
+              "", *headroom_table(chosen.units)]
     if largest.units != chosen.units:
-        beyond = ["", f"The same lines with {largest.units} units a junction, the most that tile, where every VBE "
-                  "is lower:", "", *headroom_table(largest.units)]
+        beyond += ["", f"The same lines with {largest.units} units a junction, the most that tile:", "",
+                   *headroom_table(largest.units)]
     text = [
         "# muldiv sizing",
         "",
@@ -680,12 +686,16 @@ def muldiv_report():
         "",
         "## Unit count",
         "",
-        f"The array has {chosen.units} units a junction on {chosen.sites} x {chosen.sites} sites, "
+        f"The full-size array has {chosen.units} units a junction on {chosen.sites} x {chosen.sites} sites, "
         f"{chosen.emitters:,} emitters with the dummy ring. That count is the smallest that the common-centroid "
         f"placer tiles with four equal junctions inside the {EMITTER_LIMIT:,} emitters of npn13G2.bR, dummies "
         f"included, at which the {SAMPLES}-sample estimate of sigma(Iz)/Iz reads above {SIGMA_LIMIT * 100:g} % "
         f"with a probability of at most {ABOVE_LIMIT * 100:g} %. At {chosen.units} units the true sigma is "
         f"{chosen.sigma * 100:.2f} % and that probability {chosen.above_limit * 100:.2f} %.{below}",
+        "",
+        f"The block is built with {UNITS} units a junction. At the full size the capacitance at the loop nodes A, "
+        "B and C grows with the unit count while every loop's gain stays, and the extracted block rang or "
+        "oscillated in the settling, start-up and loop-sign benches (doc/muldiv.rst, Full size).",
         "",
         f"The HBT term of sigma(Iz)/Iz is {HBT_SIGMA * 100:g} % sqrt(1/N1 + 1/N2 + 1/N3 + 1/N4), because the kit "
         "draws an independent area factor for every instance. The mirror term counts four signal mirrors at the "
