@@ -210,9 +210,9 @@ The drawing of commit 44a93c7 widens the emitter straps and joins each base stra
      - −26.5
      - −0.085 and −0.100
 
-The full-size muldiv was drawn with BUILT_UNITS set to 784 or 900 in turlix/sizing.py. On muldiv the check took 415 s at 784 units and 635 s at 900, on one core. In muldiv the drops of Q1 and Q4 hold the bar and the foot of nets A and C, which Q2 and Q3 share, so only the loop offset compares with hbt_array. Q3 carries twice the current of Q1 and Q2 and four times that of Q4, so its drop is about twice theirs.
+The full-size muldiv was drawn with the built unit count set to 784 or 900. On muldiv the check took 415 s at 784 units and 635 s at 900, on one core. In muldiv the drops of Q1 and Q4 hold the bar and the foot of nets A and C, which Q2 and Q3 share, so only the loop offset compares with hbt_array. Q3 carries twice the current of Q1 and Q2 and four times that of Q4, so its drop is about twice theirs.
 
-At 784 units a junction (commit ad9ab2e with BUILT_UNITS = 784, one core each) every own check passed on muldiv, muldiv_row_major and hbt_array_784. The times:
+At 784 units a junction (commit ad9ab2e with the built count set to 784, one core each) every own check passed on muldiv, muldiv_row_major and hbt_array_784. The times:
 
 .. list-table::
    :header-rows: 1
@@ -248,7 +248,7 @@ At 784 units a junction (commit ad9ab2e with BUILT_UNITS = 784, one core each) e
      - 188.6
      - 188.5
 
-The return check of muldiv solves each net's part with the unit terminals as one dense matrix. Its process held about 3.6 GB at 784 units and 4.5 GB at 900.
+In that run the return check solved each net's part with the unit terminals as one dense matrix, and its process held about 3.6 GB at 784 units and 4.5 GB at 900. Since commit 0173fc5 it factors a sparse matrix once (scipy's splu) and finds each terminal's own resistance a block of 256 columns at a time. On muldiv at 784 units it then took 67 s and 0.33 GB, with the same figures to the last printed digit, and hbt_array_16 read the same as before.
 
 hbt_array_16 is measured to its pins at the top of its straps, so its drops include the whole strap length. With 0.4 µm straps and fed from the left pins only, it read −0.416 % at the high-end values, which fails the bound, and with a left E3 strap narrowed to 0.2 µm it read −0.448 %. With the straps of commit 44a93c7 the same cases read −0.246 % and −0.337 %, and fed from the left with the left E3 strap narrowed to 0.4 µm, −0.802 %.
 

@@ -301,7 +301,9 @@ Sizing
 
 ``make sizing`` writes build/muldiv/sizing.md from turlix/sizing/muldiv.py. Node voltages come from an EKV form of each hv MOS device with body effect and from VBE of a unit, with figures fitted to single-device ngspice sweeps at every corner and temperature by turlix/fit_kit.py, which writes turlix/kit_figures.py. The report holds the device and bias tables, every headroom line at 3.0 V and at the 2.9 V ripple trough at the built unit count and at 900 units a junction, VCE of every HBT at both ends of the grid at every corner, and the Monte Carlo budget for every unit count that tiles inside the 4,000 emitters of npn13G2.bR.
 
-The built unit count is ``UNITS`` in turlix/sizing/muldiv.py, which the netlist, the layout and the headroom and VCE tables read. It is the smallest count that the common-centroid placer tiles with four equal junctions inside the 4,000 emitters, dummies included, at which a 40-sample estimate of σ(Iz)/Iz reads above 1 % with a probability of at most 1 %. The mirror term of σ(Iz)/Iz takes the ratio σ of mirror_p_1to1 that the row mirror_p_ratio_sigma measured, 0.141 % in the primitives sign-off of 2026-12-24 (commit bdc6bff), and the report lists the predicted 0.149 % beside it. With these figures the rule gives 784 units a junction (58 × 58 sites, 3,364 emitters) at a probability of 0.43 %. Sizing fails when no count qualifies.
+The full size is ``FULL_SIZE_UNITS`` in turlix/sizing/muldiv.py. It is the smallest count that the common-centroid placer tiles with four equal junctions inside the 4,000 emitters, dummies included, at which a 40-sample estimate of σ(Iz)/Iz reads above 1 % with a probability of at most 1 %. The mirror term of σ(Iz)/Iz takes the ratio σ of mirror_p_1to1 that the row mirror_p_ratio_sigma measured, 0.141 % in the primitives sign-off of 2026-12-24 (commit bdc6bff), and the report lists the predicted 0.149 % beside it. With these figures the rule gives 784 units a junction (58 × 58 sites, 3,364 emitters) at a probability of 0.43 %. Sizing fails when no count qualifies.
+
+The built count is ``UNITS`` in the same file, which the netlist, the layout and the headroom and VCE tables read. It stays at 16 units a junction until the loops are compensated for the full size (Full size, below). The report prints the headroom lines at both counts.
 
 tests/test_sizing_muldiv.py compares the node voltages with an ngspice operating point of the schematic at tt at (1, 1), (20, 20) and (20, 10) µA, with each junction merged into one instance of m = N. The test fails on any line more than 30 mV off.
 
@@ -627,6 +629,75 @@ The ripple row moves most, by a third of its tenth, and no row moves by more. Th
 
 "c" still stays out of CI. In the "c" run two runs did not finish: the gradient bench's first operating point at tt, on the unmerged netlist, and the vce bench at tt under the fault q3_cascode_short, so that fault was not caught. Both logs report a NaN in the self-heating temperature limiter of an npn13G2 before gmin stepping starts, and gmin stepping, source stepping and the transient operating point then all fail. With "rc" both converged in the run of 8bce5a9. The shunt to ground moves the failure about: without rshunt both of these converged, but the faulty vce bench failed at ss_wcs_cold and ff_bcs_cold, at its first point and at its second, and with rshunt = 1e11 the fault's vce bench converged at all five corners while the row-major gradient point failed and the shunt current at the input pins put the transfer and vce benches off their grid currents. With the 1 TΩ shunt, gmin = 1e-11 mended the faulty vce bench at tt and not the gradient point, and KLU mended both. Without the shunt, KLU failed the faulty vce bench at tt and at both cold corners. No setting was found under which every run of the "c" extraction converges, so CI keeps "rc" at 16 units a junction. The full size needs "c" (doc/run_time.rst, Full size), so this convergence failure is the first item of the scaling step.
 
+Full size
+---------
+
+The Monte Carlo row needs 784 units a junction (Sizing). At that count the block is drawn, extracted and simulated outside CI, and it is DRC and LVS clean and meets every DC row. Its loops are not yet compensated for it, so the settling, start-up, loop-sign and ripple rows fail, and CI builds 16 units a junction until they are.
+
+The run below is ``signoff run signoff/muldiv.toml`` on commit 0935905 with ``UNITS`` set to 784 and parasitics = "c" (2026-12-26, eight cores shared with other runs). It took 989 s and 66.2 CPU-minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check or row
+     - worst at 784 units
+     - result
+   * - drc (npn13G2.bR included, 3,365 emitters)
+     - 30 s
+     - pass
+   * - lvs and pex, "c"
+     - 207 s
+     - pass
+   * - transfer_error
+     - 0.205 % at ff_bcs_hot
+     - met
+   * - drift
+     - 0.022 % at ff_bcs_hot
+     - met
+   * - supply_change
+     - 0.024 % at ff_bcs_hot
+     - met
+   * - mc_sigma
+     - 0.800 % (40 samples, tt)
+     - met
+   * - vce_max and vce_min
+     - 0.849 V and 0.374 V
+     - met
+   * - gradient_hold and gradient_reference
+     - 0 % and 4.06 %
+     - met
+   * - gradient_model_agreement
+     - 0.9999
+     - met
+   * - settling, start-up and loop-sign rows
+     - the loops ring or oscillate at every corner
+     - missed
+   * - ripple_shift
+     - 112 to 522 % against 1 %
+     - missed
+   * - supply_current (stretch)
+     - 226.7 µA
+     - met
+   * - bandwidth (stretch)
+     - 0.91 MHz at ss_wcs_hot
+     - missed
+   * - width and height (stretch)
+     - 832.6 × 450.3 µm
+     - missed
+
+Three of the four faults were caught. The fault q3_cascode_short_vce gave no value at ss_wcs_cold, because its operating point failed from the first guess at ZC, which sits at Z under that fault. The guess has held only the loop nodes A, B, C, K, Y and U since commit 25afa12, with which the same deck converged. The faults have not been run again at 784 units.
+
+The operating point needs that guess at full size. In a first run at 900 units (the array of commit cfb7c46), the op of the merged copy at ss_wcs_cold failed from the default start in the ac, drift, supply, ripple, settling and loop-sign benches. The npn13G2 self-heating limiter received a NaN, and gmin and source stepping both gave up. Every bench on the merged block now starts from a .nodeset of the loop nodes at mid-scale, taken from the hand model at the run's corner and supply (turlix/bench/guess.py), and ngspice releases it before the final solution.
+
+The loops fail because the capacitance at their low-impedance nodes grows with the unit count while their gains stay. Node A, the emitter of Q2 and the base of Q1, is driven by the emitter of Q2, about 26 kΩ at Iy = 1 µA, and carried about 25 pF in the 900-unit extraction of the earlier array. Most of it is wiring: 7.3 pF to VSS, 6.1 pF to C, 5.4 pF to UC and 6.3 pF to B. Its pole then sits near 250 kHz, inside the crossover of both the Q1 loop and the Q2 loop. A study on that merged netlist added ideal capacitors and resistors to find what compensation would take:
+
+- With the 2.4 pF of CK, CY and CU as drawn, every 5 % step oscillates.
+- With 100, 50 and 50 pF more on K, Y and U, every step is stable, but the Ix and Iy steps at (20, 1) µA overshoot by 105 to 115 % of the step with two to five extrema.
+- The best mix found took CK 200 pF with 1.2 kΩ in series, CY 150 pF with 1.5 kΩ, CU 70 pF, 60 pF from B to A and 500 kΩ from VDD to A. It overshot by 15 to 27 %. The current into A opened a state in which the Q1 loop stays off at start-up, and the capacitors alone would take about 285,000 µm² of MIM, above the 174,800 µm² that the kit recommends for a chip (MIM.gR).
+- With A's wiring capacitance to VSS, C and UC cut by 70 % in a copy of the netlist and the compensation of the screen before it, the Ix step at (20, 1) µA overshot by 1.7 % at ss_wcs_hot and 3.0 % at tt, while the Iy step still overshot by 10.5 to 12 %.
+
+The next step is therefore the array's wiring at A and C, which carries two tracks of each net in every row (B1 and E2 on A, B4 and E3 on C), before any compensation is sized for the full size.
+
 Known limits
 ------------
 
@@ -634,11 +705,11 @@ Known limits
 - The stretch rows on bandwidth (1.66 MHz at ss_wcs_hot after extraction) and on area (356.2 × 421.8 µm) are missed.
 - A 5 % step of Iu at (1, 1) µA first moves Iz the wrong way before it settles without overshoot, by 57 to 71 % of the step on the extracted netlist at the five corners (46 to 50 % on the schematic at tt, ss_wcs_cold and ff_bcs_hot), read from the settling waveforms of the runs above. The fixed sink SC at C is mirrored from Iu, so its step moves C through the VGS of the follower FC until the Q4 loop answers, and the 0.1 µA output mirror holds the excursion. No row judges this preshoot. Iu is fixed at 10 µA in the specification.
 - The vce bench covers VDD at three levels (3.0, 3.3 and 3.6 V), as said under Benches and rows.
-- CI extracts muldiv with parasitics = "rc". The "c" extraction moved no row by a tenth of its margin and ran the benches 1.9 times faster, but the gradient bench and the vce bench under q3_cascode_short did not converge on it (Extraction mode).
+- CI extracts muldiv with parasitics = "rc". The "c" extraction moved no row by a tenth of its margin and ran the benches 1.9 times faster, but the gradient bench and the vce bench under q3_cascode_short did not converge on it at 16 units (Extraction mode). The gradient bench has since moved to the merged copy and every bench starts from the hand model's guess (Full size), and "c" has not been run again at 16 units.
 - The whole run needs rshunt = 1e12 and itl1 = 1000 for the fully shorted dummy HBTs, and reltol = 1e-4 on the extracted netlist (Results). Every operating point still goes through dynamic gmin stepping, also on the merged copy without the dummies. A mismatch sample at tt takes about 9 s on the merged copy and took 13 s on the unmerged netlist (Run time), which is the whole of the mid bench.
 - The bias and cascode groups have no end dummies, unlike the signal mirrors. Their currents set bias points and the servo and follower operating points, which the loops correct, and the Monte Carlo run covers their mismatch. The end devices of the ten-device sink SC may carry a different current from the inner ones, which no figure isolates.
 - tests/test_sizing_muldiv.py compares the sizing lines with an operating point of the schematic, not yet of the extracted netlist.
-- Magic gives the wires to the HBTs no resistance, so the star and the symmetric feeds of the array are not judged by any simulation yet. The own return check that will measure them is a later step (turlix:emitter_drop in signoff/pending).
+- Magic gives the wires to the HBTs no resistance, so the star and the symmetric feeds of the array are not judged by any simulation. ``make check-returns`` measures their drops on the layout instead (doc/layout_checks.rst, turlix:emitter_drop in signoff/pending).
 
 Run time
 --------

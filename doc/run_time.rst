@@ -183,6 +183,8 @@ With "rc" the full-size run would take about 169 CPU-minutes, far above the ceil
 
 Since commit 3d9c7c9 the gradient bench runs on the merged copy of the muldiv extraction (doc/loop_proof.rst), and the row-major cell is neither extracted by ``make gradient-inputs`` nor checked by ``signoff run``. That takes the row of the muldiv_row_major extraction, one of the two extractions in muldiv lvs and pex and one of the two cells of muldiv drc out of the table, 31.6 CPU-minutes with "rc" and 8.2 with "c" by the figures above, so the projection falls to about 137 and 61 CPU-minutes. No whole run has been made since. In ``signoff sim signoff/muldiv.toml gradient --corner tt`` at 16 units, pinned to two cores, the bench took 37.9 CPU-seconds on commit 2f4973a against 67.6 on commit cfb7c46.
 
+The full-size block was run once outside CI at 784 units a junction (doc/muldiv.rst, Full size), on commit 0935905 with the built count set to 784 and "c" extraction, with eight cores shared among other runs. ``signoff run signoff/muldiv.toml`` took 66.2 CPU-minutes and 989 s. drc took 30 s, and lvs and pex of the one cell 207 s. The benches took 35.2 CPU-minutes without the start-up bench, which failed at every corner before it wrote its CPU time: settling 12.1, loop-sign 9.7, mid 3.7, ripple 2.5, vce 1.7, supply 1.5, gradient 1.3, drift 0.9, transfer 0.8, ac 0.5 and isupply 0.5. The loops rang or oscillated in that run, so the transient benches will take a different time once they are compensated. The faults took 305 s of wall time, with one extraction for each of the three layout faults. The own checks at 784 units are timed in doc/layout_checks.rst. Since commit 0173fc5 the return check on muldiv takes 67 s there, in place of 428 s. No whole .ci/run has been made at full size, and turlix:minutes in signoff/pending stays.
+
 Two cores
 ---------
 
