@@ -395,7 +395,8 @@ def test_garbled_emitter_limit_fails(limit):
 
 def test_report_names_the_count_the_rule_and_the_run():
     report = muldiv.muldiv_report()
-    assert "The array has 784 units a junction on 58 x 58 sites" in report
+    assert "The full-size array has 784 units a junction on 58 x 58 sites" in report
+    assert "The block is built with 16 units a junction." in report
     assert "with a probability of at most 1 %" in report
     assert "0.141 % over 40 samples at tt (signoff run signoff/primitives.toml of 2026-12-24, commit bdc6bff)" in report
     assert "| mirror sigma, predicted (%) | mirror sigma, measured (%) |" in report
