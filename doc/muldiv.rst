@@ -634,7 +634,7 @@ Full size
 
 The Monte Carlo row needs 784 units a junction (Sizing). At that count the block is drawn, extracted and simulated outside CI, and it is DRC and LVS clean and meets every DC row. Its loops are not yet compensated for it, so the settling, start-up, loop-sign and ripple rows fail, and CI builds 16 units a junction until they are.
 
-The run below is ``signoff run signoff/muldiv.toml`` on commit 0935905 with ``UNITS`` set to 784 and parasitics = "c" (2026-12-26, eight cores shared with other runs). It took 989 s and 66.2 CPU-minutes.
+The full-size block is built by setting ``UNITS`` to ``FULL_SIZE_UNITS`` in turlix/sizing/muldiv.py, and it is extracted with parasitics = "c" in signoff/muldiv.toml, because an "rc" extraction at this size takes about 15 minutes and every layout fault repeats it. The run below is ``signoff run signoff/muldiv.toml`` on commit 0935905 with ``UNITS`` set to 784 and parasitics = "c" (2026-12-26, eight cores shared with other runs). It took 989 s and 66.2 CPU-minutes.
 
 .. list-table::
    :header-rows: 1
