@@ -47,6 +47,16 @@ EMITTER_STRAP_SQUARES = 100
 
 
 @dataclasses.dataclass(frozen=True)
+class Tracks:
+    nets: tuple         # bottom to top
+    offsets: tuple      # centre of each track about the row's origin
+    of_terminal: dict   # terminal net (B1, E2, C3, VSS) to its track
+    straps: tuple       # strap order from the array outwards
+    emitters: frozenset # tracks that carry emitter current
+    trimmed: bool       # each track stops at its own straps
+
+
+@dataclasses.dataclass(frozen=True)
 class Straps:
     x: dict         # track net to (left x, right x)
     width: dict     # track net to strap width
@@ -82,8 +92,59 @@ def strap_order(design):
     return order
 
 
-def strap_width(net, length):
-    if not net.startswith("E"):
+def own_tracks(design):
+    """One track for each junction terminal, evenly spaced, as the primitive array draws them."""
+    nets = track_nets(len(design.junctions))
+    offsets = tuple((index - (len(nets) - 1) / 2) * TRACK_PITCH for index in range(len(nets)))
+    return Tracks(tuple(nets), offsets, {net: net for net in nets}, tuple(strap_order(design)),
+                  frozenset(net for net in nets if net.startswith("E")), False)
+
+
+# shared tracks, bottom to top, with the space above each; the wide spaces flank the loop
+# nodes A and C, whose only neighbours are B and the two grounds
+SHARED_ORDER = (("B", 0.725), ("A", 0.725), ("star", 0.725), ("C", 0.725), ("VSS", 0.3),
+                ("KC", 0.3), ("YC", 0.3), ("ZC", 0.3), ("UC", 0.3))
+SHARED_CENTRE = "star"
+
+
+def shared_tracks(design):
+    """One track for each block net a row, the muldiv form of the array.
+
+    Terminals on the same net share a track, so a base and an emitter meet on it. The
+    grounded emitters share the star's track. Returns the tracks and the block net of each.
+    """
+    of_terminal = {"VSS": "VSS"}
+    emitters = set()
+    for index, junction in enumerate(design.junctions, start=1):
+        emitter = "star" if junction.emitter == "VSS" else junction.emitter
+        of_terminal[f"C{index}"] = junction.collector
+        of_terminal[f"B{index}"] = junction.base
+        of_terminal[f"E{index}"] = emitter
+        emitters.add(emitter)
+    nets = tuple(net for net, _ in SHARED_ORDER)
+    if set(nets) != set(of_terminal.values()):
+        raise ValueError(f"shared tracks {sorted(nets)} differ from the array nets {sorted(set(of_terminal.values()))}")
+    if sum(TRACK + space for _, space in SHARED_ORDER) > PITCH_Y + 1e-9:
+        raise ValueError("the shared tracks do not fit in a row")
+    centres = []
+    y = 0.0
+    for _, space in SHARED_ORDER:
+        centres.append(y)
+        y += TRACK + space
+    shift = centres[nets.index(SHARED_CENTRE)]
+    offsets = tuple(kit.snap(centre - shift) for centre in centres)
+
+    # straps from the array outwards: bases only, ground, the emitters, then the collectors
+    collectors = [of_terminal[f"C{index}"] for index in range(1, len(design.junctions) + 1)]
+    straps = [net for net in nets if net not in emitters and net not in collectors and net != "VSS"]
+    straps += ["VSS"] + [net for net in dict.fromkeys(of_terminal[f"E{index}"] for index in
+                                                      range(1, len(design.junctions) + 1))]
+    straps += collectors
+    return Tracks(nets, offsets, of_terminal, tuple(straps), frozenset(emitters), True)
+
+
+def strap_width(net, length, emitters=None):
+    if not (net in emitters if emitters is not None else net.startswith("E")):
         return STRAP
     return max(EMITTER_STRAP, math.ceil(length / EMITTER_STRAP_SQUARES / (2 * kit.GRID)) * 2 * kit.GRID)
 
@@ -118,7 +179,7 @@ def draw(layout, name):
     return top
 
 
-def draw_into(top, design, plan, pins=True):
+def draw_into(top, design, plan, pins=True, tracks=None):
     """Draw the array with its lower-left unit at the origin of top.
 
     Returns the straps: their centres and widths by track net, with the straps'
@@ -126,8 +187,9 @@ def draw_into(top, design, plan, pins=True):
     """
     layout = top.layout()
     unit = kit.pcell(layout, "npn13G2", {"Nx": 1, "le": devices.HBT_LE, "we": devices.HBT_WE})
-    nets = track_nets(len(design.junctions))
-    offsets = [(index - (len(nets) - 1) / 2) * TRACK_PITCH for index in range(len(nets))]
+    tracks = tracks or own_tracks(design)
+    nets = list(tracks.nets)
+    offsets = list(tracks.offsets)
 
     # units and their stubs
     for site in plan.sites:
@@ -139,7 +201,7 @@ def draw_into(top, design, plan, pins=True):
             dx, dy, bottom = TERMINALS[terminal]
             x, y = x0 + dx, y0 + dy
             stack(top, bottom, 3, x, y)
-            ty = y0 + offsets[nets.index(net)]
+            ty = y0 + offsets[nets.index(tracks.of_terminal[net])]
             kit.box(top, kit.METAL3, x - STUB / 2, min(y, ty) - VIA_BOX / 2,
                     x + STUB / 2, max(y, ty) + VIA_BOX / 2)
             stack(top, 3, 4, x, ty)
@@ -165,11 +227,11 @@ def draw_into(top, design, plan, pins=True):
     # straps on both sides, fed symmetrically
     strap_bottom = offsets[0] - TRACK / 2
     strap_top = (plan.rows - 1) * PITCH_Y + offsets[-1] + TRACK / 2
-    widths = {net: strap_width(net, strap_top - strap_bottom) for net in nets}
+    widths = {net: strap_width(net, strap_top - strap_bottom, tracks.emitters) for net in nets}
     left_x, right_x = {}, {}
     left_edge = ring_left - STRAP_GAP
     right_edge = ring_right + STRAP_GAP
-    for net in strap_order(design):
+    for net in tracks.straps:
         left_x[net] = kit.snap(left_edge - widths[net] / 2)
         right_x[net] = kit.snap(right_edge + widths[net] / 2)
         left_edge -= widths[net] + STRAP_PITCH - STRAP
@@ -179,8 +241,11 @@ def draw_into(top, design, plan, pins=True):
     for row in range(plan.rows):
         for index, net in enumerate(nets):
             y = row * PITCH_Y + offsets[index]
-            kit.box(top, kit.METAL4, track_left, y - TRACK / 2, track_right, y + TRACK / 2)
             half = widths[net] / 2
+            if tracks.trimmed:
+                kit.box(top, kit.METAL4, left_x[net] - half, y - TRACK / 2, right_x[net] + half, y + TRACK / 2)
+            else:
+                kit.box(top, kit.METAL4, track_left, y - TRACK / 2, track_right, y + TRACK / 2)
             for x in (left_x[net], right_x[net]):
                 kit.via_stack(top, 4, 5, x - half, y - TRACK / 2, x + half, y + TRACK / 2)
             if net == "VSS":

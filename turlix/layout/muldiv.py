@@ -64,14 +64,11 @@ def array_block(layout, design, plan):
     star, whose single drop at the centre is their only path to VSS.
     """
     cell = layout.create_cell("array")
-    straps = hbt_array.draw_into(cell, design, plan, pins=False)
+    tracks = hbt_array.shared_tracks(design)
+    straps = hbt_array.draw_into(cell, design, plan, pins=False, tracks=tracks)
 
-    # track net to block net; grounded emitters form the star
-    nets = {"VSS": "VSS"}
-    for index, junction in enumerate(design.junctions, start=1):
-        nets[f"C{index}"] = junction.collector
-        nets[f"B{index}"] = junction.base
-        nets[f"E{index}"] = "star" if junction.emitter == "VSS" else junction.emitter
+    # each track is named by its block net; grounded emitters form the star
+    nets = {net: net for net in tracks.nets}
     order = ["star"] + [net for net in dict.fromkeys(nets.values()) if net != "star"]
 
     centre = (straps.ring[0] + straps.ring[2]) / 2
