@@ -27,3 +27,28 @@ def test_every_track_has_one_strap():
 ])
 def test_emitter_straps_keep_to_their_squares(net, length, width):
     assert hbt_array.strap_width(net, length) == pytest.approx(width)
+
+
+def test_muldiv_shares_one_track_for_each_block_net():
+    tracks = hbt_array.shared_tracks(loop.design(16))
+    assert tracks.nets == ("B", "A", "star", "C", "VSS", "KC", "YC", "ZC", "UC")
+    assert tracks.of_terminal["B1"] == tracks.of_terminal["E2"] == "A"
+    assert tracks.of_terminal["B4"] == tracks.of_terminal["E3"] == "C"
+    assert tracks.of_terminal["E1"] == tracks.of_terminal["E4"] == "star"
+    assert tracks.emitters == {"A", "C", "star"}
+    # the loop nodes have the wide spaces on both sides
+    position = dict(zip(tracks.nets, tracks.offsets))
+    for net, below, above in (("A", "B", "star"), ("C", "star", "VSS")):
+        assert position[net] - position[below] == pytest.approx(hbt_array.TRACK + 0.725)
+        assert position[above] - position[net] == pytest.approx(hbt_array.TRACK + 0.725)
+    assert max(tracks.offsets) - min(tracks.offsets) + hbt_array.TRACK < hbt_array.PITCH_Y
+
+def test_primitive_keeps_a_track_for_each_terminal():
+    tracks = hbt_array.own_tracks(loop.design(16))
+    assert len(tracks.nets) == 13 and not tracks.trimmed
+    assert all(tracks.of_terminal[net] == net for net in tracks.nets)
+
+def test_shared_tracks_that_do_not_fit_a_row_fail(monkeypatch):
+    monkeypatch.setattr(hbt_array, "SHARED_ORDER", hbt_array.SHARED_ORDER[:-1] + (("UC", 2.0),))
+    with pytest.raises(ValueError, match="do not fit"):
+        hbt_array.shared_tracks(loop.design(16))
