@@ -138,7 +138,7 @@ Layout
 
 Every device group of turlix/sizing/muldiv.py is drawn as one row of PCell instances in its own tap ring, a ptap ring for NMOS, rhigh and the replica HBT, and an ntap ring in its own NWell for PMOS. Each group brings its nets out on Metal3 columns left of its ring, and Metal2 tracks pick up the source and drain strips across the fingers. The four signal mirrors are the mirror_p_1to1 drawing of the primitives, placed flat. The MIM capacitors take their top plate out on TopMetal1 to a Metal5 column. The groups sit on shelves in two columns, the loop array alone on the left and the other groups on five shelves on the right, and below each shelf runs a channel of Metal4 buses, one for every net of that shelf. Nets that two channels share, and the six ports, run on vertical Metal5 trunks between the columns, and the pins are labelled on the trunks' top ends (Metal5, on the pin purpose for Magic and on the text purpose for the kit's KLayout deck). The nets that benches probe (A, B, C, K, Y, U, KC, YC, ZC, UC and RD) are labelled on the text purpose of their Metal4 buses, so probes such as v(xdut.zc) reach the extracted nodes by name also under a layout fault. The kit's KLayout LVS, the area factor λ and the common centroid of the loop are checked on this GDS as described in doc/invariants.rst.
 
-The loop array is the hbt_array drawing with the muldiv nets: one Metal4 track for each junction terminal in every row, fed from Metal5 straps on both sides of the array. Below the array, each net's straps meet on a Metal4 bar, and each bar is fed from the channel by two Metal5 drops placed symmetrically about the array centre, so that drops along the buses act as a gradient that the common centroid cancels. The emitters of Q1 and Q4 meet on one 2 µm bar, the star, whose single drop at the array centre is their only path to VSS. The straps of one net stand side by side (the emitter strap of Q2 with the base strap of Q1 on A, that of Q3 with the base strap of Q4 on C, and the emitter straps of Q1 and Q4) and share one Metal5 foot on their bar. A base thus meets its emitter net above the foot's vias, and the drop in the foot, the bar and the drops is common to both sides of the loop. The emitter straps are as wide as doc/primitives.rst gives. As in hbt_array_16, the p+ ring of every unit is contacted on both sides and joined to the array ring by a Metal1 strap along its row, which keeps every collector within 20 µm of a contacted tie (doc/layout_checks.rst).
+The loop array is the hbt_array drawing with the muldiv nets. Its rows carry one Metal4 track for each block net (B, A, the star of the grounded emitters, C, VSS and the four collectors), where hbt_array_16 has one for each junction terminal, and the tracks are fed from Metal5 straps on both sides of the array (Full size, below). Below the array, each net's straps meet on a Metal4 bar, and each bar is fed from the channel by two Metal5 drops placed symmetrically about the array centre, so that drops along the buses act as a gradient that the common centroid cancels. The emitters of Q1 and Q4 meet on one 2 µm bar, the star, whose single drop at the array centre is their only path to VSS. The straps of one net stand side by side (the emitter strap of Q2 with the base strap of Q1 on A, that of Q3 with the base strap of Q4 on C, and the emitter straps of Q1 and Q4) and share one Metal5 foot on their bar. A base thus meets its emitter net above the foot's vias, and the drop in the foot, the bar and the drops is common to both sides of the loop. The emitter straps are as wide as doc/primitives.rst gives. As in hbt_array_16, the p+ ring of every unit is contacted on both sides and joined to the array ring by a Metal1 strap along its row, which keeps every collector within 20 µm of a contacted tie (doc/layout_checks.rst).
 
 The floorplan below is the one that ``make`` wrote for the runs of this page, before commit 9be5b34 gave the array a column of its own. The block measures 356.2 × 421.8 µm (0.150 mm²). With the two columns it measures 474.8 × 373.0 µm at 16 units a junction and 832.6 × 450.2 µm at 784, where the array group alone is 465.4 × 431.3 µm. ``make picture`` draws the block into build/gds/muldiv.png. At 784 units (commit ad9ab2e with BUILT_UNITS = 784) ``signoff run signoff/muldiv.toml --only drc,lvs`` matched both cells in lvs and took 534 s on one core. Its drc failed npn13G2.bR alone, because signoff checks muldiv and muldiv_row_major in one GDS and the rule counts their 6,730 emitters together. The kit's deck on muldiv alone found nothing, with 3,365 emitters. The four signal mirrors take two of the five shelves, so both area stretch rows are missed. Magic extracted 207 devices, 50 after parallel devices were merged, and netgen matched them to the schematic.
 
@@ -685,7 +685,26 @@ The full-size block is built by setting ``UNITS`` to ``FULL_SIZE_UNITS`` in turl
      - 832.6 × 450.3 µm
      - missed
 
-Three of the four faults were caught. The fault q3_cascode_short_vce gave no value at ss_wcs_cold, because its operating point failed from the first guess at ZC, which sits at Z under that fault. The guess has held only the loop nodes A, B, C, K, Y and U since commit 25afa12, with which the same deck converged. The faults have not been run again at 784 units.
+Three of the four faults were caught in that run. The fault q3_cascode_short_vce gave no value at ss_wcs_cold, because its operating point failed from the first guess at ZC, which sits at Z under that fault. The guess has held only the loop nodes A, B, C, K, Y and U since commit 25afa12. ``signoff run signoff/muldiv.toml --only faults`` on commit 2c23232 with the same two settings then caught all four (pinned to three cores, 3,237 s, most of it the clean copy of every bench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - caught by
+     - worst at 784 units
+   * - q1_double_emitter_transfer
+     - transfer_error
+     - 49.99 % at ss_wcs_cold
+   * - q1_double_emitter_lambda
+     - ``make check-lambda``
+     - λ = 2
+   * - q3_cascode_short_supply
+     - supply_change
+     - 8.22 % at ff_bcs_hot
+   * - q3_cascode_short_vce
+     - vce_max
+     - 2.92 V at ff_bcs_hot
 
 The operating point needs that guess at full size. In a first run at 900 units (the array of commit cfb7c46), the op of the merged copy at ss_wcs_cold failed from the default start in the ac, drift, supply, ripple, settling and loop-sign benches. The npn13G2 self-heating limiter received a NaN, and gmin and source stepping both gave up. Every bench on the merged block now starts from a .nodeset of the loop nodes at mid-scale, taken from the hand model at the run's corner and supply (turlix/bench/guess.py), and ngspice releases it before the final solution.
 
@@ -696,7 +715,31 @@ The loops fail because the capacitance at their low-impedance nodes grows with t
 - The best mix found took CK 200 pF with 1.2 kΩ in series, CY 150 pF with 1.5 kΩ, CU 70 pF, 60 pF from B to A and 500 kΩ from VDD to A. It overshot by 15 to 27 %. The current into A opened a state in which the Q1 loop stays off at start-up, and the capacitors alone would take about 285,000 µm² of MIM, above the 174,800 µm² that the kit recommends for a chip (MIM.gR).
 - With A's wiring capacitance to VSS, C and UC cut by 70 % in a copy of the netlist and the compensation of the screen before it, the Ix step at (20, 1) µA overshot by 1.7 % at ss_wcs_hot and 3.0 % at tt, while the Iy step still overshot by 10.5 to 12 %.
 
-The next step is therefore the array's wiring at A and C, which carries two tracks of each net in every row (B1 and E2 on A, B4 and E3 on C), before any compensation is sized for the full size.
+The array of muldiv therefore shares one Metal4 track for each block net in a row since commit 79483f7 (B1 and E2 on A, B4 and E3 on C, B2 and B3 on B, E1 and E4 on the star), with 0.725 µm spaces on both sides of A and C, and each track stops at its own straps. hbt_array_N keeps a track for each terminal. In the "c" extraction at 784 units the wiring at A fell from 24.0 to 5.5 pF and at C from 24.4 to 6.0 pF, and the junctions add about 5.2 pF at each (zero bias). drc, both LVS flows and every own check passed on it, and the return check read −0.002 % of full scale at the high-end resistances.
+
+Screens of the settling bench on that extraction at tt and ss_wcs_hot, with ideal capacitors beside the drawn ones, found no set that meets the three settling rows at both corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - capacitance added (pF)
+     - span at (20, 1) µA
+     - tt: overshoot, extrema, final
+     - ss_wcs_hot: overshoot, extrema, final
+   * - none
+     - 6 µs
+     - oscillates
+     - oscillates
+   * - K 100, Y 30, U 40, B to A 40
+     - 6 µs
+     - 9.3 %, 2, 0.61 %
+     - 11.8 %, 1, 2.27 %
+   * - K 100, Y 40, U 40, B to A 60
+     - 16 µs
+     - 7.2 %, 2, 0.09 %
+     - 8.3 %, 2, 0.23 %
+
+With the earlier array the set of K 100, Y 30, U 40 and B to A 40 pF still oscillated at both corners. What is left comes from the spread of loop gain with current. The gain of the Q1 loop follows Ix through Q1, and that of the Q2 loop follows Iy through the servo SA in weak inversion, so the Q2 loop needs a small capacitor to settle at Iy = 1 µA and a large one for phase margin at (20, 20) µA, where the level shift's pole near 2 MHz sits. The last extremum is a slow dip of about 10 % of the step on the Ix step at (20, 1) µA, while the Q2 loop recovers the charge moved at A. A servo gm that does not follow Iy, a shorter level shift than 10/40 µm, or a sink at B that does not follow Iu are the circuit changes left to try, and the capacitors must then be drawn as kit devices: about 100 pF at K and 40 pF at Y as hv NMOS gate capacitance (about 4.3 fF/µm²), and the B to A and U capacitors as cap_cmim, about 76,000 µm² of MIM in all.
 
 Known limits
 ------------
