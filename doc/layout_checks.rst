@@ -248,7 +248,7 @@ At 784 units a junction (commit ad9ab2e with the built count set to 784, one cor
      - 188.6
      - 188.5
 
-In that run the return check solved each net's part with the unit terminals as one dense matrix, and its process held about 3.6 GB at 784 units and 4.5 GB at 900. Since commit 0173fc5 it factors a sparse matrix once (scipy's splu) and finds each terminal's own resistance a block of 256 columns at a time. On muldiv at 784 units it then took 67 s and 0.33 GB, with the same figures to the last printed digit, and hbt_array_16 read the same as before.
+Since commit 79483f7 the array of muldiv shares one track for each block net in a row (doc/muldiv.rst, Full size), and at 784 units the check read −0.002 % of full scale on muldiv at the high-end resistances. In that run the return check solved each net's part with the unit terminals as one dense matrix, and its process held about 3.6 GB at 784 units and 4.5 GB at 900. Since commit 0173fc5 it factors a sparse matrix once (scipy's splu) and finds each terminal's own resistance a block of 256 columns at a time. On muldiv at 784 units it then took 67 s and 0.33 GB, with the same figures to the last printed digit, and hbt_array_16 read the same as before.
 
 hbt_array_16 is measured to its pins at the top of its straps, so its drops include the whole strap length. With 0.4 µm straps and fed from the left pins only, it read −0.416 % at the high-end values, which fails the bound, and with a left E3 strap narrowed to 0.2 µm it read −0.448 %. With the straps of commit 44a93c7 the same cases read −0.246 % and −0.337 %, and fed from the left with the left E3 strap narrowed to 0.4 µm, −0.802 %.
 
