@@ -140,7 +140,7 @@ Every device group of turlix/sizing/muldiv.py is drawn as one row of PCell insta
 
 The loop array is the hbt_array drawing with the muldiv nets. Its rows carry one Metal4 track for each block net (B, A, the star of the grounded emitters, C, VSS and the four collectors), where hbt_array_16 has one for each junction terminal, and the tracks are fed from Metal5 straps on both sides of the array (Full size, below). Below the array, each net's straps meet on a Metal4 bar, and each bar is fed from the channel by two Metal5 drops placed symmetrically about the array centre, so that drops along the buses act as a gradient that the common centroid cancels. The emitters of Q1 and Q4 meet on one 2 µm bar, the star, whose single drop at the array centre is their only path to VSS. The straps of one net stand side by side (the emitter strap of Q2 with the base strap of Q1 on A, that of Q3 with the base strap of Q4 on C, and the emitter straps of Q1 and Q4) and share one Metal5 foot on their bar. A base thus meets its emitter net above the foot's vias, and the drop in the foot, the bar and the drops is common to both sides of the loop. The emitter straps are as wide as doc/primitives.rst gives. As in hbt_array_16, the p+ ring of every unit is contacted on both sides and joined to the array ring by a Metal1 strap along its row, which keeps every collector within 20 µm of a contacted tie (doc/layout_checks.rst).
 
-The floorplan below is the one that ``make`` wrote for the runs of this page, before commit 9be5b34 gave the array a column of its own. The block measures 356.2 × 421.8 µm (0.150 mm²). With the two columns it measured 474.8 × 373.0 µm at 16 units a junction and 832.6 × 450.2 µm at 784, where the array group alone is 465.4 × 431.3 µm, and with the shared tracks of commit 79483f7 it measures 465.2 × 373.0 µm at 16 units (CI run of commit 11a3db4). ``make picture`` draws the block into build/gds/muldiv.png. At 784 units (commit ad9ab2e with the built count set to 784) ``signoff run signoff/muldiv.toml --only drc,lvs`` matched both cells in lvs and took 534 s on one core. Its drc failed npn13G2.bR alone, because signoff checked muldiv and muldiv_row_major in one GDS and the rule counted their 6,730 emitters together. The kit's deck on muldiv alone found nothing, with 3,365 emitters, and the row-major cell has since left signoff/muldiv.toml (Full size). The four signal mirrors take two of the five shelves, so both area stretch rows are missed. Magic extracted 207 devices, 50 after parallel devices were merged, and netgen matched them to the schematic.
+The floorplan below is the one that ``make`` wrote for the runs of this page, before commit 9be5b34 gave the array a column of its own. The block measures 356.2 × 421.8 µm (0.150 mm²). With the two columns it measured 474.8 × 373.0 µm at 16 units a junction and 832.6 × 450.2 µm at 784, where the array group alone is 465.4 × 431.3 µm, and with the shared tracks of commit 79483f7 it measures 465.2 × 373.0 µm at 16 units (CI run of commit 11a3db4). ``make picture`` draws the block into build/gds/muldiv.png. At 784 units (commit ad9ab2e with the built count set to 784) ``signoff run signoff/muldiv.toml --only drc,lvs`` matched both cells in lvs and took 534 s on one core. Its drc failed npn13G2.bR alone, because signoff checked muldiv and muldiv_row_major in one GDS and the rule counted their 6,730 emitters together. The kit's deck on muldiv alone found nothing, with 3,365 emitters, and the row-major cell has since left signoff/muldiv.toml (doc/design_review.rst, row 7). The four signal mirrors take two of the five shelves, so both area stretch rows are missed. Magic extracted 207 devices, 50 after parallel devices were merged, and netgen matched them to the schematic.
 
 .. list-table::
    :header-rows: 1
