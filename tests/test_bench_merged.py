@@ -172,3 +172,19 @@ def test_study_figure_must_be_printed_once(log):
 def test_study_without_samples_fails(tmp_path):
     with pytest.raises(merge_study.StudyError, match="no sample folders"):
         merge_study.sample_folders(tmp_path)
+
+
+def test_first_guess_goes_before_the_corners_parameters(tmp_path):
+    (tmp_path / "header.spice").write_text(HEADER)
+    deck = merged.write_run(tmp_path, "title", ["vsup vdd 0 {vdd}"], tmp_path / "header.spice", HEADER,
+                            "cells.spice", ".nodeset v(xdut.a)=0.7")
+    lines = deck.read_text().splitlines()
+    assert lines.index(".nodeset v(xdut.a)=0.7") == lines.index("vsup vdd 0 {vdd}") + 1
+    assert lines[-1] == ".end"
+
+
+def test_no_guess_leaves_the_deck_as_it_was(tmp_path):
+    (tmp_path / "header.spice").write_text(HEADER)
+    deck = merged.write_run(tmp_path, "title", ["vsup vdd 0 {vdd}"], tmp_path / "header.spice", HEADER,
+                            "cells.spice")
+    assert ".nodeset" not in deck.read_text()

@@ -76,7 +76,7 @@ def deck_body(path):
     raise BenchError(f"deck {path} has no .end")
 
 
-def write_run(directory, title, body, header_path, header, cells, guess=None):
+def write_run(directory, title, body, header_path, header, cells, start=None):
     """The run deck: the corner's header, the cells, the deck, the first guess of the
     operating point if given, and the header's .param lines again after it, so that the
     corner's values win over the deck's defaults."""
@@ -89,7 +89,7 @@ def write_run(directory, title, body, header_path, header, cells, guess=None):
         "set num_threads=1",
         ".endc",
         *body,
-        *([guess] if guess else []),
+        *([start] if start else []),
         *params,
         ".end",
     ]
