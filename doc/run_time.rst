@@ -190,7 +190,7 @@ Two cores
 
 Pinned to two cores with taskset -c 0,1, the whole .ci/run on a fresh clone of commit 2619d54 with an empty HOME took 36.7 minutes and ended with exit status 0 (the ledger run above). Its muldiv signoff run took 32.8 minutes, and everything before it 3.9. On eight cores .ci/run on a fresh clone of commit c663f16, which changes only the ledger's code, took 15.8 minutes and 76.4 CPU-minutes, and that of commit 8bce5a9 16.9 minutes. The same work takes more CPU time when eight runs share the machine than when two do. On six cores (taskset -c 2-7), beside another CI run on the other two, .ci/run on a fresh clone of commit 87618bb took 19.5 minutes.
 
-At 16 units a junction with the redrawn array, the whole .ci/run on a fresh clone with an empty HOME passed three times on 2026-12-26. Commit 45aa207 took 20.1 minutes and 89.8 CPU-minutes on eight cores, while a three-core study used the same machine. Commit 11a3db4 took 19.2 minutes and 71.8 CPU-minutes pinned to cores 2 to 7, beside the next run. Commit 2c23232, pinned to cores 0 and 1, took 75.3 minutes and 92.0 CPU-minutes, because the study and other runs also used those two cores, so that run gives no two-core time. The CPU-minutes rise with the load on the machine, as above, and only an unloaded run can show the ceiling's margin.
+At 16 units a junction with the redrawn array, the whole .ci/run on a fresh clone with an empty HOME passed three times on 2026-12-26. Commit 45aa207 took 20.1 minutes and 89.8 CPU-minutes on eight cores, while a three-core study used the same machine. Commit 11a3db4 took 19.2 minutes and 71.8 CPU-minutes pinned to cores 2 to 7, beside the next run. Commit 2c23232, pinned to cores 0 and 1, took 75.3 minutes and 92.0 CPU-minutes, because the study and other runs also used those two cores, so that run gives no two-core time. Commit dfa9f8e, pinned to cores 0 and 1 with nothing else running, took 37.3 minutes and 70.8 CPU-minutes and ended with exit status 0. The CPU-minutes rise with the load on the machine, as above, and only an unloaded run shows the ceiling's margin.
 
 .. list-table::
    :header-rows: 1
