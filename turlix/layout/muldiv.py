@@ -68,8 +68,7 @@ def array_block(layout, design, plan):
     straps = hbt_array.draw_into(cell, design, plan, pins=False, tracks=tracks)
 
     # each track is named by its block net; grounded emitters form the star
-    nets = {net: net for net in tracks.nets}
-    order = ["star"] + [net for net in dict.fromkeys(nets.values()) if net != "star"]
+    order = ["star"] + [net for net in tracks.nets if net != "star"]
 
     centre = (straps.ring[0] + straps.ring[2]) / 2
     y = straps.bottom - 1.5
@@ -85,18 +84,10 @@ def array_block(layout, design, plan):
     for net, (y1, y2) in bars.items():
         kit.box(cell, kit.METAL4, left, y1, right, y2)
 
-    # the straps of one net stand side by side and share a foot on their bar, so a base
-    # strap meets its emitter strap above the foot's vias and their drop is common
+    # a base meets its emitter on their shared track, so each strap has a foot of its own
     for side in (0, 1):
-        feet = {}
-        for track, pair in straps.x.items():
-            x1, x2 = pair[side] - straps.width[track] / 2, pair[side] + straps.width[track] / 2
-            low, high = feet.get(nets[track], (x1, x2))
-            feet[nets[track]] = (min(low, x1), max(high, x2))
-        for net, (x1, x2) in feet.items():
-            crossed = [track for track, pair in straps.x.items() if nets[track] != net and x1 < pair[side] < x2]
-            if crossed:
-                raise ValueError(f"the straps of {net} are split by {', '.join(crossed)}")
+        for net, pair in straps.x.items():
+            x1, x2 = pair[side] - straps.width[net] / 2, pair[side] + straps.width[net] / 2
             y1, y2 = bars[net]
             kit.box(cell, kit.METAL5, x1, y1, x2, straps.bottom)
             kit.via_stack(cell, 4, 5, x1, y1, x2, y2)
