@@ -6,9 +6,10 @@ startup: power-up of muldiv from VDD = 0 at the four corners of the input grid
 * end of the ramp are written out, and turlix.bench.transient compares them. A loop left off
 * pins its node (K, Y or U) at VDD or on its cascode source, and the post fails the run on
 * that, also where the op has found the same latched state.
-* The slowest point is (1, 1) uA, where the 0.1 uA output mirror charges its gate slowly. On the
-* extracted netlist it stayed within 0.05 % of the op from 55 us after the start (ss_wcs_cold),
-* so that run lasts 80 us. The other points stayed within 0.05 % from 14.3 us and run to 30 us.
+* At Ix = 1 uA the start is slowest, because Ix alone charges the 40 pF at K from near 0 V to
+* about 1.55 V: on the extracted full-size netlist at ss_wcs_cold, K rose at 22 mV/us and reached
+* its operating point about 80 us after the start. The points (1, 1) and (1, 20) uA therefore run
+* to 150 us, and the points at Ix = 20 uA to 30 us.
 .param vdd=3.3
 .param ix=1u iy=1u
 
@@ -34,7 +35,7 @@ alterparam iy = 1u
 reset
 op
 wrdata startup_1_1_op.dat i(vz) v(vdd) v(xdut.k) v(xdut.y) v(xdut.u) v(xdut.kc) v(xdut.yc) v(xdut.uc)
-tran 20n 80u
+tran 20n 150u
 wrdata startup_1_1.dat i(vz) v(vdd) v(xdut.k) v(xdut.y) v(xdut.u) v(xdut.kc) v(xdut.yc) v(xdut.uc)
 
 alterparam ix = 1u
@@ -42,7 +43,7 @@ alterparam iy = 20u
 reset
 op
 wrdata startup_1_20_op.dat i(vz) v(vdd) v(xdut.k) v(xdut.y) v(xdut.u) v(xdut.kc) v(xdut.yc) v(xdut.uc)
-tran 20n 30u
+tran 20n 150u
 wrdata startup_1_20.dat i(vz) v(vdd) v(xdut.k) v(xdut.y) v(xdut.u) v(xdut.kc) v(xdut.yc) v(xdut.uc)
 
 alterparam ix = 20u

@@ -59,9 +59,9 @@ Every precision current is a collector current. Ix, Iy and Iu are forced into th
      - VSS
      - Iu, from the mirror into U
 
-The 64 units sit in the common-centroid interleave of hbt_array_16 with its ring of 36 dummies, each unit one npn13G2 instance with Nx = 1. Each collector has an sg13_hv_nmos cascode, whose drain is the loop's high-impedance node (K, Y, Z or U).
+The 3,136 units (784 a junction) sit in the common-centroid interleave of the loop array with its ring of dummies, each unit one npn13G2 instance with Nx = 1. Each collector has an sg13_hv_nmos cascode, whose drain is the loop's high-impedance node (K, Y, Z or U).
 
-Three loops hold the collector currents. Each is negative, and each has one high-impedance node, which carries a cap_cmim of 40 × 40 µm to VSS.
+Three loops hold the collector currents. Each is negative, and each has one high-impedance node, which carries a compensation network to VSS (Compensation, below).
 
 .. list-table::
    :header-rows: 1
@@ -72,23 +72,25 @@ Three loops hold the collector currents. Each is negative, and each has one high
      - sense
    * - Q1
      - K
-     - follower FB from K to B, Q2 as emitter follower to A, the base of Q1
-     - K up, B up, Q1 current up
+     - follower FA from K to A against the fixed sink SA, the base of Q1
+     - K up, A up, Q1 current up
    * - Q2
      - Y
-     - level shift LS from Y to S, servo SA drawing the emitter current of Q2 at A
-     - Y up, more current drawn at A, Q2 current up
+     - follower FB from Y to B, the base of Q2, whose emitter sits on A
+     - Y up, B up, Q2 current up
    * - Q4
      - U
      - follower FC from U to C against the fixed sink SC, the base of Q4
      - U up, C up, Q4 current up
 
-The follower into C sources current against a fixed 50 µA sink, above the largest emitter current of Q3 (40 µA). A servo that sinks at C from a non-inverting stage would close a positive loop and latch off at power-up.
+The followers into A and C source current against fixed sinks of 50 µA, above the largest emitter currents of Q2 (20 µA) and Q3 (40 µA). A servo that sinks at C from a non-inverting stage would close a positive loop and latch off at power-up, and the same holds at A.
+
+Up to commit 04fe0c9 the Q1 loop ran from K through a follower to B and through Q2, as an emitter follower, to A, and the Q2 loop drew Q2's emitter current at A with a servo driven from Y through a level shift (the architecture's form). Node A was then driven by the emitter of Q2, whose resistance VT/Iy is about 26 kΩ at Iy = 1 µA. At 784 units a junction A carries the base-emitter capacitance of Q1 and Q2 and its wiring, and that pole fell inside the crossover of both loops. No set of ideal capacitors and resistors met the settling rows in the screens of Full size, below. Each loop node now drives its own junction's base through a follower, so the second pole of every loop is set by a follower biased from Iu, not by an input current. The translinear loop and its four junctions are unchanged.
 
 Bias
 ----
 
-Every bias current is mirrored from Iu, so the block has no reference of its own and needs no start-up circuit. PMOS units of 60/6.4 µm (2.5 µA each) have their gates on the IU pin, which is the gate node of the IU mirror. Four of them feed the NMOS diode NB, whose 20/4 µm units (5 µA each) set the sinks at B and C and the sink of the PMOS cascode bias. The level shift at S is loaded by a resistor instead (see Level shift).
+Every bias current is mirrored from Iu, so the block has no reference of its own and needs no start-up circuit. PMOS units of 60/6.4 µm (2.5 µA each) have their gates on the IU pin, which is the gate node of the IU mirror. Four of them feed the NMOS diode NB, whose units of 100/2 µm (5 µA each) set the sinks at A, B and C and the sink of the PMOS cascode bias. The NMOS unit is wide, so that it runs near weak inversion: its VDS,sat is 0.157 V at ff, bcs, 125 °C, where V(A) falls to 0.27 V at Ix = 1 µA (build/muldiv/sizing.md).
 
 .. list-table::
    :header-rows: 1
@@ -103,33 +105,55 @@ Every bias current is mirrored from Iu, so the block has no reference of its own
      - NMOS diode DR over the HBT diode QR, 5 µA
      - VCE1 and VCE4 about one VBE
    * - GB, gate of the Q2 and Q3 cascodes
-     - NMOS diode DG from GB down to B, 2.5 µA
+     - NMOS diode DG from GB down to B, 10 µA
      - VCE2 and VCE3 about one VBE, as GB tracks V(B)
+   * - A
+     - sink SA, 50 µA
+     - the follower FA carries 30 to 49 µA
    * - B
-     - sink SB, 10 µA
-     - the follower FB carries about 7.5 µA
-   * - S
-     - resistor RS, rhigh 0.5 × 40 µm, about 130 kΩ at tt
-     - level shift LS carries V(S)/RS, about 4.5 µA at tt
+     - sink SB, 30 µA
+     - the follower FB carries about 20 µA
    * - C
      - sink SC, 50 µA
      - the follower FC carries 10 to 50 µA
 
-Follower at B
--------------
+DG carries 10 µA (four PMOS units). With one unit, 2.5 µA, the operating point of the merged full-size block failed in a study of the schematic at tt, from the default start and from the hand model's voltages; with four it converged at every corner.
 
-B sits two VBE above ground, up to 1.52 V at ss, wcs and −40 °C with Ix = Iy = 20 µA at 16 units a junction. The NMOS follower FB in the substrate adds about 1.03 V of VGS with body effect there, so VDD − V(K) is 0.43 V at 3.0 V. The plan asks 0.5 V at 3.0 V and 0.4 V at 2.9 V, and this line is missed at 16 units a junction. At 900 units a junction V(B) is about 0.16 V lower.
+Followers
+---------
 
-An HBT follower would leave more room at K, but its collector needs an NMOS cascode to stay under 1.2 V of VCE at 3.6 V, and that cascode's gate must sit at V(B) + VCE + VGS, about 2.9 to 3.0 V at ss, −40 °C. Its bias source then runs out of headroom at 3.0 V, and the collector of the HBT follower fell to 0.27 V of VCE in the first schematic. The NMOS follower was therefore kept.
+The followers are NMOS devices in the substrate, so each carries body effect. Y is the highest loop node: V(Y) = V(B) + VGS(FB), and B sits two VBE above ground, up to 1.36 V at ss, wcs and −40 °C with 784 units a junction. VDD − V(Y) is then 0.583 V at 3.0 V and 0.482 V at 2.9 V (build/muldiv/sizing.md), above the 0.5 and 0.4 V that the plan asks of the highest PMOS output. K sits one VGS above A and keeps more than 1.2 V. Before the change of loops the highest node was K, with 0.620 and 0.519 V at 784 units and 0.430 and 0.329 V at 16.
 
-The supply and ripple rows show what the miss costs. At ss_wcs_cold the supply row reads 0.0050 % and the ripple row 0.56 %, the largest ripple figure of the five corners and the row with the least margin (run below). The line passes at 900 units a junction (0.627 V at 3.0 V and 0.526 V at 2.9 V in build/muldiv/sizing.md).
+An HBT follower would leave more room, but its collector needs an NMOS cascode to stay under 1.2 V of VCE at 3.6 V, and that cascode's gate must sit at V(B) + VCE + VGS, about 2.9 to 3.0 V at ss, −40 °C. Its bias source then runs out of headroom at 3.0 V, and the collector of the HBT follower fell to 0.27 V of VCE in the first schematic. The NMOS followers were therefore kept.
 
-Level shift
------------
+Compensation
+------------
 
-The servo SA at A is driven from Y through the NMOS follower LS, which must hold Y at least 0.15 V above the source of the Q2 cascode. The worst case is at ff, bcs, −40 °C and (Ix, Iy) = (20, 1) µA, where B is high and the servo's VGS at 1 µA is low. A 4/2 µm follower left 4 mV there, so LS is a 10/40 µm device in strong inversion, which leaves 0.27 V.
+Each loop node carries a series resistor and MIM capacitors to VSS. The capacitor sets the loop's crossover at gm/C, where gm is the transconductance of the loop's junction (IC/VT), and the resistor puts a zero near that crossover, which buys phase against the second poles at A, B and C and at the collector nodes. Every cmim is at most 5,625 µm², the kit's largest MIM device (MIM.g), so a large capacitor is several devices.
 
-LS is loaded by a resistor, not by a bias unit mirrored from Iu. With a 5 µA unit sink, a 5 % step of Iu moved the sink, and with it the VGS of LS, by 13 mV. The Q2 loop had to slew Y across that through its 2.4 pF, and Iz fell by 12 % for about 0.4 µs at (20, 1) µA before it settled, 140 to 200 % of the step beyond the final value. With the resistor, the same step settles with 0.19 % of overshoot at worst. The current in LS then follows V(S), about 4.5 µA at tt.
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - resistor (rhigh)
+     - capacitor
+     - worst crossover and phase margin, schematic study
+   * - K
+     - 2 × 1.3 µm, 1.0 kΩ at tt
+     - 5 cmim of 73 × 73 µm, 40 pF
+     - 1.41 MHz, 61° at (20, 20) µA, ss_wcs_hot
+   * - Y
+     - 0.5 × 1.3 µm, about 4 kΩ at tt
+     - 1 cmim of 58 × 58 µm, 5 pF
+     - 10 MHz, 83° at (20, 20) µA, ss_wcs_hot
+   * - U
+     - 2 × 1.3 µm, 1.0 kΩ at tt
+     - 5 cmim of 73 × 73 µm, 40 pF
+     - 0.75 MHz, 75° at (20, 1) µA, ss_wcs_hot
+
+The values were found on a study netlist outside the project: the schematic at 784 units with each junction merged, the wiring capacitance of the extracted earlier array added as ideal capacitors (5.5 pF at A, 7.1 pF at B, 6.0 pF at C and about 9.7 pF at each collector node, half of it coupling to the next collector track), and ideal resistors and capacitors for the compensation. The loop gain of each loop was read with the other two loops closed, by an ac source in series with the follower's gate, at (1, 1), (20, 20), (20, 1) and (1, 20) µA and at tt, ss_wcs_hot, ss_wcs_cold, ff_bcs_cold and ff_bcs_hot. The settling bench then ran on the same netlist.
+
+The Y loop is made fast on purpose. A step of Iu moves every sink by 5 %, and with it the VGS of every follower by about 1.6 mV. The K and U loops take that out of A and C within a microsecond, but at Iy = 1 µA the Y loop is the slowest, and while it restores B, Iz stays low by about 6 %. With 10 pF at Y, Iz at (20, 1) µA went 19 % of the step beyond its final value at tt and ss_wcs_hot in the study; with 5 pF and 4 kΩ it did not go beyond it at all. A 4 µs filter on the sinks' gate line also held the overshoot to 7 %, but it slowed the start-up, and with it the operating point failed at tt, so it was dropped.
 
 Layout
 ------

@@ -82,6 +82,16 @@ def test_mismatch_form_carries_the_junction_draw_on_merged_hbts_alone():
     assert result.text.count("mm_ok") == 2
 
 
+def test_benches_switch_off_self_heating_of_merged_hbts_alone():
+    text = (CASES / "loop.spice").read_text()
+    lines = hbt_lines(merge.merge(text, merge.KIT_DRAWS, lambda cell: JUNCTIONS, lambda cell: OUTSIDE,
+                                  self_heating=False).text)
+    assert lines[0] == "Xmerged_Q1_1 IN IN VSS VSS npn13g2 nx=1 selft=0 m=4"
+    assert lines[2] == "X8 RD RD VSS VSS npn13g2 nx=1"
+    assert all("selft" not in line for line in hbt_lines(merged("loop.spice").text))
+    assert merge.BENCH_SELF_HEATING is False
+
+
 def test_junction_draw_for_16_and_900_units():
     assert merge.junction_draw(16) == "{16*agauss(1,0.1/sqrt(16),1)}"
     assert merge.junction_draw(900) == "{900*agauss(1,0.1/sqrt(900),1)}"

@@ -165,18 +165,23 @@ def test_muldiv_mirrors_feed_the_loop_nodes(muldiv_lines):
 
 
 def test_muldiv_high_impedance_nodes_are_compensated(muldiv_lines):
-    caps = [d for d in devices(muldiv_lines) if d[3] == "cap_cmim"]
-    assert sorted(d[1] for d in caps) == ["K", "U", "Y"]
+    found = devices(muldiv_lines)
+    caps = [d for d in found if d[3] == "cap_cmim"]
+    assert sorted({d[1] for d in caps}) == ["KZ", "UZ", "YZ"]
     assert all(d[2] == "VSS" for d in caps)
+    resistors = sorted(tuple(d[1:3]) for d in found if d[4] == "rhigh" and d[2].endswith("Z"))
+    assert resistors == [("K", "KZ"), ("U", "UZ"), ("Y", "YZ")]
 
 
-def test_muldiv_followers_and_servo(muldiv_lines):
+def test_muldiv_followers_and_sinks(muldiv_lines):
     found = devices(muldiv_lines)
     nmos = [d[1:5] for d in found if d[5] == "sg13_hv_nmos"]
-    assert ["VDD", "K", "B", "VSS"] in nmos
+    # each loop node drives its own follower, against a fixed sink
+    assert ["VDD", "K", "A", "VSS"] in nmos
+    assert ["VDD", "Y", "B", "VSS"] in nmos
     assert ["VDD", "U", "C", "VSS"] in nmos
-    assert ["VDD", "Y", "S", "VSS"] in nmos
-    assert ["A", "S", "VSS", "VSS"] in nmos
+    for node in ("A", "B", "C"):
+        assert [node, "NBIAS", "VSS", "VSS"] in nmos
 
 
 # the LVS view that the kit's KLayout deck compares
@@ -201,8 +206,8 @@ def test_lvs_view_writes_one_m_line_a_finger():
 def test_lvs_view_of_muldiv_keeps_the_mirror_calls_and_every_kind():
     lines = netlist.lvs_lines(netlist.cell_lines("muldiv"))
     assert sum(line.startswith("XM") and line.endswith("mirror_p_1to1") for line in lines) == 4
-    assert "RRS_1 S VSS VSS rhigh w=0.5u l=40u" in lines
-    assert "CCK_1 K VSS cap_cmim w=40u l=40u" in lines
+    assert "RRZK_1 K KZ VSS rhigh w=2u l=1.3u" in lines
+    assert "CCK1_1 KZ VSS cap_cmim w=73u l=73u" in lines
     assert "QQR_1 RD RD VSS VSS npn13G2 we=0.07u le=0.9u Nx=1" in lines
     # the mirror cell's dummies are left out too
     assert not any(line.split()[1:5] == ["VDD"] * 4 for line in lines if line.startswith("M"))

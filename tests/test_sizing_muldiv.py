@@ -102,15 +102,17 @@ def test_lines_against_ngspice_at_tt(ngspice_points, index):
     assert not misses, f"({ix * 1e6:g}, {iy * 1e6:g}) uA: " + "; ".join(misses)
 
 
-def test_servo_saturation_voltage_against_ngspice(tmp_path):
-    # the knee is read where the current reaches 95 % of the saturation line fitted over VDS of
-    # 0.6 to 1.2 V, because DIBL tilts that line by more than 10 % from the knee to 1 V
-    deck = f"""* knee of SA at 20 uA
-{TT_MODELS}iref 0 g 20u
-xref g g 0 0 sg13_hv_nmos w=80u l=1u ng=4
+def test_sink_saturation_voltage_against_ngspice(tmp_path):
+    # the sink at A is ten NMOS units at 5 uA each, so one unit at 5 uA has its knee; the knee
+    # is read where the current reaches 95 % of the saturation line fitted over VDS of 0.6 to
+    # 1.2 V, because DIBL tilts that line by more than 10 % from the knee to 1 V
+    model, params = muldiv.NMOS_UNIT
+    deck = f"""* knee of an SA unit at 5 uA
+{TT_MODELS}iref 0 g 5u
+xref g g 0 0 {model} {params}
 vg gs 0 0
 vd d 0 1
-xsa d gs 0 0 sg13_hv_nmos w=80u l=1u ng=4
+xsa d gs 0 0 {model} {params}
 .control
 op
 let vgs = v(g)
@@ -148,23 +150,23 @@ def test_kit_figures_cover_every_length_and_corner():
             assert (model, params, where.hbt, where.temperature) in kit_figures.RESISTOR
 
 
-def test_level_shift_resistor_by_hand():
+def test_compensation_resistor_by_hand():
     # rhigh is 1360 ohm a square on a width 40 nm narrower than drawn; the heads add a little
-    squares = 40 / (0.5 - 0.04)
-    assert muldiv.resistance("RS", kit.corner("tt")) == pytest.approx(1360 * squares, rel=0.15)
+    squares = 1.3 / (2 - 0.04)
+    assert muldiv.resistance("RZK", kit.corner("tt")) == pytest.approx(1360 * squares, rel=0.15)
 
 
 def test_resistor_corners_straddle_typical():
-    typical = muldiv.resistance("RS", kit.corner("tt"))
-    high = kit_figures.RESISTOR[("rhigh", "w=0.5u l=40u", "wcs", 27)]
-    low = kit_figures.RESISTOR[("rhigh", "w=0.5u l=40u", "bcs", 27)]
+    typical = muldiv.resistance("RZK", kit.corner("tt"))
+    high = kit_figures.RESISTOR[("rhigh", "w=2u l=1.3u", "wcs", 27)]
+    low = kit_figures.RESISTOR[("rhigh", "w=2u l=1.3u", "bcs", 27)]
     assert low < typical < high
 
 
 def test_missing_resistor_figures_fail(monkeypatch):
     monkeypatch.setattr(kit_figures, "RESISTOR", {})
     with pytest.raises(ValueError, match="no kit figures for rhigh"):
-        muldiv.resistance("RS", kit.corner("tt"))
+        muldiv.resistance("RZK", kit.corner("tt"))
 
 
 @pytest.mark.parametrize("temperature, expected", [(-40, 0.673), (27, 0.556), (125, 0.374)])
@@ -263,8 +265,13 @@ def test_bad_input_current_fails(ix, iy):
 
 
 def test_output_above_the_sink_at_c_fails():
-    with pytest.raises(ValueError, match="sink at C"):
+    with pytest.raises(ValueError, match="sink SC"):
         muldiv.operating_point("tt", 30e-6, 20e-6)
+
+
+def test_emitter_current_of_q2_above_the_sink_at_a_fails():
+    with pytest.raises(ValueError, match="sink SA"):
+        muldiv.operating_point("tt", 1e-6, 60e-6)
 
 
 # headroom words
@@ -396,7 +403,7 @@ def test_garbled_emitter_limit_fails(limit):
 def test_report_names_the_count_the_rule_and_the_run():
     report = muldiv.muldiv_report()
     assert "The full-size array has 784 units a junction on 58 x 58 sites" in report
-    assert "The block is built with 16 units a junction." in report
+    assert "The block is built with 784 units a junction, and its loops" in report
     assert "with a probability of at most 1 %" in report
     assert "0.141 % over 40 samples at tt (signoff run signoff/primitives.toml of 2026-12-24, commit bdc6bff)" in report
     assert "| mirror sigma, predicted (%) | mirror sigma, measured (%) |" in report

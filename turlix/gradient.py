@@ -160,7 +160,7 @@ def merged_scalings(text, factors):
     on several pieces of a net fails, because each piece would need its own units' factors.
     """
     try:
-        result = merge.merge(text, merge.KIT_DRAWS)
+        result = merge.merge(text, merge.KIT_DRAWS, self_heating=merge.BENCH_SELF_HEATING)
     except merge.MergeError as error:
         raise GradientError(str(error)) from None
     by_junction = {}

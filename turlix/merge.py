@@ -27,6 +27,15 @@ NO_DRAWS = "off"             # mm_ok = 0 on every HBT, m = n
 DRAWS = (KIT_DRAWS, JUNCTION_DRAWS, NO_DRAWS)
 
 
+# The benches switch off the self-heating of the merged junctions. A unit of the full-size
+# block dissipates at most 31 nW (40 uA at 1.2 V over 784 units), which the kit's thermal
+# resistance of a unit (about 11.6 K/mW) turns into 0.4 mK. With the node on, the operating
+# point of the merged block failed in Newton's iterations at the full size: the npn13G2
+# temperature limiter received a NaN, and gmin and source stepping gave up (doc/muldiv.rst,
+# Merged junctions).
+BENCH_SELF_HEATING = False
+
+
 class MergeError(ValueError):
     pass
 
@@ -143,8 +152,10 @@ def junction_draw(count):
     return f"{{{count}*agauss(1,{KIT_AREA_SIGMA:g}/sqrt({count}),1)}}"
 
 
-def unit_line(item, draws):
+def unit_line(item, draws, self_heating=True):
     params = dict(item.params)
+    if not self_heating:
+        params["selft"] = "0"
     if draws == KIT_DRAWS:
         params["m"] = str(item.count)
     elif draws == JUNCTION_DRAWS:
@@ -170,8 +181,11 @@ def draws_off_line(raw, unit):
     return raw.rstrip("\n") + " mm_ok=0\n"
 
 
-def merge(text, draws=KIT_DRAWS, junctions_of=None, outside_of=None):
+def merge(text, draws=KIT_DRAWS, junctions_of=None, outside_of=None, self_heating=True):
     """The merged copy of a flat extracted netlist, with what was merged, passed and left out.
+
+    With self_heating False, each merged instance has the kit's self-heating switch selft
+    at 0 (see BENCH_SELF_HEATING).
 
     junctions_of and outside_of give a cell's junction nets and its outside HBTs; they
     default to the loop descriptions that the loop rules use.
@@ -263,7 +277,7 @@ def merge(text, draws=KIT_DRAWS, junctions_of=None, outside_of=None):
         if what is None:
             out.append(raw)
         elif isinstance(what, Merged):
-            out.append(unit_line(what, draws))
+            out.append(unit_line(what, draws, self_heating))
         elif isinstance(what, Unit):
             out.append(draws_off_line(raw, what) if draws == NO_DRAWS else raw)
     result.text = "".join(out)

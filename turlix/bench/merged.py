@@ -49,7 +49,7 @@ def header_draws(header):
 
 def write_merged(netlist_path, directory, draws):
     try:
-        result = merge.merge(merge.read(netlist_path), draws)
+        result = merge.merge(merge.read(netlist_path), draws, self_heating=merge.BENCH_SELF_HEATING)
     except merge.MergeError as error:
         raise BenchError(f"merge of {netlist_path}: {error}") from None
     (directory / MERGED_NAME).write_text(result.text)

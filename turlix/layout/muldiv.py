@@ -22,15 +22,17 @@ PORTS = ("VDD", "VSS", "IX", "IY", "IU", "IZ")
 PROBED = ("A", "B", "C", "K", "Y", "U", "KC", "YC", "ZC", "UC", "RD")
 
 # left and right of the trunks, shelves from the top down; the right column's last
-# channel runs just above the left one's, so the cascodes, followers and servos of the
+# channel runs just above the left one's, so the cascodes, followers and sinks of the
 # loop nets sit level with the foot of the array
 COLUMNS = (
     (("array",),),
-    (("MX", "MY"),
+    (("CK1", "CK2", "CK3", "CK4", "CK5", "CY1"),
+     ("CU1", "CU2", "CU3", "CU4", "CU5"),
+     ("MX", "MY", "RZK", "RZY", "RZU"),
      ("MU", "MZ"),
-     ("PB", "PR", "PG", "VCM", "VCC", "CK", "CY", "CU"),
-     ("C1", "C2", "C3", "C4", "FB", "DG"),
-     ("NB", "SB", "SV", "SA", "LS", "RS", "FC", "SC", "DR", "QR")),
+     ("PB", "PR", "PG", "VCM", "VCC"),
+     ("C1", "C2", "C3", "C4", "FA", "FB", "DG"),
+     ("NB", "SB", "SV", "SA", "FC", "SC", "DR", "QR")),
 )
 SHELVES = tuple(shelf for column in COLUMNS for shelf in column)
 

@@ -8,7 +8,7 @@ from turlix.sizing.kit import (CORNERS, EMITTER_LIMIT, HBT_SIGMA, Corner, corner
 
 BIAS_CURRENT = 10e-6            # Iu, from which every bias is mirrored
 PMOS_UNIT = ("sg13_hv_pmos", "w=60u l=6.4u ng=2")   # 2.5 uA at Iu = 10 uA, gate on IU
-NMOS_UNIT = ("sg13_hv_nmos", "w=20u l=4u ng=1")     # 5 uA a unit from the NBIAS diode
+NMOS_UNIT = ("sg13_hv_nmos", "w=100u l=2u ng=4")    # 5 uA a unit from the NBIAS diode, VDS,sat near 4 VT
 
 
 @dataclasses.dataclass(frozen=True)
@@ -44,8 +44,30 @@ def _nmos(name, nets, params, count, purpose):
     return Group(name, "sg13_hv_nmos", tuple(nets.split()) + ("VSS",), params, count, purpose)
 
 
+def _capacitors(prefix, net, params, count, purpose):
+    """A capacitor of several cmim, one group each, since a group is one PCell and the
+    kit allows at most 5625 um2 in one MIM device (MIM.g)."""
+    return tuple(Group(f"{prefix}{index}", "cap_cmim", (net, "VSS"), params, 1, purpose)
+                 for index in range(1, count + 1))
+
+
+MIM_DENSITY = 1.5e-15            # F/um2, cap_carea of the kit's typical cmim
+COMPENSATION = {
+    # loop node: (series resistor, cmim size, cmim count)
+    "K": ("w=2u l=1.3u", "w=73u l=73u", 5),
+    "Y": ("w=0.5u l=1.3u", "w=58u l=58u", 1),
+    "U": ("w=2u l=1.3u", "w=73u l=73u", 5),
+}
+
+
 def muldiv_groups():
     """Every device of muldiv outside the loop array and the four signal mirrors."""
+    compensation = ()
+    for node, (resistor, capacitor, count) in COMPENSATION.items():
+        name = {"K": "Q1", "Y": "Q2", "U": "Q4"}[node]
+        compensation += (Group(f"RZ{node}", "rhigh", (node, f"{node}Z", "VSS"), resistor, 1,
+                               f"{name} loop compensation, series resistor"),)
+        compensation += _capacitors(f"C{node}", f"{node}Z", capacitor, count, f"{name} loop compensation")
     return (
         # bias from Iu
         _pmos_unit("PB", "NBIAS", 4, "copy of Iu into the NMOS bias diode"),
@@ -60,34 +82,28 @@ def muldiv_groups():
         _pmos_unit("PR", "GR", 2, "bias of the replica stack"),
         _nmos("DR", "GR GR RD", "w=20u l=1u ng=2", 1, "replica NMOS diode, gate of the Q1 and Q4 cascodes"),
         Group("QR", "npn13G2", ("RD", "RD", "VSS", "VSS"), "Nx=1", 1, "replica HBT diode"),
-        _pmos_unit("PG", "GB", 1, "bias of the Q2 and Q3 cascode gate"),
+        _pmos_unit("PG", "GB", 4, "bias of the Q2 and Q3 cascode gate"),
         _nmos("DG", "GB GB B", "w=10u l=1u ng=1", 1, "diode from B, gate of the Q2 and Q3 cascodes"),
 
         # collector cascodes
-        _nmos("C1", "K GR KC", "w=20u l=1u ng=2", 1, "Q1 collector cascode"),
+        _nmos("C1", "K GR KC", "w=20u l=1u ng=2", 2, "Q1 collector cascode"),
         _nmos("C2", "Y GB YC", "w=40u l=1u ng=4", 2, "Q2 collector cascode"),
         _nmos("C3", "Z GB ZC", "w=40u l=1u ng=4", 2, "Q3 collector cascode"),
-        _nmos("C4", "U GR UC", "w=20u l=1u ng=2", 1, "Q4 collector cascode"),
+        _nmos("C4", "U GR UC", "w=20u l=1u ng=2", 2, "Q4 collector cascode"),
 
-        # Q1 loop: follower from K to B
-        _nmos("FB", "VDD K B", "w=50u l=1u ng=2", 2, "follower from K to the bases of Q2 and Q3"),
-        _nmos_unit("SB", "B", 2, "sink at B"),
+        # Q1 loop: follower from K to A against a fixed sink
+        _nmos("FA", "VDD K A", "w=50u l=1u ng=2", 2, "follower from K to the base of Q1 and the emitter of Q2"),
+        _nmos_unit("SA", "A", 10, "fixed sink at A, above the largest emitter current of Q2"),
 
-        # Q2 loop: level shift from Y and servo at A
-        _nmos("LS", "VDD Y S", "w=10u l=40u ng=1", 1, "level shift from Y to the servo gate"),
-        # a resistor, not a unit from NBIAS: a step of Iu then leaves the level shift's VGS alone,
-        # where a 5 % step of its sink moved S by 4 mV and Iz by 12 % at (20, 1) uA
-        Group("RS", "rhigh", ("S", "VSS", "VSS"), "w=0.5u l=40u", 1, "load of the level shift"),
-        _nmos("SA", "A S VSS", "w=80u l=1u ng=4", 2, "servo drawing the emitter current of Q2 at A"),
+        # Q2 loop: follower from Y to B
+        _nmos("FB", "VDD Y B", "w=50u l=1u ng=2", 2, "follower from Y to the bases of Q2 and Q3"),
+        _nmos_unit("SB", "B", 6, "sink at B"),
 
         # Q4 loop: follower from U to C against a fixed sink
         _nmos("FC", "VDD U C", "w=40u l=1u ng=2", 1, "follower from U to C"),
         _nmos_unit("SC", "C", 10, "fixed sink at C, above the largest emitter current of Q3"),
 
-        # compensation
-        Group("CK", "cap_cmim", ("K", "VSS"), "w=40u l=40u", 1, "Q1 loop compensation"),
-        Group("CY", "cap_cmim", ("Y", "VSS"), "w=40u l=40u", 1, "Q2 loop compensation"),
-        Group("CU", "cap_cmim", ("U", "VSS"), "w=40u l=40u", 1, "Q4 loop compensation"),
+        *compensation,
     )
 
 
@@ -244,9 +260,8 @@ def smallest_passing(found):
 # the count that the Monte Carlo row needs
 FULL_SIZE_UNITS = smallest_passing(candidates()).units
 
-# the count that is built; the loops are compensated for 16 units a junction, and at the full
-# size the HBT and wiring capacitance at A, B and C puts their second poles near crossover
-UNITS = 16
+# the count that is built, for which the loops are compensated (doc/muldiv.rst, Compensation)
+UNITS = FULL_SIZE_UNITS
 
 
 # operating point
@@ -371,8 +386,9 @@ def operating_point(corner_name, ix, iy, vdd=None, units=UNITS):
     iz = ix * iy / iu
     groups = _groups()
     bias = {name: group.current for name, group in groups.items()}
-    if iz >= bias["SC"]:
-        raise ValueError(f"Iz of {iz * 1e6:g} uA is above the {bias['SC'] * 1e6:g} uA sink at C")
+    for sink, current, what in (("SC", iz, "Iz"), ("SA", iy, "Iy")):
+        if current >= bias[sink]:
+            raise ValueError(f"{what} of {current * 1e6:g} uA is above the {bias[sink] * 1e6:g} uA sink {sink}")
     thermal = devices.thermal_voltage(where.temperature)
     hbt = devices.HbtFigures(*fitted_figures().HBT[(where.hbt, where.temperature)])
 
@@ -387,12 +403,9 @@ def operating_point(corner_name, ix, iy, vdd=None, units=UNITS):
     v["B"] = v["A"] + vbe(iy)
     v["RD"] = vbe(bias["PR"], 1)
 
-    # followers, level shift and servo
-    follower = bias["SB"] - bias["PG"]
-    v["K"] = v["B"] + group("FB").gate(follower, v["B"], vdd - v["B"])
-    v["S"] = group("SA").gate(iy, 0.0, v["A"])
-    level_shift = v["S"] / resistance("RS", where)
-    v["Y"] = v["S"] + group("LS").gate(level_shift, v["S"], vdd - v["S"])
+    # followers, each against its fixed sink; Q2's emitter current and Q3's reach A and C
+    v["K"] = v["A"] + group("FA").gate(bias["SA"] - iy, v["A"], vdd - v["A"])
+    v["Y"] = v["B"] + group("FB").gate(bias["SB"] - bias["PG"], v["B"], vdd - v["B"])
     v["U"] = v["C"] + group("FC").gate(bias["SC"] - iz, v["C"], vdd - v["C"])
 
     # cascode gates and collector nodes
@@ -410,7 +423,7 @@ def operating_point(corner_name, ix, iy, vdd=None, units=UNITS):
              for out, current in (("K", ix), ("Y", iy), ("U", iu))}
     saturation = {
         "C3": group("C3").saturation(iz, v["ZC"]),
-        "SA": group("SA").saturation(iy, 0.0),
+        "SA": group("SA").saturation(bias["SA"], 0.0),
         "SC": group("SC").saturation(bias["SC"], 0.0),
         "PG": group("PG").saturation(bias["PG"], 0.0),
     }
@@ -460,8 +473,8 @@ HEADROOM_LINES = {line.name: line for line in (
          tuple(c.name for c in CORNERS), ()),
     Line("output", "V(Z) - V(ZC) - VDS,sat(C3), output stack", 0.15, True,
          lambda p: p.voltages["Z"] - p.voltages["ZC"] - p.saturation["C3"], ("ss_wcs_cold",), (3.0, RIPPLE_TROUGH)),
-    Line("servo", "VDS,sat(SA), servo at A", 0.16, False, lambda p: p.saturation["SA"], ("ff_bcs_hot",), ()),
-    Line("servo_margin", "V(A) - VDS,sat(SA), servo at A", 0.1, True,
+    Line("servo", "VDS,sat(SA), sink at A", 0.16, False, lambda p: p.saturation["SA"], ("ff_bcs_hot",), ()),
+    Line("servo_margin", "V(A) - VDS,sat(SA), sink at A", 0.1, True,
          lambda p: p.voltages["A"] - p.saturation["SA"], ("ff_bcs_hot",), ()),
     Line("sink", "V(C) - VDS,sat(SC), sink at C", 0.1, True, lambda p: p.voltages["C"] - p.saturation["SC"],
          ("ss_wcs_hot",), ()),
@@ -568,9 +581,9 @@ def bias_table():
         ("PB into NB", groups["PB"].current, "NBIAS, every NMOS unit at 5 uA"),
         ("PR into DR and QR", groups["PR"].current, "GR, gate of C1 and C4"),
         ("PG into DG", groups["PG"].current, "GB, gate of C2 and C3"),
+        ("SA at A", groups["SA"].current, "follower FA carries SA less Iy"),
         ("SB at B", groups["SB"].current, "follower FB carries SB less PG"),
-        ("FB", groups["SB"].current - groups["PG"].current, "follower from K to B"),
-        ("RS at S", point.voltages["S"] / resistance("RS", point.corner), "level shift LS"),
+        ("FB", groups["SB"].current - groups["PG"].current, "follower from Y to B"),
         ("SC at C", groups["SC"].current, "follower FC carries SC less Iz"),
         ("SV", groups["SV"].current, "VC replica"),
     )
@@ -578,8 +591,13 @@ def bias_table():
     for name, current, use in rows:
         lines.append(f"| {name} | {_micro(current)} | {use} |")
     lines += ["", "| node | V at tt, mid-scale (V) |", "|---|---|"]
-    for node in ("A", "B", "C", "K", "Y", "U", "Z", "KC", "YC", "ZC", "UC", "GB", "GR", "RD", "S", "VC"):
+    for node in ("A", "B", "C", "K", "Y", "U", "Z", "KC", "YC", "ZC", "UC", "GB", "GR", "RD", "VC"):
         lines.append(f"| {node} | {point.voltages[node]:.3f} |")
+    lines += ["", "| compensation | resistor at tt (kOhm) | capacitance (pF) |", "|---|---|---|"]
+    for node, (_, capacitor, count) in COMPENSATION.items():
+        area = devices.squares(capacitor) * devices.gate_length(capacitor) ** 2 * count   # um2
+        lines.append(f"| {node} | {resistance(f'RZ{node}', point.corner) / 1e3:.2f} | "
+                     f"{area * MIM_DENSITY * 1e12:.1f} |")
     return lines
 
 
@@ -676,8 +694,8 @@ def muldiv_report():
         "The loop Iz = Ix Iy / Iu is built from four junctions of npn13G2 units. Q1 and Q2 are stacked "
         "from ground through A to B, and Q3 and Q4 from B through C to ground. PMOS mirrors force Ix into K, "
         "Iy into Y and Iu into U, and a fourth reads Iz out of Z. NMOS cascodes C1 to C4 hold the collectors. "
-        "A follower from K drives B, a level shift and servo from Y draw Q2's emitter current at A, and "
-        "a follower from U drives C against a fixed sink. Every bias is mirrored from Iu = 10 uA.",
+        "Followers from K, Y and U drive A, B and C, and those at A and C source current against fixed "
+        "sinks above the largest emitter current of Q2 and Q3. Every bias is mirrored from Iu = 10 uA.",
         "",
         "Node voltages come from VBE of a unit at its current and from the VGS of each hv MOS device at its "
         "current, VSB and VDS. Every NMOS bulk is on VSS, so the followers, cascodes and diodes carry body effect. "
@@ -693,9 +711,8 @@ def muldiv_report():
         f"with a probability of at most {ABOVE_LIMIT * 100:g} %. At {chosen.units} units the true sigma is "
         f"{chosen.sigma * 100:.2f} % and that probability {chosen.above_limit * 100:.2f} %.{below}",
         "",
-        f"The block is built with {UNITS} units a junction. At the full size the capacitance at the loop nodes A, "
-        "B and C grows with the unit count while every loop's gain stays, and the extracted block rang or "
-        "oscillated in the settling, start-up and loop-sign benches (doc/muldiv.rst, Full size).",
+        f"The block is built with {UNITS} units a junction, and its loops are compensated for that count "
+        "(doc/muldiv.rst, Compensation).",
         "",
         f"The HBT term of sigma(Iz)/Iz is {HBT_SIGMA * 100:g} % sqrt(1/N1 + 1/N2 + 1/N3 + 1/N4), because the kit "
         "draws an independent area factor for every instance. The mirror term counts four signal mirrors at the "
