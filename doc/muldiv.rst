@@ -389,6 +389,8 @@ Magic gives the wires to the HBTs no resistance, so every unit of a junction lan
 
 The kit draws the area of every npn13G2 instance as agauss(1, 0.1, 1), and the sum of n such draws is n·(1 + 0.1·z/√n) with z standard normal. Where the run's header selects the kit's HBT mismatch models, each merged instance therefore carries mm_ok = 0, which switches the kit's own draw off, and m = {n*agauss(1,0.1/sqrt(n),1)}. The copy is then exact in distribution, though not sample for sample. The hv MOS devices switch their mismatch with the same mm_ok parameter, so it is placed on merged HBT instances alone, and the mirrors keep the kit's draws.
 
+The benches switch off the self-heating of the merged junctions (selft = 0 on each merged instance, ``BENCH_SELF_HEATING`` in turlix/merge.py). A unit of the full-size block dissipates at most 31 nW (40 µA at 1.2 V over 784 units), which the kit's thermal resistance of a unit, about 11.6 K/mW, turns into 0.4 mK. With the thermal node on, the operating point of the merged full-size block failed in Newton's iterations in several benches after the change of loops: the npn13G2 temperature limiter received a NaN, and gmin and source stepping gave up. Where the operating point with the node on does converge, the two agree: on the extraction of commit 9b968d0 at tt and mid-scale, Iz was 20.00287 µA with selft = 1 and with selft = 0, and V(A) moved by 70 µV (one op each, ngspice, outside CI). The exactness check and the merge study keep the kit's default in both copies.
+
 The copy is exact for the extracted netlist and no more. The resistance of the real wires to the units, which Magic does not extract, is bounded by the own return check (``make check-returns``, doc/layout_checks.rst). The gradient bench writes its own merged copy, in which each junction's m is the sum of its units' Is factors (doc/loop_proof.rst).
 
 The exactness of the copy is shown by a second simulation, which compares the merged copy with the unmerged extracted netlist at one operating point. It runs on hbt_array_16 in ``signoff run signoff/primitives.toml`` (row merge_exactness, doc/primitives.rst, Merge exactness), because that cell is extracted in every CI run and its unmerged netlist stays at 16 units a junction, while an unmerged operating point of muldiv grows with the unit count. Up to commit cfb7c46 the bench solved the mid-scale operating point of the merged and the unmerged extracted muldiv and compared Iz, both with gmin = 1e-15 S, rshunt = 1e18 Ω and reltol = 1e-6. With ngspice's default gmin and the project's 1 TΩ rshunt, every unit leaks through its own junctions and internal nodes, so 16 unmerged units leak 16 times what one merged instance does. With rshunt = 1e12 Ω the two copies were 1.5e-4 % apart, and with rshunt = 1e18 Ω 1.1e-6 % (runs of the bench's command outside signoff, at tt, on the extraction of commit d18db3c). In the CI run of commit 8811a77 the row read 9.4e-7 %, and the two runs took 0.4 core-minutes. On hbt_array_16, where the check runs from commit 30c2a7d on, the row read 9.7e-8 % in the run of commit 8b7fde3, and the bench took 0.52 CPU-seconds. The array holds no replica and its extraction no resistor, so the outside HBTs and the junctions on several pieces of a net are checked by tests/test_merge.py alone.
