@@ -431,6 +431,79 @@ With every draw on the variance ratio is 0.918, and with the HBT draws off it is
 Results
 -------
 
+The table is ``signoff run signoff/muldiv.toml`` on commit 9b968d0 at 784 units a junction with parasitics = "c" (2026-12-26, eight cores, after ``make all gradient-inputs``; 17.9 minutes and 80.4 CPU-minutes for the three together). drc, lvs and pex passed, every binding row is met at every corner, mc_sigma included, and the four faults were caught. The run ended SIGNOFF FAIL only because signoff/pending still held the row for mc_sigma, under which nothing failed, and va_match is open (no Verilog-A view yet).
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - bound
+     - worst of the five corners, merged copy of the extraction
+   * - transfer_error
+     - ≤ 3 % of 40 µA
+     - 0.198 % (ff_bcs_hot)
+   * - drift
+     - ≤ 2 %
+     - 0.0208 % (ff_bcs_hot)
+   * - supply_change
+     - ≤ 0.5 %
+     - 0.0154 % (ff_bcs_hot)
+   * - ripple_shift
+     - ≤ 1 %
+     - 0.486 % (ss_wcs_cold)
+   * - mc_sigma
+     - ≤ 1 %
+     - 0.770 % (40 samples, tt)
+   * - vce_max
+     - ≤ 1.2 V
+     - 0.860 V (ss_wcs_cold)
+   * - vce_min
+     - ≥ 0.35 V
+     - 0.461 V (ff_bcs_hot)
+   * - supply_current (stretch)
+     - ≤ 250 µA
+     - 275.1 µA (missed, ff_bcs_cold)
+   * - bandwidth (stretch)
+     - ≥ 5 MHz
+     - 0.347 MHz (missed, ss_wcs_hot)
+   * - width, height (stretch)
+     - ≤ 150 µm each
+     - 989.8 and 523.8 µm (missed)
+   * - startup_error
+     - ≤ 0.5 %
+     - 0.00022 % (ss_wcs_hot)
+   * - settling_final
+     - ≤ 0.5 %
+     - 0.219 % (ss_wcs_hot)
+   * - settling_overshoot
+     - ≤ 10 % of the step
+     - 7.69 % (ss_wcs_hot)
+   * - settling_ringing
+     - ≤ 1 extremum
+     - 1 (ss_wcs_hot)
+   * - loop_return
+     - ≤ 10 %
+     - 5.01 % (ss_wcs_hot)
+   * - loop_answer_low, loop_answer_high
+     - 0.8 to 1.2
+     - 0.839 (ss_wcs_hot) to 1.004 (ff_bcs_hot)
+   * - gradient_hold, gradient_reference (tt)
+     - ≤ 0.2 % and ≥ 0.2 %
+     - 0 % and 4.06 %
+   * - gradient_model_agreement (tt)
+     - 0.9 to 1.1
+     - 0.99987
+
+The settling overshoot and the extremum are the Iy step at (1, 1) µA; the final error is the Ix step at (20, 20) µA, which the 6 µs span ends before the last 0.2 % has settled. loop_answer_low reads 0.839 at ss_wcs_hot, 0.04 inside its bound, and ripple_shift 0.486 % at ss_wcs_cold, about half its bound; both have the least margin of the binding rows.
+
+The faults: q3_cascode_short failed spec:vce_max and spec:supply_change, q1_double_emitter failed spec:transfer_error, and ``make check-lambda`` read λ = 2 under it (faults, 318 s of the run).
+
+At 16 units a junction
+~~~~~~~~~~~~~~~~~~~~~~
+
+The rest of this section is the record of the block at 16 units a junction, with the loops of commit 04fe0c9 and earlier (Loop), from which the choices of reltol and of the solver below come.
+
+
 The merged column is the whole .ci/run on a fresh clone of commit 8811a77 with an empty HOME (eight cores, 2026-12-25, 15.5 minutes), in which every bench but the gradient ran on the merged copy. It ended SIGNOFF OPEN. drc, lvs and pex passed, the four faults were caught, and every binding row is met but mc_sigma. The unmerged column is the same .ci/run on a fresh clone of commit d18db3c, the last on the unmerged extracted netlist. Every figure but mc_sigma agrees between the two within 0.0001 % of Iz, far inside the reltol of 1e-4, and the start-up and settling residues below 0.0003 % move in their second digit. mc_sigma differs because the draws differ sample by sample (Merged junctions). The row va_match has no bench yet. The schematic column is the run on commit cdb5ad6, made with ngspice's default reltol of 1e-3.
 
 .. list-table::
@@ -658,9 +731,9 @@ The ripple row moves most, by a third of its tenth, and no row moves by more. Th
 Full size
 ---------
 
-The Monte Carlo row needs 784 units a junction (Sizing). At that count the block is drawn, extracted and simulated outside CI, and it is DRC and LVS clean and meets every DC row. Its loops are not yet compensated for it, so the settling, start-up, loop-sign and ripple rows fail, and CI builds 16 units a junction until they are.
+The Monte Carlo row needs 784 units a junction (Sizing). ``UNITS`` is ``FULL_SIZE_UNITS`` in turlix/sizing/muldiv.py since commit 9b968d0, so the netlist, the layout and every check build the full size, and signoff/muldiv.toml extracts it with parasitics = "c", because an "rc" extraction at this size takes about 15 minutes and every layout fault repeats it. The results of the first whole run are under Results.
 
-The full-size block is built by setting ``UNITS`` to ``FULL_SIZE_UNITS`` in turlix/sizing/muldiv.py, and it is extracted with parasitics = "c" in signoff/muldiv.toml, because an "rc" extraction at this size takes about 15 minutes and every layout fault repeats it. The run below is ``signoff run signoff/muldiv.toml`` on commit 0935905 with ``UNITS`` set to 784 and parasitics = "c" (2026-12-26, eight cores shared with other runs). It took 989 s and 66.2 CPU-minutes.
+The rest of this section is the record of the full size with the loops of commit 04fe0c9 (Loop), and of the studies that led to the change of loops. The run below is ``signoff run signoff/muldiv.toml`` on commit 0935905 with ``UNITS`` set to 784 and parasitics = "c" (2026-12-26, eight cores shared with other runs). It took 989 s and 66.2 CPU-minutes. The block was DRC and LVS clean and met every DC row, but its loops rang or oscillated.
 
 .. list-table::
    :header-rows: 1
@@ -732,7 +805,7 @@ Three of the four faults were caught in that run. The fault q3_cascode_short_vce
      - vce_max
      - 2.92 V at ff_bcs_hot
 
-The operating point needs that guess at full size. In a first run at 900 units (the array of commit cfb7c46), the op of the merged copy at ss_wcs_cold failed from the default start in the ac, drift, supply, ripple, settling and loop-sign benches. The npn13G2 self-heating limiter received a NaN, and gmin and source stepping both gave up. Every bench on the merged block now starts from a .nodeset of the loop nodes at mid-scale, taken from the hand model at the run's corner and supply (turlix/bench/guess.py), and ngspice releases it before the final solution.
+The operating point needs that guess at full size, also with the present loops. In a first run at 900 units (the array of commit cfb7c46), the op of the merged copy at ss_wcs_cold failed from the default start in the ac, drift, supply, ripple, settling and loop-sign benches. The npn13G2 self-heating limiter received a NaN, and gmin and source stepping both gave up. Every bench on the merged block now starts from a .nodeset of the loop nodes at mid-scale, taken from the hand model at the run's corner and supply (turlix/bench/guess.py), and ngspice releases it before the final solution.
 
 The loops fail because the capacitance at their low-impedance nodes grows with the unit count while their gains stay. Node A, the emitter of Q2 and the base of Q1, is driven by the emitter of Q2, about 26 kΩ at Iy = 1 µA, and carried about 25 pF in the 900-unit extraction of the earlier array. Most of it is wiring: 7.3 pF to VSS, 6.1 pF to C, 5.4 pF to UC and 6.3 pF to B. Its pole then sits near 250 kHz, inside the crossover of both the Q1 loop and the Q2 loop. A study on that merged netlist added ideal capacitors and resistors to find what compensation would take:
 
@@ -767,16 +840,18 @@ Screens of the settling bench on that extraction at tt and ss_wcs_hot, with idea
 
 With the earlier array the set of K 100, Y 30, U 40 and B to A 40 pF still oscillated at both corners. What is left comes from the spread of loop gain with current. The gain of the Q1 loop follows Ix through Q1, and that of the Q2 loop follows Iy through the servo SA in weak inversion, so the Q2 loop needs a small capacitor to settle at Iy = 1 µA and a large one for phase margin at (20, 20) µA, where the level shift's pole near 2 MHz sits. The last extremum is a slow dip of about 10 % of the step on the Ix step at (20, 1) µA, while the Q2 loop recovers the charge moved at A. A servo gm that does not follow Iy, a shorter level shift than 10/40 µm, or a sink at B that does not follow Iu are the circuit changes left to try, and the capacitors must then be drawn as kit devices: about 100 pF at K and 40 pF at Y as hv NMOS gate capacitance (about 4.3 fF/µm²), and the B to A and U capacitors as cap_cmim, about 76,000 µm² of MIM in all.
 
+The change of loops of commit 9b968d0 (Loop, Compensation) takes the input currents out of the second poles: each loop node drives its junction's base through a follower biased from Iu, and the capacitors needed are 40 pF at K and U and 5 pF at Y, 56,654 µm² of MIM in eleven devices, a third of the 174,800 µm² that the kit recommends for a chip (MIM.gR).
+
 Known limits
 ------------
 
-- The Monte Carlo row is missed at 16 units a junction by design (5.34 % over 40 samples and 4.95 % over 200 on the merged copy of the extracted netlist, against 5.0 % predicted), and so is the headroom line at K (see Follower at B).
-- The stretch rows on bandwidth (1.66 MHz at ss_wcs_hot after extraction) and on area (356.2 × 421.8 µm) are missed.
-- A 5 % step of Iu at (1, 1) µA first moves Iz the wrong way before it settles without overshoot, by 57 to 71 % of the step on the extracted netlist at the five corners (46 to 50 % on the schematic at tt, ss_wcs_cold and ff_bcs_hot), read from the settling waveforms of the runs above. The fixed sink SC at C is mirrored from Iu, so its step moves C through the VGS of the follower FC until the Q4 loop answers, and the 0.1 µA output mirror holds the excursion. No row judges this preshoot. Iu is fixed at 10 µA in the specification.
+- The stretch rows on bandwidth (0.347 MHz at ss_wcs_hot), supply current (275.1 µA at ff_bcs_cold) and area (989.8 × 523.8 µm) are missed at full size (Results).
+- The start-up at Ix = 1 µA takes about 80 µs at ss_wcs_cold, because Ix alone charges the 40 pF at K (benches/startup.sp). The start-up bench runs (1, 1) and (1, 20) µA for 150 µs.
+- A 5 % step of Iu moves every fixed sink, and with them A, B and C by the VGS step of their followers, until the loops answer. At 784 units with 5 pF at Y no settling figure showed it (Compensation).
 - The vce bench covers VDD at three levels (3.0, 3.3 and 3.6 V), as said under Benches and rows.
-- CI extracts muldiv with parasitics = "rc". The "c" extraction moved no row by a tenth of its margin and ran the benches 1.9 times faster, but the gradient bench and the vce bench under q3_cascode_short did not converge on it at 16 units (Extraction mode). The gradient bench has since moved to the merged copy and every bench starts from the hand model's guess (Full size), and "c" has not been run again at 16 units.
-- The whole run needs rshunt = 1e12 and itl1 = 1000 for the fully shorted dummy HBTs, and reltol = 1e-4 on the extracted netlist (Results). Every operating point still goes through dynamic gmin stepping, also on the merged copy without the dummies. A mismatch sample at tt takes about 9 s on the merged copy and took 13 s on the unmerged netlist (Run time), which is the whole of the mid bench.
-- The bias and cascode groups have no end dummies, unlike the signal mirrors. Their currents set bias points and the servo and follower operating points, which the loops correct, and the Monte Carlo run covers their mismatch. The end devices of the ten-device sink SC may carry a different current from the inner ones, which no figure isolates.
+- The benches switch off the self-heating of the merged junctions (Merged junctions). The check that this moves nothing was one operating point at tt, not a run of every bench with the node on, which did not converge.
+- The whole run needs rshunt = 1e12 and itl1 = 1000 for the fully shorted dummy HBTs, and reltol = 1e-4 on the extracted netlist (Results). Every operating point still goes through dynamic gmin stepping.
+- The bias and cascode groups have no end dummies, unlike the signal mirrors. Their currents set bias points and the follower operating points, which the loops correct, and the Monte Carlo run covers their mismatch. The end devices of the ten-device sinks SA and SC may carry a different current from the inner ones, which no figure isolates.
 - tests/test_sizing_muldiv.py compares the sizing lines with an operating point of the schematic, not yet of the extracted netlist.
 - Magic gives the wires to the HBTs no resistance, so the star and the symmetric feeds of the array are not judged by any simulation. ``make check-returns`` measures their drops on the layout instead (doc/layout_checks.rst, turlix:emitter_drop in signoff/pending).
 

@@ -156,8 +156,8 @@ def test_merged_copy_of_the_array_agrees(run_folder, capsys):
 
 def test_merged_copy_with_a_wrong_count_is_caught(run_folder, monkeypatch, capsys):
     # a deliberate fault in the test alone: every merged instance one unit too many
-    def one_unit_more(item, draws):
-        line = right_line(item, draws)
+    def one_unit_more(item, draws, self_heating=True):
+        line = right_line(item, draws, self_heating)
         assert line.rstrip().endswith(f" m={item.count}")
         return line.rstrip()[:-len(str(item.count))] + f"{item.count + 1}\n"
 

@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from turlix import gradient, netlist
+from turlix import gradient, merge, netlist
 from turlix.layout import hbt_array
 from turlix.rules import kit_lvs
 
@@ -140,7 +140,7 @@ def test_each_junction_is_one_instance_with_its_count_and_its_sum():
         ("Xmerged_Q1_1", "Q1", 2), ("Xmerged_Q2_1", "Q2", 2), ("Xmerged_Q3_1", "Q3", 2), ("Xmerged_Q4_1", "Q4", 2)]
     assert [s.moved for s in scalings] == pytest.approx([1.985, 2.0, 2.015, 1.98])
     lines = text.splitlines()
-    assert "Xmerged_Q1_1 kc a VSS VSS npn13g2 nx=1 m=2" in lines
+    assert "Xmerged_Q1_1 kc a VSS VSS npn13g2 nx=1 selft=0 m=2" in lines
     assert "X10 rd rd VSS VSS npn13g2 nx=1" in lines
     assert not any(line.startswith(("X1 ", "X9 ")) for line in lines)
 
@@ -167,9 +167,11 @@ def test_a_junction_that_the_database_lacks_fails():
 
 # the per-unit copy
 
-def test_every_loop_unit_gets_its_own_factor_and_the_text_stays():
+def test_every_loop_unit_gets_its_own_factor_and_its_self_heating_off():
     text, scalings = units_of()
-    assert text == LOOP
+    # the text stays but for selft = 0 on each loop unit, as on the merged copy's instances
+    assert text == merge.self_heating_off(LOOP, [f"X{k}" for k in range(1, 9)])
+    assert text.count(" selft=0") == 8
     assert [s.instance for s in scalings] == [f"X{k}" for k in range(1, 9)]
     assert all(s.plain == 1.0 for s in scalings)
     by_junction = {}

@@ -92,6 +92,23 @@ def test_benches_switch_off_self_heating_of_merged_hbts_alone():
     assert merge.BENCH_SELF_HEATING is False
 
 
+def test_self_heating_off_on_named_units_alone():
+    text = (CASES / "loop.spice").read_text()
+    names = [line.split()[0] for line in hbt_lines(text)][:2]
+    changed = hbt_lines(merge.self_heating_off(text, names))
+    assert [line.endswith(" selft=0") for line in changed].count(True) == 2
+    assert all(line.endswith(" selft=0") for line in changed[:2])
+
+
+def test_self_heating_off_fails_on_a_missing_or_doubled_unit():
+    text = (CASES / "loop.spice").read_text()
+    with pytest.raises(merge.MergeError, match="no npn13G2 unit named xnone"):
+        merge.self_heating_off(text, ["Xnone"])
+    name = hbt_lines(text)[0].split()[0]
+    with pytest.raises(merge.MergeError, match="already sets selft"):
+        merge.self_heating_off(merge.self_heating_off(text, [name]), [name])
+
+
 def test_junction_draw_for_16_and_900_units():
     assert merge.junction_draw(16) == "{16*agauss(1,0.1/sqrt(16),1)}"
     assert merge.junction_draw(900) == "{900*agauss(1,0.1/sqrt(900),1)}"

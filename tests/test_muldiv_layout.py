@@ -89,7 +89,7 @@ def test_each_group_has_its_own_closed_ring(drawn):
     layout, top = drawn
     taps = region(layout, top, (1, 0)).merged()
     rings = [polygon for polygon in taps.each() if polygon.holes() > 0]
-    drawn_groups = len(muldiv_groups()) - 3           # the three MIMs have no ring
+    drawn_groups = sum(group.model != "cap_cmim" for group in muldiv_groups())   # a MIM has no ring
     assert len(rings) == 1 + len(SIGNAL_MIRRORS) + drawn_groups
 
 

@@ -225,6 +225,12 @@ def unit_scalings(text, cell, factors):
     short = {name: len(values) for name, values in left.items() if values}
     if short:
         raise GradientError(f"the netlist has fewer units than the layout's database: {short} left over")
+    if not merge.BENCH_SELF_HEATING:
+        # as in the merged copy, whose loop instances have the self-heating off
+        try:
+            text = merge.self_heating_off(text, [scaling.instance for scaling in scalings])
+        except merge.MergeError as error:
+            raise GradientError(str(error)) from None
     return text, scalings
 
 

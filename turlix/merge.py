@@ -297,6 +297,25 @@ def draws_off(text):
     return "".join(out)
 
 
+def self_heating_off(text, names):
+    """The netlist unmerged, with selft = 0 on the npn13G2 units of the given names."""
+    wanted = {name.lower() for name in names}
+    lines, found = statements(text)
+    out = []
+    for first, last, joined in found:
+        raw = "".join(lines[first:last + 1])
+        words = joined.split() if joined else []
+        if is_kit_hbt(words) and words[0].lower() in wanted:
+            if any(word.lower().startswith("selft=") for word in words):
+                raise MergeError(f"{words[0]} already sets selft")
+            raw = raw.rstrip("\n") + " selft=0\n"
+            wanted.discard(words[0].lower())
+        out.append(raw)
+    if wanted:
+        raise MergeError(f"no npn13G2 unit named {', '.join(sorted(wanted))}")
+    return "".join(out)
+
+
 def read(path):
     path = pathlib.Path(path)
     if not path.is_file():
