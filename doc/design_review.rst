@@ -24,12 +24,12 @@ Serious findings
      - The Q4 loop is least stable at Iz = 0.1 µA and 40 µA, and the Q1 loop at Ix = 20 µA with Iy = 1 µA, not at Ix = 1 µA.
      - serious
      - Each loop is compensated at its own worst pair.
-     - The settling bench steps Ix, Iy and Iu by 5 % at (1, 1), (20, 20) and (20, 1) µA at every corner, with rows on the final value, the overshoot and the count of extrema outside a band (signoff/muldiv.toml). The compensation holds at 16 units a junction. At 784 units the capacitance at A, B and C puts the loops' second poles inside crossover, and the extracted block rings or oscillates (doc/muldiv.rst, Full size), so CI builds 16 units.
+     - The settling bench steps Ix, Iy and Iu by 5 % at (1, 1), (20, 20) and (20, 1) µA at every corner, with rows on the final value, the overshoot and the count of extrema outside a band (signoff/muldiv.toml). With the loops of commit 9b968d0 (finding 12) and 784 units a junction, every settling row is met at every corner after extraction (doc/muldiv.rst, Results). The worst pair of the Q1 loop is now (20, 20) µA, where the emitter current of Q2 leaves the follower FA the least current, and the loops' phase margins at all four grid corners and five corners are in doc/muldiv.rst (Compensation).
    * - 3
      - At 625 units a junction the true σ of Iz is 0.86 to 0.96 %, so many 40-sample estimates read above 1 %.
      - serious
      - True σ budget of 0.79 %, 900 units a junction, each signal mirror near 0.2 %.
-     - The mirror rows ``mirror_p_ratio_sigma`` (at most 0.2 %) and ``mirror_n_ratio_sigma`` and the array row ``vbe_sigma`` in signoff/primitives.toml hold the per-device terms. build/muldiv/sizing.md (``make sizing``) prints the Monte Carlo budget for every unit count that tiles inside the emitter limit, with the HBT and mirror terms, the true σ and the probability that a 40-sample estimate reads above 1 %. At 900 units a junction the true σ is 0.73 % and that probability 0.07 %. turlix/sizing/muldiv.py takes the smallest count that tiles with that probability at most 1 %, 784 units a junction (0.77 %, 0.43 %), and in the full-size run of doc/muldiv.rst (Full size) mc_sigma read 0.800 %. That run is not part of CI. The row ``mc_sigma`` runs 40 samples with the junction draw on the merged copy of the extracted muldiv at 16 units a junction and is missed there by design (doc/muldiv.rst, Merged junctions). The budget assumes no systematic area error in the loop: ``make check-lambda`` and ``make check-centroid`` in .ci/run hold the area factor λ at exactly 1 and the clockwise and counter-clockwise emitter centroids within 5 nm on the devices that the kit's KLayout deck extracts from the GDS of hbt_array_16 and muldiv (doc/invariants.rst). The fault ``q1_double_emitter`` (every Q1 unit with Nx=2, λ = 2) must fail both spec:transfer_error and ``make check-lambda``. The bench gradient of ``signoff run signoff/muldiv.toml`` applies a linear Is gradient of 1 % per 100 µm to every loop unit at tt, on the merged copy of the extracted netlist with each junction's m the sum of its units' factors: in the run of commit 2f4973a mid-scale Iz did not move with the compiled placement (row ``gradient_hold``, at most 0.2 %) and moved by 0.569 % with the row-major reference placement (row ``gradient_reference``), within 0.05 % of what eqn. 5 gives for each junction's summed Is factors (doc/loop_proof.rst).
+     - The mirror rows ``mirror_p_ratio_sigma`` (at most 0.2 %) and ``mirror_n_ratio_sigma`` and the array row ``vbe_sigma`` in signoff/primitives.toml hold the per-device terms. build/muldiv/sizing.md (``make sizing``) prints the Monte Carlo budget for every unit count that tiles inside the emitter limit, with the HBT and mirror terms, the true σ and the probability that a 40-sample estimate reads above 1 %. At 900 units a junction the true σ is 0.73 % and that probability 0.07 %. turlix/sizing/muldiv.py takes the smallest count that tiles with that probability at most 1 %, 784 units a junction (0.77 %, 0.43 %), and CI builds that count since commit 9b968d0. The row ``mc_sigma`` runs 40 samples with the junction draw on the merged copy of the extracted muldiv and read 0.770 % in the signoff run of that commit (doc/muldiv.rst, Results). The budget assumes no systematic area error in the loop: ``make check-lambda`` and ``make check-centroid`` in .ci/run hold the area factor λ at exactly 1 and the clockwise and counter-clockwise emitter centroids within 5 nm on the devices that the kit's KLayout deck extracts from the GDS of hbt_array_16 and muldiv (doc/invariants.rst). The fault ``q1_double_emitter`` (every Q1 unit with Nx=2, λ = 2) must fail both spec:transfer_error and ``make check-lambda``. The bench gradient of ``signoff run signoff/muldiv.toml`` applies a linear Is gradient of 1 % per 100 µm to every loop unit at tt, on the merged copy of the extracted netlist with each junction's m the sum of its units' factors: in the run of commit 2f4973a mid-scale Iz did not move with the compiled placement (row ``gradient_hold``, at most 0.2 %) and moved by 0.569 % with the row-major reference placement (row ``gradient_reference``), within 0.05 % of what eqn. 5 gives for each junction's summed Is factors (doc/loop_proof.rst).
    * - 4
      - The locked rows ``muldiv:*`` and ``primitives:*`` excused every failing item, so a met row that broke again passed as open.
      - serious
@@ -39,7 +39,7 @@ Serious findings
      - K had no headroom at ss, wcs, −40 °C and 3.0 V, because the substrate follower carries about 0.34 V of body effect.
      - serious
      - Cascode gates of Q2 and Q3 from their own bias node, low-voltage cascode PMOS outputs, a sizing line for K, Y and U at 2.9 V.
-     - build/muldiv/sizing.md prints every headroom line at 3.0 V and at 2.9 V, and tests/test_sizing_muldiv.py compares its node voltages with an ngspice operating point at tt within 30 mV. The follower stays in the substrate, and muldiv matches in both LVS flows: Magic and netgen in ``signoff run``, and the kit's KLayout deck in ``make klayout-lvs`` (doc/invariants.rst). At 16 units a junction VDD − V(K) is 0.430 V at 3.0 V and 0.329 V at 2.9 V (ss, wcs, −40 °C), so the line is missed there, and at 900 units it is 0.627 and 0.526 V. The rows ``supply_change`` and ``ripple_shift`` at ss_wcs_cold show what the miss costs (doc/muldiv.rst).
+     - build/muldiv/sizing.md prints every headroom line at 3.0 V and at 2.9 V, and tests/test_sizing_muldiv.py compares its node voltages with an ngspice operating point at tt within 30 mV. The follower stays in the substrate, and muldiv matches in both LVS flows: Magic and netgen in ``signoff run``, and the kit's KLayout deck in ``make klayout-lvs`` (doc/invariants.rst). At 16 units a junction VDD − V(K) was 0.430 V at 3.0 V and 0.329 V at 2.9 V (ss, wcs, −40 °C), so the line was missed there. Since the loops of commit 9b968d0 the highest node is Y, one follower VGS above B, and at 784 units VDD − V(Y) is 0.583 V at 3.0 V and 0.482 V at 2.9 V, while K keeps more than 1.2 V (build/muldiv/sizing.md, doc/muldiv.rst, Followers).
    * - 6
      - The CI budget did not close at full size.
      - serious
@@ -68,16 +68,16 @@ Minor findings
      - test or run
    * - 13 pF was put on each collector node. A unit adds about 1.5 fF of collector-substrate capacitance.
      - Numbers corrected in the plan.
-     - The ac and settling benches of muldiv, on the extracted netlist. The compensation is a cap_cmim of 40 × 40 µm at each of K, Y and U.
+     - The ac and settling benches of muldiv, on the extracted netlist. The compensation is a series rhigh with 40 pF of cmim at K and at U and 5 pF at Y (doc/muldiv.rst, Compensation).
    * - V(A) falls to about 0.26 V at 900 units, bcs, 125 °C and Ix = 1 µA.
-     - Servo at A sized for VDS,sat ≤ 0.16 V.
-     - The servo lines of build/muldiv/sizing.md (VDS,sat 0.159 V, 0.255 V left at 16 units and 0.111 V at 900).
+     - Servo at A sized for VDS,sat ≤ 0.16 V. Since commit 9b968d0 A is driven by a follower against a fixed sink SA, whose NMOS units of 100/2 µm run near weak inversion.
+     - The sink lines of build/muldiv/sizing.md (VDS,sat of SA 0.157 V at ff, bcs, 125 °C, and 0.118 V left at 784 units).
    * - Shorting the output PMOS cascode moves no HBT voltage, so the VCE row could not fail.
      - The fault shorts the NMOS cascode of Q3 and keeps the hot corners.
      - The patch tests/faults/q3_cascode_short.patch joins the drain and source columns of the Q3 cascode group in the muldiv layout. Two [[fault]] entries of signoff/muldiv.toml rebuild only the muldiv GDS and must fail spec:vce_max and spec:supply_change (runs in doc/muldiv.rst).
    * - Y and U could settle below their cascode sources at ff and 125 °C.
      - A fixed offset in each level shift.
-     - The cascode lines of build/muldiv/sizing.md. The worst case of Y is at ff, −40 °C and (20, 1) µA, where a 4/2 µm level shift left 4 mV. The level shift LS is therefore 10/40 µm, loaded by a resistor, which leaves 0.271 V.
+     - The cascode lines of build/muldiv/sizing.md. The worst case of Y was at ff, −40 °C and (20, 1) µA, where a 4/2 µm level shift left 4 mV, so the level shift LS was 10/40 µm, loaded by a resistor, which left 0.271 V. Since commit 9b968d0 Y drives B through the follower FB, with no level shift, and the Q2 cascode line reads 0.42 V at 784 units.
    * - The output diode stack needed 1.28 V or more at 2.9 V with a stacked-diode cascode.
      - A separately biased low-voltage cascode on the output diode, as in mirror_p_1to1 (cascode gate on the pin VC).
      - The output stack line of build/muldiv/sizing.md, 0.225 V at 2.9 V at 16 units a junction.
@@ -120,6 +120,11 @@ The plan to run every bench and the Monte Carlo on a merged copy of the extracte
      - serious
      - A ledger of measured CPU-minutes with a ceiling of 96, "c" extraction with one "rc" bound outside CI, and the exactness check on a netlist that CI extracts anyway.
      - The ledger runs in every CI run (doc/run_time.rst), 70.1 CPU-minutes at 16 units a junction after the start-up, settling and loop-sign benches were shortened. "c" extraction moved no row by a tenth of its margin and ran the benches 1.9 times faster, but two runs did not converge on it, so CI keeps "rc" (doc/muldiv.rst, Extraction mode). The exactness check runs on hbt_array_16 in signoff/primitives.toml from commit 30c2a7d on, where both decks took 0.52 CPU-seconds in the run of commit 8b7fde3, against 0.41 CPU-minutes on muldiv in the ledger run of commit 2619d54.
+   * - 12
+     - At full size the Q1 loop's second pole at A followed Q2's emitter resistance VT/Iy, about 26 kΩ at Iy = 1 µA, against the base-emitter and wiring capacitance of 784 units, so no compensation within the kit's MIM area met the settling rows, and the Q2 loop's gain followed Iy through the servo at A.
+     - serious
+     - Each loop node drives its own junction's base through an NMOS follower: K to A and U to C against fixed sinks, Y to B. Each loop node carries a series rhigh and MIM capacitors (40 pF at K and U, 5 pF at Y). The merged junctions of the benches have the kit's self-heating switched off, because with it on the operating point failed in Newton's iterations.
+     - The settling, start-up and loop-sign rows at every corner on the full-size extraction in ``signoff run signoff/muldiv.toml`` (doc/muldiv.rst, Loop, Compensation and Results). The loop gains were read outside CI on a study netlist, and the self-heating switch was compared with the kit's default at one operating point (doc/muldiv.rst, Merged junctions).
 
 .. list-table::
    :header-rows: 1

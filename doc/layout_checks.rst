@@ -250,6 +250,8 @@ At 784 units a junction (commit ad9ab2e with the built count set to 784, one cor
 
 Since commit 79483f7 the array of muldiv shares one track for each block net in a row (doc/muldiv.rst, Full size), and at 784 units the check read −0.002 % of full scale on muldiv at the high-end resistances. In that run the return check solved each net's part with the unit terminals as one dense matrix, and its process held about 3.6 GB at 784 units and 4.5 GB at 900. Since commit 0173fc5 it factors a sparse matrix once (scipy's splu) and finds each terminal's own resistance a block of 256 columns at a time. On muldiv at 784 units it then took 67 s and 0.33 GB, with the same figures to the last printed digit, and hbt_array_16 read the same as before.
 
+With the loops of commit 9b968d0 muldiv is built at 784 units a junction (doc/muldiv.rst, Loop), and every own check passed on it: the guard rule, latch-up (worst N+ distance 14.11 µm on muldiv against 20 µm), wide metal, the returns (−0.0010 % of full scale at typical and −0.0022 % at the high-end resistances), λ and the centroids. The checks ran one after another with ``nice`` while a ``signoff run`` used the other cores, so their wall times are an upper bound: guard 72.5 s, latch-up 161.0 s, wide metal 9.0 s, returns 71.3 s, λ 5.1 s and centroids 31.7 s. The CI run times them again in its ledger (doc/run_time.rst).
+
 hbt_array_16 is measured to its pins at the top of its straps, so its drops include the whole strap length. With 0.4 µm straps and fed from the left pins only, it read −0.416 % at the high-end values, which fails the bound, and with a left E3 strap narrowed to 0.2 µm it read −0.448 %. With the straps of commit 44a93c7 the same cases read −0.246 % and −0.337 %, and fed from the left with the left E3 strap narrowed to 0.4 µm, −0.802 %.
 
 Second sources

@@ -1,7 +1,7 @@
 muldiv
 ======
 
-muldiv is the one-quadrant multiplier/divider Iz = Ix·Iy/Iu, built on the translinear quadruple of Fig. 2A(i) of "Translinear circuits: a proposed classification". Q1 and Q2 form the clockwise side of the loop and Q3 and Q4 the counter-clockwise side, so eqn. 5 of that letter gives Ix·Iy = λ·Iz·Iu, with λ = 1 because every junction has the same number of unit emitters (eqn. 6). The block is built at 16 units a junction, laid out flat, and every row of the specification is run on the netlist that signoff extracts from the layout.
+muldiv is the one-quadrant multiplier/divider Iz = Ix·Iy/Iu, built on the translinear quadruple of Fig. 2A(i) of "Translinear circuits: a proposed classification". Q1 and Q2 form the clockwise side of the loop and Q3 and Q4 the counter-clockwise side, so eqn. 5 of that letter gives Ix·Iy = λ·Iz·Iu, with λ = 1 because every junction has the same number of unit emitters (eqn. 6). The block is built at 784 units a junction, laid out flat, and every row of the specification is run on the netlist that signoff extracts from the layout.
 
 Ports
 -----
@@ -122,7 +122,7 @@ DG carries 10 µA (four PMOS units). With one unit, 2.5 µA, the operating point
 Followers
 ---------
 
-The followers are NMOS devices in the substrate, so each carries body effect. Y is the highest loop node: V(Y) = V(B) + VGS(FB), and B sits two VBE above ground, up to 1.36 V at ss, wcs and −40 °C with 784 units a junction. VDD − V(Y) is then 0.583 V at 3.0 V and 0.482 V at 2.9 V (build/muldiv/sizing.md), above the 0.5 and 0.4 V that the plan asks of the highest PMOS output. K sits one VGS above A and keeps more than 1.2 V. Before the change of loops the highest node was K, with 0.620 and 0.519 V at 784 units and 0.430 and 0.329 V at 16.
+The followers are NMOS devices in the substrate, so each carries body effect. Y is the highest loop node: V(Y) = V(B) + VGS(FB), and B sits two VBE above ground, up to 1.38 V at ss, wcs and −40 °C with 784 units a junction. VDD − V(Y) is then 0.583 V at 3.0 V and 0.482 V at 2.9 V (build/muldiv/sizing.md), above the 0.5 and 0.4 V that the plan asks of the highest PMOS output. K sits one VGS above A and keeps more than 1.2 V. Before the change of loops the highest node was K, with 0.620 and 0.519 V at 784 units and 0.430 and 0.329 V at 16.
 
 An HBT follower would leave more room, but its collector needs an NMOS cascode to stay under 1.2 V of VCE at 3.6 V, and that cascode's gate must sit at V(B) + VCE + VGS, about 2.9 to 3.0 V at ss, −40 °C. Its bias source then runs out of headroom at 3.0 V, and the collector of the HBT follower fell to 0.27 V of VCE in the first schematic. The NMOS followers were therefore kept.
 
@@ -158,13 +158,15 @@ The Y loop is made fast on purpose. A step of Iu moves every sink by 5 %, and wi
 Layout
 ------
 
-``make`` draws the block with turlix/layout/muldiv.py, flat in its top cell from the kit's SG13_dev PCells, and writes the floorplan beside the GDS (build/gds/muldiv.floorplan.md). The unit count comes from the loop description (designs/muldiv.py), 16 a junction as built, so a larger array needs no change of code.
+``make`` draws the block with turlix/layout/muldiv.py, flat in its top cell from the kit's SG13_dev PCells, and writes the floorplan beside the GDS (build/gds/muldiv.floorplan.md). The unit count comes from the loop description (designs/muldiv.py) at the count that sizing chooses, 784 a junction, so another count needs no change of code.
 
-Every device group of turlix/sizing/muldiv.py is drawn as one row of PCell instances in its own tap ring, a ptap ring for NMOS, rhigh and the replica HBT, and an ntap ring in its own NWell for PMOS. Each group brings its nets out on Metal3 columns left of its ring, and Metal2 tracks pick up the source and drain strips across the fingers. The four signal mirrors are the mirror_p_1to1 drawing of the primitives, placed flat. The MIM capacitors take their top plate out on TopMetal1 to a Metal5 column. The groups sit on shelves in two columns, the loop array alone on the left and the other groups on five shelves on the right, and below each shelf runs a channel of Metal4 buses, one for every net of that shelf. Nets that two channels share, and the six ports, run on vertical Metal5 trunks between the columns, and the pins are labelled on the trunks' top ends (Metal5, on the pin purpose for Magic and on the text purpose for the kit's KLayout deck). The nets that benches probe (A, B, C, K, Y, U, KC, YC, ZC, UC and RD) are labelled on the text purpose of their Metal4 buses, so probes such as v(xdut.zc) reach the extracted nodes by name also under a layout fault. The kit's KLayout LVS, the area factor λ and the common centroid of the loop are checked on this GDS as described in doc/invariants.rst.
+Every device group of turlix/sizing/muldiv.py is drawn as one row of PCell instances in its own tap ring, a ptap ring for NMOS, rhigh and the replica HBT, and an ntap ring in its own NWell for PMOS. Each group brings its nets out on Metal3 columns left of its ring, and Metal2 tracks pick up the source and drain strips across the fingers. The four signal mirrors are the mirror_p_1to1 drawing of the primitives, placed flat. The MIM capacitors take their top plate out on TopMetal1 to a Metal5 column. The groups sit on shelves in two columns, the loop array alone on the left and the other groups on seven shelves on the right, the first two of them the compensation capacitors, and below each shelf runs a channel of Metal4 buses, one for every net of that shelf. Nets that two channels share, and the six ports, run on vertical Metal5 trunks between the columns, and the pins are labelled on the trunks' top ends (Metal5, on the pin purpose for Magic and on the text purpose for the kit's KLayout deck). The nets that benches probe (A, B, C, K, Y, U, KC, YC, ZC, UC and RD) are labelled on the text purpose of their Metal4 buses, so probes such as v(xdut.zc) reach the extracted nodes by name also under a layout fault. The kit's KLayout LVS, the area factor λ and the common centroid of the loop are checked on this GDS as described in doc/invariants.rst.
 
 The loop array is the hbt_array drawing with the muldiv nets. Its rows carry one Metal4 track for each block net (B, A, the star of the grounded emitters, C, VSS and the four collectors), where hbt_array_16 has one for each junction terminal, and the tracks are fed from Metal5 straps on both sides of the array (Full size, below). Below the array, each net's straps meet on a Metal4 bar, and each bar is fed from the channel by two Metal5 drops placed symmetrically about the array centre, so that drops along the buses act as a gradient that the common centroid cancels. The emitters of Q1 and Q4 meet on one 2 µm bar, the star, whose single drop at the array centre is their only path to VSS. The straps of one net stand side by side (the emitter strap of Q2 with the base strap of Q1 on A, that of Q3 with the base strap of Q4 on C, and the emitter straps of Q1 and Q4) and share one Metal5 foot on their bar. A base thus meets its emitter net above the foot's vias, and the drop in the foot, the bar and the drops is common to both sides of the loop. The emitter straps are as wide as doc/primitives.rst gives. As in hbt_array_16, the p+ ring of every unit is contacted on both sides and joined to the array ring by a Metal1 strap along its row, which keeps every collector within 20 µm of a contacted tie (doc/layout_checks.rst).
 
-The floorplan below is the one that ``make`` wrote for the runs of this page, before commit 9be5b34 gave the array a column of its own. The block measures 356.2 × 421.8 µm (0.150 mm²). With the two columns it measured 474.8 × 373.0 µm at 16 units a junction and 832.6 × 450.2 µm at 784, where the array group alone is 465.4 × 431.3 µm, and with the shared tracks of commit 79483f7 it measures 465.2 × 373.0 µm at 16 units (CI run of commit 11a3db4). ``make picture`` draws the block into build/gds/muldiv.png. At 784 units (commit ad9ab2e with the built count set to 784) ``signoff run signoff/muldiv.toml --only drc,lvs`` matched both cells in lvs and took 534 s on one core. Its drc failed npn13G2.bR alone, because signoff checked muldiv and muldiv_row_major in one GDS and the rule counted their 6,730 emitters together. The kit's deck on muldiv alone found nothing, with 3,365 emitters, and the row-major cell has since left signoff/muldiv.toml (doc/design_review.rst, row 7). The four signal mirrors take two of the five shelves, so both area stretch rows are missed. Magic extracted 207 devices, 50 after parallel devices were merged, and netgen matched them to the schematic.
+At 784 units with the loops of commit 9b968d0 the block measures 989.8 × 523.8 µm (0.518 mm²). The floorplan below is the one that ``make`` wrote for that commit (build/gds/muldiv.floorplan.md, positions relative to the top of the right column), copied into this page. ``make picture`` draws the block into build/gds/muldiv.png.
+
+Earlier floorplans, at 16 units a junction with the loops of commit 04fe0c9: the block measured 356.2 × 421.8 µm (0.150 mm²) before commit 9be5b34 gave the array a column of its own, 474.8 × 373.0 µm after it, and 465.2 × 373.0 µm with the shared tracks of commit 79483f7 (CI run of commit 11a3db4). With those loops at 784 units it measured 832.6 × 450.2 µm.
 
 .. list-table::
    :header-rows: 1
@@ -175,149 +177,199 @@ The floorplan below is the one that ``make`` wrote for the runs of this page, be
      - x, y (µm)
      - width × height (µm)
    * - 1
+     - array
+     - Q1 to Q4, 784 units each, dummy ring, ptap ring, feed bars
+     - -508.6, -430.0
+     - 451.6 × 430.0
+   * - 2
+     - CK1
+     - 1 x cap_cmim w=73u l=73u
+     - 0.0, -0.4
+     - 80.2 × 75.2
+   * - 2
+     - CK2
+     - 1 x cap_cmim w=73u l=73u
+     - 83.2, -0.4
+     - 80.2 × 75.2
+   * - 2
+     - CK3
+     - 1 x cap_cmim w=73u l=73u
+     - 166.4, -0.4
+     - 80.2 × 75.2
+   * - 2
+     - CK4
+     - 1 x cap_cmim w=73u l=73u
+     - 249.6, -0.4
+     - 80.2 × 75.2
+   * - 2
+     - CK5
+     - 1 x cap_cmim w=73u l=73u
+     - 332.8, -0.4
+     - 80.2 × 75.2
+   * - 2
+     - CY1
+     - 1 x cap_cmim w=58u l=58u
+     - 416.0, -0.4
+     - 65.2 × 60.2
+   * - 3
+     - CU1
+     - 1 x cap_cmim w=73u l=73u
+     - 0.0, -87.2
+     - 80.2 × 75.2
+   * - 3
+     - CU2
+     - 1 x cap_cmim w=73u l=73u
+     - 83.2, -87.2
+     - 80.2 × 75.2
+   * - 3
+     - CU3
+     - 1 x cap_cmim w=73u l=73u
+     - 166.4, -87.2
+     - 80.2 × 75.2
+   * - 3
+     - CU4
+     - 1 x cap_cmim w=73u l=73u
+     - 249.6, -87.2
+     - 80.2 × 75.2
+   * - 3
+     - CU5
+     - 1 x cap_cmim w=73u l=73u
+     - 332.8, -87.2
+     - 80.2 × 75.2
+   * - 4
      - MX
      - mirror_p_1to1, IX into K
-     - 0.0, -69.5
+     - 0.0, -167.1
      - 156.6 × 69.5
-   * - 1
+   * - 4
      - MY
      - mirror_p_1to1, IY into Y
-     - 159.6, -69.5
+     - 159.6, -167.1
      - 156.6 × 69.5
-   * - 2
+   * - 4
+     - RZK
+     - 1 x rhigh w=2u l=1.3u
+     - 319.2, -167.1
+     - 9.7 × 5.8
+   * - 4
+     - RZY
+     - 1 x rhigh w=0.5u l=1.3u
+     - 331.8, -167.1
+     - 8.2 × 5.8
+   * - 4
+     - RZU
+     - 1 x rhigh w=2u l=1.3u
+     - 343.0, -167.1
+     - 9.7 × 5.8
+   * - 5
      - MU
      - mirror_p_1to1, IU into U
-     - 0.0, -154.2
+     - 0.0, -259.2
      - 156.6 × 69.5
-   * - 2
+   * - 5
      - MZ
      - mirror_p_1to1, Z out to IZ
-     - 159.6, -154.2
+     - 159.6, -259.2
      - 156.6 × 69.5
-   * - 3
+   * - 6
      - PB
      - 4 x sg13_hv_pmos w=60u l=6.4u ng=2
-     - 0.0, -211.6
+     - 0.0, -310.0
      - 66.2 × 35.6
-   * - 3
+   * - 6
      - PR
      - 2 x sg13_hv_pmos w=60u l=6.4u ng=2
-     - 69.2, -211.6
+     - 69.2, -310.0
      - 37.3 × 35.6
-   * - 3
+   * - 6
      - PG
-     - 1 x sg13_hv_pmos w=60u l=6.4u ng=2
-     - 109.5, -211.6
-     - 22.8 × 35.6
-   * - 3
+     - 4 x sg13_hv_pmos w=60u l=6.4u ng=2
+     - 109.5, -310.0
+     - 66.2 × 35.6
+   * - 6
      - VCM
-     - 1 x sg13_hv_pmos w=10u l=6.4u
-     - 135.4, -211.6
+     - 1 x sg13_hv_pmos w=10u l=6.4u ng=1
+     - 178.7, -310.0
      - 16.1 × 15.6
-   * - 3
+   * - 6
      - VCC
-     - 1 x sg13_hv_pmos w=30u l=1u
-     - 154.4, -211.6
+     - 1 x sg13_hv_pmos w=30u l=1u ng=1
+     - 197.8, -310.0
      - 10.7 × 35.6
-   * - 3
-     - CK
-     - 1 x cap_cmim w=40u l=40u
-     - 168.1, -211.6
-     - 47.2 × 42.2
-   * - 3
-     - CY
-     - 1 x cap_cmim w=40u l=40u
-     - 218.3, -211.6
-     - 47.2 × 42.2
-   * - 3
-     - CU
-     - 1 x cap_cmim w=40u l=40u
-     - 268.5, -211.6
-     - 47.2 × 42.2
-   * - 4
-     - array
-     - Q1 to Q4, 16 units each, 36 dummies, ptap ring, feed bars
-     - 0.0, -324.6
-     - 94.8 × 90.4
-   * - 4
+   * - 7
      - C1
-     - 1 x sg13_hv_nmos w=20u l=1u ng=2
-     - 97.8, -324.6
-     - 12.1 × 14.5
-   * - 4
+     - 2 x sg13_hv_nmos w=20u l=1u ng=2
+     - 0.0, -355.9
+     - 15.7 × 14.5
+   * - 7
      - C2
      - 2 x sg13_hv_nmos w=40u l=1u ng=4
-     - 112.9, -324.6
+     - 18.7, -355.9
      - 21.2 × 14.5
-   * - 4
+   * - 7
      - C3
      - 2 x sg13_hv_nmos w=40u l=1u ng=4
-     - 137.2, -324.6
+     - 43.0, -355.9
      - 21.2 × 14.5
-   * - 4
+   * - 7
      - C4
-     - 1 x sg13_hv_nmos w=20u l=1u ng=2
-     - 161.4, -324.6
-     - 12.1 × 14.5
-   * - 4
+     - 2 x sg13_hv_nmos w=20u l=1u ng=2
+     - 67.2, -355.9
+     - 15.7 × 14.5
+   * - 7
+     - FA
+     - 2 x sg13_hv_nmos w=50u l=1u ng=2
+     - 86.0, -355.9
+     - 15.7 × 29.5
+   * - 7
      - FB
      - 2 x sg13_hv_nmos w=50u l=1u ng=2
-     - 176.5, -324.6
+     - 104.7, -355.9
      - 15.7 × 29.5
-   * - 4
+   * - 7
      - DG
-     - 1 x sg13_hv_nmos w=10u l=1u
-     - 195.2, -324.6
+     - 1 x sg13_hv_nmos w=10u l=1u ng=1
+     - 123.4, -355.9
      - 9.5 × 14.5
-   * - 5
+   * - 8
      - NB
-     - 2 x sg13_hv_nmos w=20u l=4u
-     - 0.0, -396.6
-     - 16.6 × 24.5
-   * - 5
+     - 2 x sg13_hv_nmos w=100u l=2u ng=4
+     - 0.0, -411.6
+     - 26.9 × 29.5
+   * - 8
      - SB
-     - 2 x sg13_hv_nmos w=20u l=4u
-     - 19.6, -396.6
-     - 17.8 × 24.5
-   * - 5
+     - 6 x sg13_hv_nmos w=100u l=2u ng=4
+     - 29.9, -411.6
+     - 69.7 × 29.5
+   * - 8
      - SV
-     - 1 x sg13_hv_nmos w=20u l=4u
-     - 40.3, -396.6
-     - 12.5 × 24.5
-   * - 5
+     - 1 x sg13_hv_nmos w=100u l=2u ng=4
+     - 102.6, -411.6
+     - 17.6 × 29.5
+   * - 8
      - SA
-     - 2 x sg13_hv_nmos w=80u l=1u ng=4
-     - 55.8, -396.6
-     - 20.1 × 24.5
-   * - 5
-     - LS
-     - 1 x sg13_hv_nmos w=10u l=40u
-     - 78.9, -396.6
-     - 49.7 × 14.5
-   * - 5
-     - RS
-     - 1 x rhigh w=0.5u l=40u
-     - 131.6, -396.6
-     - 7.0 × 44.5
-   * - 5
+     - 10 x sg13_hv_nmos w=100u l=2u ng=4
+     - 123.2, -411.6
+     - 111.4 × 29.5
+   * - 8
      - FC
      - 1 x sg13_hv_nmos w=40u l=1u ng=2
-     - 141.5, -396.6
+     - 237.6, -411.6
      - 12.1 × 24.5
-   * - 5
+   * - 8
      - SC
-     - 10 x sg13_hv_nmos w=20u l=4u
-     - 156.6, -396.6
-     - 60.0 × 24.5
-   * - 5
+     - 10 x sg13_hv_nmos w=100u l=2u ng=4
+     - 252.7, -411.6
+     - 111.4 × 29.5
+   * - 8
      - DR
      - 1 x sg13_hv_nmos w=20u l=1u ng=2
-     - 219.6, -396.6
+     - 367.1, -411.6
      - 10.9 × 14.5
-   * - 5
+   * - 8
      - QR
      - 1 x npn13G2 Nx=1
-     - 233.5, -396.6
+     - 381.0, -411.6
      - 12.0 × 13.6
 
 Sizing
@@ -327,7 +379,7 @@ Sizing
 
 The full size is ``FULL_SIZE_UNITS`` in turlix/sizing/muldiv.py. It is the smallest count that the common-centroid placer tiles with four equal junctions inside the 4,000 emitters, dummies included, at which a 40-sample estimate of σ(Iz)/Iz reads above 1 % with a probability of at most 1 %. The mirror term of σ(Iz)/Iz takes the ratio σ of mirror_p_1to1 that the row mirror_p_ratio_sigma measured, 0.141 % in the primitives sign-off of 2026-12-24 (commit bdc6bff), and the report lists the predicted 0.149 % beside it. With these figures the rule gives 784 units a junction (58 × 58 sites, 3,364 emitters) at a probability of 0.43 %. Sizing fails when no count qualifies.
 
-The built count is ``UNITS`` in the same file, which the netlist, the layout and the headroom and VCE tables read. It stays at 16 units a junction until the loops are compensated for the full size (Full size, below). The report prints the headroom lines at both counts.
+The built count is ``UNITS`` in the same file, which the netlist, the layout and the headroom and VCE tables read. It is the full size since commit 9b968d0 (Full size, below).
 
 tests/test_sizing_muldiv.py compares the node voltages with an ngspice operating point of the schematic at tt at (1, 1), (20, 20) and (20, 10) µA, with each junction merged into one instance of m = N. The test fails on any line more than 30 mV off.
 
@@ -364,10 +416,10 @@ Every row of the specification is run by ``signoff run signoff/muldiv.toml`` on 
      - VDD current at Ix = Iy = 20 µA, and −3 dB frequency of Iz from Ix at mid-scale
      - supply_current, bandwidth (stretch)
    * - startup
-     - VDD ramped from 0 over 10 µs at the four grid corners, inputs drawn by sinks with compliance, for 80 µs at (1, 1) µA and 30 µs at the others
+     - VDD ramped from 0 over 10 µs at the four grid corners, inputs drawn by sinks with compliance, for 150 µs at (1, 1) and (1, 20) µA and 30 µs at the others
      - startup_error
    * - settling
-     - 5 % steps of Ix, Iy and Iu at (1, 1), (20, 20) and (20, 1) µA, each followed for 29 µs at (1, 1) µA and 5 µs at the other pairs
+     - 5 % steps of Ix, Iy and Iu at (1, 1), (20, 20) and (20, 1) µA, each followed for 29 µs at (1, 1) µA and 5 µs at the other pairs; one transient a pair steps each input up and back in turn, and one dc sweep a pair gives the three references
      - settling_final, settling_overshoot, settling_ringing
    * - loopsign
      - a kick of 1 % of the node's current into K, Y and U in a copy of the netlist, at mid-scale and (20, 1) µA for 5 µs and at (1, 1) µA for 15 µs, each followed by 4 µs of recovery
@@ -726,7 +778,7 @@ Magic gives the wires to the HBTs no resistance in either mode, so "rc" extracti
 
 The ripple row moves most, by a third of its tenth, and no row moves by more. The muldiv benches took 35.2 CPU-minutes with "c" against 67.0 with "rc" in these two runs, 1.9 times less, counted as in doc/run_time.rst.
 
-"c" still stays out of CI. In the "c" run two runs did not finish: the gradient bench's first operating point at tt, on the unmerged netlist, and the vce bench at tt under the fault q3_cascode_short, so that fault was not caught. Both logs report a NaN in the self-heating temperature limiter of an npn13G2 before gmin stepping starts, and gmin stepping, source stepping and the transient operating point then all fail. With "rc" both converged in the run of 8bce5a9. The shunt to ground moves the failure about: without rshunt both of these converged, but the faulty vce bench failed at ss_wcs_cold and ff_bcs_cold, at its first point and at its second, and with rshunt = 1e11 the fault's vce bench converged at all five corners while the row-major gradient point failed and the shunt current at the input pins put the transfer and vce benches off their grid currents. With the 1 TΩ shunt, gmin = 1e-11 mended the faulty vce bench at tt and not the gradient point, and KLU mended both. Without the shunt, KLU failed the faulty vce bench at tt and at both cold corners. No setting was found under which every run of the "c" extraction converges, so CI keeps "rc" at 16 units a junction. The full size needs "c" (doc/run_time.rst, Full size), so this convergence failure is the first item of the scaling step.
+Since commit 9b968d0 CI builds the full size and extracts it with "c" (Full size), and every run of that commit's signoff run converged, with the self-heating of the merged junctions off (Merged junctions). At 16 units "c" stayed out of CI, because in the "c" run two runs did not finish: the gradient bench's first operating point at tt, on the unmerged netlist, and the vce bench at tt under the fault q3_cascode_short, so that fault was not caught. Both logs report a NaN in the self-heating temperature limiter of an npn13G2 before gmin stepping starts, and gmin stepping, source stepping and the transient operating point then all fail. With "rc" both converged in the run of 8bce5a9. The shunt to ground moves the failure about: without rshunt both of these converged, but the faulty vce bench failed at ss_wcs_cold and ff_bcs_cold, at its first point and at its second, and with rshunt = 1e11 the fault's vce bench converged at all five corners while the row-major gradient point failed and the shunt current at the input pins put the transfer and vce benches off their grid currents. With the 1 TΩ shunt, gmin = 1e-11 mended the faulty vce bench at tt and not the gradient point, and KLU mended both. Without the shunt, KLU failed the faulty vce bench at tt and at both cold corners. No setting was found under which every run of the "c" extraction converges, so CI keeps "rc" at 16 units a junction. The full size needs "c" (doc/run_time.rst, Full size), so this convergence failure is the first item of the scaling step.
 
 Full size
 ---------

@@ -95,16 +95,47 @@ def step_tables(values, final):
     return {"vdd": [VDD], "i(vz)": [final]}, {"time": time, "i(vz)": values}
 
 
+SEGMENT = 40e-6      # a case's wave: its step at 1 us and 39 us after it
+EDGE = 10 * NANO
+
+
+def step_signal(t, rise, fall):
+    def ramp(at):
+        return min(1.0, max(0.0, (t - at) / EDGE))
+    return ramp(rise) - ramp(fall)
+
+
+def pair_tables(cases):
+    """A pair's transient and reference sweep, as the deck writes them, from {input: (values, final)},
+    each wave sampled evenly over SEGMENT with its step at 1 us. Each input steps back one segment
+    after it went up and the next steps up one segment later, as with the deck's spans."""
+    time, iz = [], []
+    for index, source in enumerate(transient.STEP_INPUTS):
+        values, _ = cases[source]
+        offset = 2 * index * SEGMENT
+        time += [offset + SEGMENT * k / (len(values) - 1) for k in range(len(values))]
+        iz += values
+        # the step back, and the settled wave before the next step
+        time += [offset + SEGMENT * (1 + k / 4) for k in range(1, 4)]
+        iz += [values[0]] * 3
+    wave = {"time": time, "i(vz)": iz}
+    for index, source in enumerate(transient.STEP_INPUTS):
+        rise = 2 * index * SEGMENT + 1e-6
+        wave[f"v(s{source})"] = [step_signal(t, rise, rise + SEGMENT) for t in time]
+    reference = {"v-sweep": [1.0, 2.0, 3.0], "i(vz)": [cases[source][1] for source in transient.STEP_INPUTS]}
+    return reference, wave
+
+
 def settling_folder(folder, special=None):
-    """Files of every step case, each a first-order step, but for {case name: (values, final)}."""
+    """Files of every pair, each case a first-order step, but for {case name: (values, final)}."""
     special = special or {}
     for x, y in transient.STEP_PAIRS:
-        for source in transient.STEP_INPUTS:
-            name = f"settling_{x}_{y}_{source}"
-            values, final = special.get(name, (first_order(1e-6), 2.1e-6))
-            op, wave = step_tables(values, final)
-            write_table(folder / f"{name}_op.dat", op)
-            write_table(folder / f"{name}.dat", wave)
+        pair = f"settling_{x}_{y}"
+        cases = {source: special.get(f"{pair}_{source}", (first_order(1e-6), 2.1e-6))
+                 for source in transient.STEP_INPUTS}
+        reference, wave = pair_tables(cases)
+        write_table(folder / f"{pair}_ref.dat", reference)
+        write_table(folder / f"{pair}.dat", wave)
 
 
 def figures(text):
@@ -418,17 +449,59 @@ def test_settling_worst_in_both_orders(tmp_path, capsys, ringing, steady):
 
 def test_settling_command_garbled(tmp_path, capsys):
     settling_folder(tmp_path)
-    path = tmp_path / "settling_20_20_y.dat"
+    path = tmp_path / "settling_20_20.dat"
     path.write_text(path.read_text().replace("e-06", "e-0x", 1))
     assert transient.main(["settling", str(tmp_path)]) == 1
-    assert "settling_20_20_y.dat, line 2" in capsys.readouterr().err
+    assert "settling_20_20.dat, line 2" in capsys.readouterr().err
 
 
-def test_settling_command_missing_op(tmp_path, capsys):
+def test_settling_command_missing_reference(tmp_path, capsys):
     settling_folder(tmp_path)
-    (tmp_path / "settling_1_1_u_op.dat").unlink()
+    (tmp_path / "settling_1_1_ref.dat").unlink()
     assert transient.main(["settling", str(tmp_path)]) == 1
-    assert "settling_1_1_u_op.dat is missing" in capsys.readouterr().err
+    assert "settling_1_1_ref.dat is missing" in capsys.readouterr().err
+
+
+def test_settling_windows_are_the_cases_of_the_pair(tmp_path):
+    special = {"settling_20_1_y": (second_order(0.5), 2.1e-6)}
+    settling_folder(tmp_path, special)
+    cases = {name: (values, final) for name, values, final in transient.settling_cases(tmp_path)}
+    assert len(cases) == 9
+    values, final = cases["settling_20_1_y"]
+    # the signal crosses 0.5 in the middle of its 10 ns edge, so the window starts 5 ns after 0 us,
+    # and the wave is sampled every 1 ns
+    assert values == pytest.approx(second_order(0.5)[5:], rel=1e-10)
+    assert final == 2.1e-6
+
+
+def test_settling_references_out_of_order_fail(tmp_path, capsys):
+    settling_folder(tmp_path)
+    path = tmp_path / "settling_20_20_ref.dat"
+    write_table(path, {"v-sweep": [1.0, 3.0, 2.0], "i(vz)": [2.1e-6, 2.1e-6, 2.1e-6]})
+    assert transient.main(["settling", str(tmp_path)]) == 1
+    assert "the reference sweep runs over" in capsys.readouterr().err
+
+
+def test_step_signal_with_two_steps_up_fails():
+    time = [k * 1e-7 for k in range(1000)]
+    signal = [step_signal(t, 1e-6, 20e-6) + step_signal(t, 40e-6, 60e-6) for t in time]
+    with pytest.raises(transient.BenchError, match="rises 2 and falls 2 times"):
+        transient.step_window(time, signal, "case")
+
+
+def test_step_signal_that_never_steps_back_fails():
+    time = [k * 1e-7 for k in range(1000)]
+    with pytest.raises(transient.BenchError, match="rises 1 and falls 0 times"):
+        transient.step_window(time, [step_signal(t, 1e-6, 1.0) for t in time], "case")
+
+
+def test_step_just_too_early_fails_and_just_in_time_passes():
+    time = [k * 1e-8 for k in range(10000)]
+    lead = transient.STEP_LEAD
+    start, stop = transient.step_window(time, [step_signal(t, lead, 50e-6) for t in time], "case")
+    assert start == pytest.approx(EDGE / 2) and stop == pytest.approx(50e-6 - lead + EDGE / 2)
+    with pytest.raises(transient.BenchError, match="after the start"):
+        transient.step_window(time, [step_signal(t, lead - 2 * EDGE, 50e-6) for t in time], "case")
 
 
 # command line

@@ -13,6 +13,9 @@ CENTRE_TOLERANCE = 1e-3
 STARTUP_POINTS = ((1, 1), (1, 20), (20, 1), (20, 20))
 STEP_PAIRS = ((1, 1), (20, 20), (20, 1))
 STEP_INPUTS = ("x", "y", "u")
+STEP_SCALE = "v-sweep"        # the reference sweep's scale, vcase: 1 steps Ix, 2 Iy and 3 Iu
+STEP_LEAD = 1e-6              # a case's window starts this long before its step up and ends as long before its step back
+STEP_LEVEL = 0.5              # a step signal is 0 or 1
 LOOP_NODES = (("k", "kc"), ("y", "yc"), ("u", "uc"))
 RAIL_MARGIN = 0.1
 SUPPLY_TOLERANCE = 1e-3
@@ -216,17 +219,65 @@ def report_startup(folder):
     print(f"worst point: Ix {x} uA, Iy {y} uA, Iz {micro(end)} at the end against {micro(reference)} from the op")
 
 
-def report_settling(folder):
+def crossings(time, signal, level=STEP_LEVEL):
+    """Times at which the signal rises through the level and at which it falls through it."""
+    rises, falls = [], []
+    for k in range(len(signal) - 1):
+        low, high = signal[k], signal[k + 1]
+        if (low < level <= high) or (high < level <= low):
+            at = time[k] + (level - low) / (high - low) * (time[k + 1] - time[k])
+            (rises if high > low else falls).append(at)
+    return rises, falls
+
+
+def step_window(time, signal, label):
+    """From STEP_LEAD before the one step up of a step signal to STEP_LEAD before its one step back."""
+    if not all(-1e-9 <= value <= 1 + 1e-9 for value in signal):
+        raise BenchError(f"{label}: the step signal leaves 0 to 1")
+    rises, falls = crossings(time, signal)
+    if len(rises) != 1 or len(falls) != 1 or not rises[0] < falls[0]:
+        raise BenchError(f"{label}: the step signal rises {len(rises)} and falls {len(falls)} times, "
+                         "where one step up and then one back are written")
+    start, stop = rises[0] - STEP_LEAD, falls[0] - STEP_LEAD
+    if start < time[0]:
+        raise BenchError(f"{label}: the step comes {(rises[0] - time[0]) * 1e6:.3g} us after the start, "
+                         f"not {STEP_LEAD * 1e6:g} us or more")
+    return start, stop
+
+
+def step_references(table, label):
+    """Iz of the reference sweep with Ix, Iy and Iu stepped, in the order of STEP_INPUTS."""
+    scale, iz = column(table, STEP_SCALE), column(table, "i(vz)")
+    if [round(value, 9) for value in scale] != [float(k) for k in range(1, len(STEP_INPUTS) + 1)]:
+        raise BenchError(f"{label}: the reference sweep runs over {scale}, not 1 to {len(STEP_INPUTS)}")
+    return dict(zip(STEP_INPUTS, iz))
+
+
+def settling_cases(folder):
+    """(case name, Iz in its window, Iz of its reference) for every input step of every pair."""
     cases = []
     for x, y in STEP_PAIRS:
+        pair = f"settling_{x}_{y}"
+        references = step_references(read_table(folder / f"{pair}_ref.dat"), f"{pair}_ref.dat")
+        table = read_table(folder / f"{pair}.dat")
+        time, iz = waveform(table, "i(vz)")
         for source in STEP_INPUTS:
-            name = f"settling_{x}_{y}_{source}"
-            final = single_row(read_table(folder / f"{name}_op.dat"), "i(vz)")
-            _, iz = waveform(read_table(folder / f"{name}.dat"), "i(vz)")
-            try:
-                cases.append((name, step_response(iz, final)))
-            except BenchError as error:
-                raise BenchError(f"{name}: {error}") from None
+            name = f"{pair}_{source}"
+            start, stop = step_window(time, column(table, f"v(s{source})"), name)
+            values = [value for t, value in zip(time, iz) if start <= t <= stop]
+            if len(values) < 2:
+                raise BenchError(f"{name}: its window holds {len(values)} points")
+            cases.append((name, values, references[source]))
+    return cases
+
+
+def report_settling(folder):
+    cases = []
+    for name, values, final in settling_cases(folder):
+        try:
+            cases.append((name, step_response(values, final)))
+        except BenchError as error:
+            raise BenchError(f"{name}: {error}") from None
     labels = (("overshoot_pct", "overshoot"), ("ring_extrema", "extrema"), ("final_error_pct", "final error"))
     for index, (name, _) in enumerate(labels):
         figure(name, worst(cases, index)[1][index])

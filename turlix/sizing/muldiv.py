@@ -461,8 +461,12 @@ HEADROOM_LINES = {line.name: line for line in (
          ("ss_wcs_cold",), (3.0,)),
     Line("K_trough", "VDD - V(K), PMOS output at K", 0.4, True, lambda p: p.vdd - p.voltages["K"],
          ("ss_wcs_cold",), (RIPPLE_TROUGH,)),
-    Line("Y", "VDD - V(Y), PMOS output at Y", 0.4, True, lambda p: p.vdd - p.voltages["Y"],
-         ("ss_wcs_cold",), (3.0, RIPPLE_TROUGH)),
+    # Y carries the follower's VGS above V(B), the architecture's line for K before the loops
+    # of commit 9b968d0, so it takes that line's bounds
+    Line("Y", "VDD - V(Y), PMOS output at Y", 0.5, True, lambda p: p.vdd - p.voltages["Y"],
+         ("ss_wcs_cold",), (3.0,)),
+    Line("Y_trough", "VDD - V(Y), PMOS output at Y", 0.4, True, lambda p: p.vdd - p.voltages["Y"],
+         ("ss_wcs_cold",), (RIPPLE_TROUGH,)),
     Line("U", "VDD - V(U), PMOS output at U", 0.4, True, lambda p: p.vdd - p.voltages["U"],
          ("ss_wcs_cold",), (3.0, RIPPLE_TROUGH)),
     Line("K_cascode", "V(K) - V(KC), Q1 cascode", 0.15, True, lambda p: p.voltages["K"] - p.voltages["KC"],
@@ -754,8 +758,10 @@ def muldiv_report():
         f"Each line is judged with {UNITS} units a junction, as built, at every grid point (Ix and Iy in "
         "1, 2, 5, 10, 20 uA) of the corners named in the architecture, and the worst point is shown. "
         "VDD - V(out) lines are judged with VDD at 3.0 V and at the 2.9 V ripple trough. The cascode lines are "
-        "judged at all five corners. The servo margin of 0.1 V follows from the architecture's figures for "
-        "the servo (V(A) near 0.26 V against a VDS,sat of 0.16 V). The last line, the bias unit PG under GB, "
+        "judged at all five corners. The two lines of the sink at A keep the architecture's figures for the "
+        "servo that sat there before the loops of commit 9b968d0 (V(A) near 0.26 V against a VDS,sat of "
+        "0.16 V, so 0.1 V of margin). Y carries the follower's VGS above B, so its line at 3.0 V takes the "
+        "0.5 V that the architecture asks at K. The last line, the bias unit PG under GB, "
         "is not in the architecture's table. It is printed because GB comes within 0.3 V of VDD at the cold corner.",
         "",
         *headroom_table(),

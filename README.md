@@ -49,5 +49,5 @@ The project needs the `signoff` command, which runs the PDK's DRC, Magic and net
 | hbt_array_16 | 4 junctions of 16 npn13G2 units in a common-centroid interleave, a ring of 36 dummies and a closed ptap ring | C1 B1 E1 C2 B2 E2 C3 B3 E3 C4 B4 E4 VSS |
 | mirror_p_1to1 | 1:1 low-voltage cascode mirror of sg13_hv_pmos, interleaved, with end dummies, an ntap ring and strip | VDD IN OUT VC |
 | mirror_n_1to1 | 1:1 low-voltage cascode mirror of sg13_hv_nmos, interleaved, with end dummies, a ptap ring and strip | VSS IN OUT VC |
-| muldiv | the multiplier/divider Iz = Ix·Iy/Iu at 16 units a junction, laid out flat with every group in its own tap ring (doc/muldiv.rst) | VDD VSS IX IY IU IZ |
+| muldiv | the multiplier/divider Iz = Ix·Iy/Iu at 784 units a junction, laid out flat with every group but the MIM capacitors in its own tap ring (doc/muldiv.rst) | VDD VSS IX IY IU IZ |
 | muldiv_row_major | muldiv with its loop array in row-major order, the reference placement of the gradient test (doc/loop_proof.rst); built and checked by the kit deck's LVS, never shipped | VDD VSS IX IY IU IZ |
