@@ -422,7 +422,7 @@ Every row of the specification is run by ``signoff run signoff/muldiv.toml`` on 
      - 5 % steps of Ix, Iy and Iu at (1, 1), (20, 20) and (20, 1) µA, each followed for 29 µs at (1, 1) µA and 5 µs at the other pairs; one transient a pair steps each input up and back in turn, and one dc sweep a pair gives the three references
      - settling_final, settling_overshoot, settling_ringing
    * - loopsign
-     - a kick of 1 % of the node's current into K, Y and U in a copy of the netlist, at mid-scale and (20, 1) µA for 5 µs and at (1, 1) µA for 15 µs, each followed by 4 µs of recovery
+     - a kick of 1 % of the node's current into K, Y and U in a copy of the netlist, at mid-scale and (20, 1) µA for 5 µs and at (1, 1) µA for 15 µs, each followed by 4 µs of recovery; the three kicks of a pair come one after another in one run, each a window's length after the last one's recovery
      - loop_return, loop_answer_low, loop_answer_high
    * - gradient
      - mid-scale op of the merged copy with each junction at m = N and at m = Σ(1 + g·r) over its units, for the compiled and for the row-major unit positions, at tt (doc/loop_proof.rst)

@@ -68,6 +68,46 @@ def test_output_levels(tmp_path):
     assert abs(kicked - rest) == pytest.approx(response.step_v / 100e3, rel=0.02)
 
 
+# several kicks in one run
+
+def test_kicks_in_one_run_match_the_runs_apart(tmp_path):
+    two = (CASES / "two_loops.spice").read_text()
+    results = loopsign.kick_nodes(tmp_path / "both", HEADER, two, "loop", [("N", KICK), ("M", 2 * KICK)],
+                                  LOOP_BENCH, TIMING, ["i(vref)"])
+    alone, [(rest, kicked)] = kick_loop(tmp_path, (CASES / "loop.spice").read_text(), ["i(vref)"])
+    (first, [(first_rest, first_kicked)]), (second, _) = results
+    assert first.node == "N" and second.node == "M"
+    assert first.step_v == pytest.approx(alone.step_v, rel=1e-3)
+    assert second.step_v == pytest.approx(2 * alone.step_v, rel=1e-3)
+    assert first.residual_pct == pytest.approx(alone.residual_pct, abs=0.05)
+    # R1 returns N's step to vref, as in the run of N alone
+    assert first_kicked - first_rest == pytest.approx(kicked - rest, rel=1e-3)
+
+
+def test_a_positive_loop_among_negative_ones_fails_alone(tmp_path):
+    two = (CASES / "two_loops.spice").read_text().replace("B2 M 0 I = 10u", "B2 0 M I = 10u")
+    results = loopsign.kick_nodes(tmp_path / "both", HEADER, two, "loop", [("N", KICK), ("M", KICK)],
+                                  LOOP_BENCH, TIMING)
+    (negative, _), (positive, _) = results
+    assert negative.residual_pct < RESIDUAL_MAX_PCT
+    assert positive.residual_pct >= 90
+
+
+def test_negative_settle_time_fails(tmp_path):
+    with pytest.raises(loopsign.LoopSignError, match="negative"):
+        loopsign.kick_nodes(tmp_path / "run", HEADER, (CASES / "loop.spice").read_text(), "loop", [("N", KICK)],
+                            LOOP_BENCH, TIMING, settle=-1e-9)
+
+
+def test_window_outside_the_wave_fails():
+    rows = [(k * 1e-9, [float(k)]) for k in range(11)]
+    assert loopsign.cut(rows, 2.5e-9, 4e-9) == [(0.0, [2.5]), (pytest.approx(0.5e-9), [3.0]), (pytest.approx(1.5e-9), [4.0])]
+    with pytest.raises(loopsign.LoopSignError, match="no window"):
+        loopsign.cut(rows, 5e-9, 10.1e-9)
+    # a stop within rounding of the last point ends on it
+    assert loopsign.cut(rows, 5e-9, 10e-9 * (1 + 1e-9))[-1] == (pytest.approx(5e-9), [10.0])
+
+
 # netlist copy
 
 def test_kick_lands_in_named_cell():

@@ -129,17 +129,18 @@ def subckt_nets(lines, span):
     return nets
 
 
-def kick_copy(text, subckt, node, amplitude, timing):
+def kick_copy(text, subckt, node, amplitude, timing, delay=0.0, name=KICK_NAME, period=None):
     lines = logical_lines(text)
     span = subckt_span(lines, subckt)
     if node.lower() not in subckt_nets(lines, span):
         raise LoopSignError(f"node {node} is not a net of .subckt {subckt}")
-    if any(line.split()[:1] == [KICK_NAME] for line in lines[span[0]:span[1]]):
-        raise LoopSignError(f".subckt {subckt} already holds {KICK_NAME}")
+    if any(line.split()[:1] == [name] for line in lines[span[0]:span[1]]):
+        raise LoopSignError(f".subckt {subckt} already holds {name}")
 
-    # current out of ground into the node, so a positive amplitude pushes the node up
-    period = 10 * timing.stop
-    kick = (f"{KICK_NAME} 0 {node} pulse(0 {amplitude:.6g} {timing.rest:.6g} {timing.edge:.6g} "
+    # current out of ground into the node, so a positive amplitude pushes the node up; the pulse
+    # does not come again within the run
+    period = 10 * (timing.stop + delay) if period is None else period
+    kick = (f"{name} 0 {node} pulse(0 {amplitude:.6g} {timing.rest + delay:.6g} {timing.edge:.6g} "
             f"{timing.edge:.6g} {timing.width:.6g} {period:.6g})")
     copy = lines[:span[1]] + [kick] + lines[span[1]:]
     return "\n".join(copy) + "\n"
@@ -159,7 +160,8 @@ def read_header(path):
     return path.resolve()
 
 
-def write_deck(directory, header, cells, bench, probes, timing, start=None):
+def write_deck(directory, header, cells, bench, probes, timing, start=None, stop=None):
+    stop = timing.stop if stop is None else stop
     deck = [
         f"loopsign: kick into {probes[0]}",
         f".include {header}",
@@ -172,7 +174,7 @@ def write_deck(directory, header, cells, bench, probes, timing, start=None):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
-        f"tran {timing.step:.6g} {timing.stop:.6g} 0 {timing.step:.6g}",
+        f"tran {timing.step:.6g} {stop:.6g} 0 {timing.step:.6g}",
         f"wrdata kick.dat {' '.join(probes)}",
         ".endc",
         ".end",
@@ -189,7 +191,8 @@ def run_ngspice(deck):
         raise LoopSignError(str(error)) from None
 
 
-def read_wave(path, timing, columns=1):
+def read_wave(path, timing, columns=1, stop=None):
+    stop = timing.stop if stop is None else stop
     if not path.is_file():
         raise LoopSignError(f"{path} was not written")
     rows = []
@@ -208,8 +211,8 @@ def read_wave(path, timing, columns=1):
         rows.append((values[0], values[1:]))
     if len(rows) < 10:
         raise LoopSignError(f"{path} holds {len(rows)} points")
-    if rows[0][0] != 0 or rows[-1][0] < timing.stop * (1 - 1e-6):
-        raise LoopSignError(f"{path} spans {rows[0][0]:g} to {rows[-1][0]:g} s, not 0 to {timing.stop:g} s")
+    if rows[0][0] != 0 or rows[-1][0] < stop * (1 - 1e-6):
+        raise LoopSignError(f"{path} spans {rows[0][0]:g} to {rows[-1][0]:g} s, not 0 to {stop:g} s")
     return rows
 
 
@@ -257,6 +260,57 @@ def kick_node(directory, header, netlist, subckt, node, bench, amplitude, timing
     return response, levels
 
 
+def cut(rows, start, stop):
+    """The rows from start to stop, interpolated at both ends, with time counted from start."""
+    # the transient's last point may fall short of its stop by rounding, as read_wave allows
+    if rows[-1][0] < stop <= rows[-1][0] * (1 + 1e-6):
+        stop = rows[-1][0]
+    if not rows[0][0] <= start < stop <= rows[-1][0]:
+        raise LoopSignError(f"no window from {start:g} to {stop:g} s in a wave from {rows[0][0]:g} to {rows[-1][0]:g} s")
+
+    def at(moment):
+        return [value_at(column(rows, index), moment) for index in range(len(rows[0][1]))]
+    inside = [(t - start, values) for t, values in rows if start < t < stop]
+    return [(0.0, at(start))] + inside + [(stop - start, at(stop))]
+
+
+def kick_nodes(directory, header, netlist, subckt, kicks, bench, timing=Timing(), outputs=(), start=None,
+               settle=None):
+    """Kicks into several nodes of one copy, one after another in one transient, so that one
+    operating point serves them all. Kick k comes k (timing.stop + settle) after the start, and
+    each kick's window of timing.stop is judged as kick_node judges its own run. settle, the
+    wait after one kick's recovery before the next kick's rest, is timing.stop unless given.
+    kicks is a list of (node, amplitude); the result holds (response, levels) for each."""
+    directory = pathlib.Path(directory)
+    directory.mkdir(parents=True, exist_ok=True)
+    header = read_header(header)
+    settle = timing.stop if settle is None else settle
+    if settle < 0:
+        raise LoopSignError(f"settle time {settle:g} s is negative")
+    period = timing.stop + settle
+    stop = (len(kicks) - 1) * period + timing.stop
+    text = netlist
+    for index, (node, amplitude) in enumerate(kicks):
+        text = kick_copy(text, subckt, node, amplitude, timing, index * period, f"{KICK_NAME}_{index + 1}",
+                         10 * stop)
+    cells = directory / "cells.spice"
+    cells.write_text(text)
+    probes = [f"v(xdut.{node})" for node, _ in kicks] + list(outputs)
+    deck = write_deck(directory, header, cells.name, bench, probes, timing, start, stop)
+    run_ngspice(deck)
+    rows = read_wave(directory / "kick.dat", timing, len(probes), stop)
+    results = []
+    for index, (node, _) in enumerate(kicks):
+        window = cut(rows, index * period, index * period + timing.stop)
+        response = judge(column(window, index), node, timing)
+        levels = []
+        for output in range(len(kicks), len(probes)):
+            wave = column(window, output)
+            levels.append((value_at(wave, timing.rest), value_at(wave, timing.fall)))
+        results.append((response, levels))
+    return results
+
+
 # muldiv
 
 def bench_lines(ix, iy, cell=SUBCKT):
@@ -302,15 +356,17 @@ def kick_timing(ix, iy):
 
 
 def kick_all(directory, header, netlist, start=None):
+    """The kicks of every pair, K, Y and U one after another in one run a pair: at full size an
+    operating point takes about 10 s, and the kicks of a pair share theirs."""
     kicks = []
     for ix, iy in PAIRS:
         currents = {"ix": ix, "iy": iy, "iu": IU}
         timing = kick_timing(ix, iy)
-        for node, source in NODES.items():
-            run = directory / f"{node.lower()}_ix{ix * 1e6:g}u_iy{iy * 1e6:g}u"
-            amplitude = KICK_SHARE * currents[source]
-            response, [(rest, kicked)] = kick_node(run, header, netlist, SUBCKT, node, bench_lines(ix, iy),
-                                                   amplitude, timing, outputs=["i(vz)"], start=start)
+        run = directory / f"ix{ix * 1e6:g}u_iy{iy * 1e6:g}u"
+        amplitudes = [(node, KICK_SHARE * currents[source]) for node, source in NODES.items()]
+        results = kick_nodes(run, header, netlist, SUBCKT, amplitudes, bench_lines(ix, iy), timing,
+                             outputs=["i(vz)"], start=start)
+        for (node, amplitude), (response, [(rest, kicked)]) in zip(amplitudes, results):
             kick = Kick(node, ix, iy, response, answer(rest, kicked, node, ix, iy))
             print(f"{node} at Ix {ix * 1e6:g} uA, Iy {iy * 1e6:g} uA: kick {amplitude * 1e9:.4g} nA, "
                   f"step {response.step_v * 1e3:.4g} mV, peak {response.peak_v * 1e3:.4g} mV, "
