@@ -483,7 +483,7 @@ With every draw on the variance ratio is 0.918, and with the HBT draws off it is
 Results
 -------
 
-The table is ``signoff run signoff/muldiv.toml`` on commit 9b968d0 at 784 units a junction with parasitics = "c" (2026-12-26, eight cores, after ``make all gradient-inputs``; 17.9 minutes and 80.4 CPU-minutes for the three together). drc, lvs and pex passed, every binding row is met at every corner, mc_sigma included, and the four faults were caught. The run ended SIGNOFF FAIL only because signoff/pending still held the row for mc_sigma, under which nothing failed, and va_match is open (no Verilog-A view yet).
+The table is the ``signoff run signoff/muldiv.toml`` of the whole .ci/run on a fresh clone of commit 263e435 at 784 units a junction with parasitics = "c" (2026-12-26, two cores, Run time). drc, lvs and pex passed, every binding row is met at every corner, mc_sigma included, and the four faults were caught. The run ended SIGNOFF OPEN, with va_match open (no Verilog-A view yet). The first run at full size, ``signoff run`` on commit 9b968d0 on eight cores, gave the same figures but for the three noted below, whose benches changed between the two.
 
 .. list-table::
    :header-rows: 1
@@ -526,10 +526,10 @@ The table is ``signoff run signoff/muldiv.toml`` on commit 9b968d0 at 784 units 
      - 0.00022 % (ss_wcs_hot)
    * - settling_final
      - ≤ 0.5 %
-     - 0.219 % (ss_wcs_hot)
+     - 0.218 % (ss_wcs_hot; 0.2185 % on 9b968d0)
    * - settling_overshoot
      - ≤ 10 % of the step
-     - 7.69 % (ss_wcs_hot)
+     - 7.70 % (ss_wcs_hot; 7.69 % on 9b968d0)
    * - settling_ringing
      - ≤ 1 extremum
      - 1 (ss_wcs_hot)
@@ -538,7 +538,7 @@ The table is ``signoff run signoff/muldiv.toml`` on commit 9b968d0 at 784 units 
      - 5.01 % (ss_wcs_hot)
    * - loop_answer_low, loop_answer_high
      - 0.8 to 1.2
-     - 0.839 (ss_wcs_hot) to 1.004 (ff_bcs_hot)
+     - 0.8386 (ss_wcs_hot; 0.8389 on 9b968d0) to 1.004 (ff_bcs_hot)
    * - gradient_hold, gradient_reference (tt)
      - ≤ 0.2 % and ≥ 0.2 %
      - 0 % and 4.06 %
@@ -546,9 +546,9 @@ The table is ``signoff run signoff/muldiv.toml`` on commit 9b968d0 at 784 units 
      - 0.9 to 1.1
      - 0.99987
 
-The settling overshoot and the extremum are the Iy step at (1, 1) µA; the final error is the Ix step at (20, 20) µA, which the 6 µs span ends before the last 0.2 % has settled. loop_answer_low reads 0.839 at ss_wcs_hot, 0.04 inside its bound, and ripple_shift 0.486 % at ss_wcs_cold, about half its bound; both have the least margin of the binding rows.
+The settling overshoot and the extremum are the Iy step at (1, 1) µA; the final error is the Ix step at (20, 20) µA, which the 6 µs span ends before the last 0.2 % has settled. loop_answer_low reads 0.8386 at ss_wcs_hot, 0.04 inside its bound, and ripple_shift 0.486 % at ss_wcs_cold, about half its bound; both have the least margin of the binding rows.
 
-The faults: q3_cascode_short failed spec:vce_max and spec:supply_change, q1_double_emitter failed spec:transfer_error, and ``make check-lambda`` read λ = 2 under it (faults, 318 s of the run).
+The faults: q3_cascode_short failed spec:vce_max and spec:supply_change, q1_double_emitter failed spec:transfer_error, and ``make check-lambda`` read λ = 2 under it (faults, 318 s of the run of 9b968d0 on eight cores).
 
 At 16 units a junction
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -910,6 +910,8 @@ Known limits
 Run time
 --------
 
-The CPU-minutes of every muldiv bench at each corner, with the budget of 25 % above them, are in the ledger of doc/run_time.rst, with the run that made it. The start-up, settling and loop-sign benches were shortened there, and the "c" extraction was tried and kept out of CI (Extraction mode).
+At full size, the whole .ci/run on a fresh clone of commit 263e435 with an empty HOME took 54.0 minutes pinned to two cores (taskset -c 0,1, otherwise idle machine) and read 90.7 CPU-minutes in its ledger, against 60 minutes and 96 CPU-minutes, and ended with exit status 0. The whole .ci/run of that commit was not timed on eight cores; on eight cores, ``make all gradient-inputs`` and ``signoff run signoff/muldiv.toml`` of commit 6be368a, which differs from it only in the loop-sign bench, took 20.7 minutes together. The CPU-minutes of every muldiv bench at each corner, with the budget of 25 % above them, are in the ledger of doc/run_time.rst, with the run that made it. To fit the ceiling at full size, the settling and loop-sign benches were changed so that their runs share operating points (doc/run_time.rst, Ledger at full size).
+
+At 16 units a junction the start-up, settling and loop-sign benches were shortened, and the "c" extraction was tried and kept out of CI (Extraction mode).
 
 Earlier runs, each the whole .ci/run on a fresh clone with an empty HOME, timed from the first file of a run folder to its last: the muldiv benches took 84.8 core-minutes on the unmerged extracted netlist (commit d18db3c, 17.8 minutes on eight cores) and 65.3 on the merged copy (commit 8811a77, 15.5 minutes), and 110.7 before noopiter (commit c1bb964), when every operating point first spent its 1000 direct iterations. Pinned to two cores (taskset -c 0,1), .ci/run took 43.5 minutes on commit 9217bb3, 45.3 minutes on commit 15f398f and 36.4 minutes on commit e62a7c0, the first on the merged copy.

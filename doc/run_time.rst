@@ -12,12 +12,32 @@ turlix/ledger.py splits each ``signoff run`` step further, from the run folder t
 
 The ledger fails on a step that GNU time reports as failed, on a line of steps.tsv that it cannot read, on a signoff step without its report.json, on a log without its end or older than its command file, on a run folder that names no corner, and on a cpu.txt that holds no number of seconds (tests/test_ledger.py). The CPU record of a bench command was compared with a child process that burns 0.4 s of CPU time, and it read between 0.35 and 1.0 s more after it.
 
-Ledger at 16 units a junction
------------------------------
+Ledger at full size
+-------------------
 
-The ledger below is the whole .ci/run on a fresh clone of commit 2619d54 with an empty HOME, pinned to two cores with taskset -c 0,1 (2026-12-26). It took 70.1 CPU-minutes, 73 % of the ceiling, and 36.7 minutes. The muldiv benches took 53.6 CPU-minutes of that, their four faults 9.6 and everything outside signoff 5.5. A small negative figure for signoff's own work means that tool runs overlapped on fewer cores than runs, which lengthens their spans, as DRC does when its three decks share two cores.
+The ledger below is the whole .ci/run on a fresh clone of commit 263e435 with an empty HOME, pinned to two cores with taskset -c 0,1 on an otherwise idle machine (2026-12-26), with muldiv at 784 units a junction and "c" extraction. It took 90.7 CPU-minutes, 94 % of the ceiling, and 54.0 minutes, and ended with exit status 0. The muldiv benches took 53.8 CPU-minutes of that and their four faults 8.4. Signoff's own work is the step's CPU time less its listed parts. The item lvs and pex counts only the spans of its logs, well under the 249 s that signoff printed for lvs and pex, so most of the extractions, the clean one and one for each layout fault, fall into signoff's own work; the ledger does not split them out. A small negative figure for signoff's own work means that tool runs overlapped on fewer cores than runs, which lengthens their spans, as DRC does when its three decks share two cores.
 
 .. include:: ci_ledger.rst
+
+The first whole .ci/run at full size, on a fresh clone of commit 013bdfc pinned to two cores while other studies ran on the other six, took 57.5 minutes and read 99.0 CPU-minutes, above the ceiling, so make ledger failed it. Its benches took 64.0 CPU-minutes: settling 18.7, loop-sign 9.6, start-up 9.1, mid 8.6, ripple 4.9, vce 3.4, supply 2.1, transfer 2.0, drift 2.0, gradient 1.9, ac 1.0 and isupply 0.9. An operating point of the merged full-size copy takes about 10 s (about 9,400 Newton iterations, most of them in dynamic gmin stepping, at ss_wcs_cold and (20, 20) µA), so the benches that solve many of them cost most. Two benches were then changed so that their runs share operating points, with the same rows, corners and cases:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - before
+     - after
+     - change
+   * - settling
+     - 9 transients and 9 operating points at each corner
+     - 3 transients and 3 dc sweeps at each corner
+     - one transient a pair steps Ix, Iy and Iu up and back in turn, and a sweep of the stepped input gives the three references, with one full operating point and two continuation points; at ss_wcs_hot the bench read 7.696 % overshoot, 1 extremum and 0.218 % final error, against 7.691 %, 1 and 0.2185 % before, and took 124 s of CPU against 238 s (extraction of 9b968d0, one core each)
+   * - loop-sign
+     - 9 runs at each corner
+     - 3 runs at each corner
+     - the kicks into K, Y and U of a pair come one after another in one run, each a window's length after the last one's recovery; at tt every figure agreed with the runs apart to the last printed digit but the answer of Y at (1, 1) µA (0.9950 against 0.9960), and the bench took 68 s of CPU against 131 s
+
+The 16-unit ledger of commit 2619d54, pinned to two cores, read 70.1 CPU-minutes and 36.7 minutes (table in the history of this file).
 
 Cuts
 ----
@@ -103,7 +123,7 @@ The Monte Carlo time in build/muldiv/sizing.md was a power of the emitter count 
 Full size
 ---------
 
-The table projects the ledger to 900 units a junction, step by step. The measured column is the ledger run above. Items that do not change with the unit count keep their measured figure. The full-size figures come from runs on hbt_array_900 (62 × 62 sites, 3,844 emitters): signoff's extraction of 2026-12-24 (lvs 212 to 240 s and pex 680 s with "rc", lvs and pex 215 s together with "c", recorded in the plan's budgets), and the project's own checks and the kit's LVS, timed one at a time on two cores of this machine on commit 8bce5a9. The "c" column also takes the benches 1.9 times faster, as in the trial of doc/muldiv.rst, Extraction mode.
+The table projects the ledger to 900 units a junction, step by step, as it was made before the full size was built; the measured ledger is under Ledger at full size. The measured column is the ledger run above. Items that do not change with the unit count keep their measured figure. The full-size figures come from runs on hbt_array_900 (62 × 62 sites, 3,844 emitters): signoff's extraction of 2026-12-24 (lvs 212 to 240 s and pex 680 s with "rc", lvs and pex 215 s together with "c", recorded in the plan's budgets), and the project's own checks and the kit's LVS, timed one at a time on two cores of this machine on commit 8bce5a9. The "c" column also takes the benches 1.9 times faster, as in the trial of doc/muldiv.rst, Extraction mode.
 
 .. list-table::
    :header-rows: 1
@@ -183,14 +203,14 @@ With "rc" the full-size run would take about 169 CPU-minutes, far above the ceil
 
 Since commit 3d9c7c9 the gradient bench runs on the merged copy of the muldiv extraction (doc/loop_proof.rst), and the row-major cell is neither extracted by ``make gradient-inputs`` nor checked by ``signoff run``. That takes the row of the muldiv_row_major extraction, one of the two extractions in muldiv lvs and pex and one of the two cells of muldiv drc out of the table, 31.6 CPU-minutes with "rc" and 8.2 with "c" by the figures above, so the projection falls to about 137 and 61 CPU-minutes. No whole run has been made since. In ``signoff sim signoff/muldiv.toml gradient --corner tt`` at 16 units, pinned to two cores, the bench took 37.9 CPU-seconds on commit 2f4973a against 67.6 on commit cfb7c46.
 
-The full-size block was run once outside CI at 784 units a junction (doc/muldiv.rst, Full size), on commit 0935905 with the built count set to 784 and "c" extraction, with eight cores shared among other runs. ``signoff run signoff/muldiv.toml`` took 66.2 CPU-minutes and 989 s. drc took 30 s, and lvs and pex of the one cell 207 s. The benches took 35.2 CPU-minutes without the start-up bench, which failed at every corner before it wrote its CPU time: settling 12.1, loop-sign 9.7, mid 3.7, ripple 2.5, vce 1.7, supply 1.5, gradient 1.3, drift 0.9, transfer 0.8, ac 0.5 and isupply 0.5. The loops rang or oscillated in that run, so the transient benches will take a different time once they are compensated. The faults took 305 s of wall time, with one extraction for each of the three layout faults. The own checks at 784 units are timed in doc/layout_checks.rst. Since commit 0173fc5 the return check on muldiv takes 67 s there, in place of 428 s. No whole .ci/run has been made at full size, and turlix:minutes in signoff/pending stays.
+The full-size block was run once outside CI at 784 units a junction (doc/muldiv.rst, Full size), on commit 0935905 with the built count set to 784 and "c" extraction, with eight cores shared among other runs. ``signoff run signoff/muldiv.toml`` took 66.2 CPU-minutes and 989 s. drc took 30 s, and lvs and pex of the one cell 207 s. The benches took 35.2 CPU-minutes without the start-up bench, which failed at every corner before it wrote its CPU time: settling 12.1, loop-sign 9.7, mid 3.7, ripple 2.5, vce 1.7, supply 1.5, gradient 1.3, drift 0.9, transfer 0.8, ac 0.5 and isupply 0.5. The loops rang or oscillated in that run, so the transient benches will take a different time once they are compensated. The faults took 305 s of wall time, with one extraction for each of the three layout faults. The own checks at 784 units are timed in doc/layout_checks.rst. Since commit 0173fc5 the return check on muldiv takes 67 s there, in place of 428 s. Since commit 9b968d0 CI builds the full size, with the loops of doc/muldiv.rst (Loop), and the measured ledger stands under Ledger at full size, above.
 
 Two cores
 ---------
 
 Pinned to two cores with taskset -c 0,1, the whole .ci/run on a fresh clone of commit 2619d54 with an empty HOME took 36.7 minutes and ended with exit status 0 (the ledger run above). Its muldiv signoff run took 32.8 minutes, and everything before it 3.9. On eight cores .ci/run on a fresh clone of commit c663f16, which changes only the ledger's code, took 15.8 minutes and 76.4 CPU-minutes, and that of commit 8bce5a9 16.9 minutes. The same work takes more CPU time when eight runs share the machine than when two do. On six cores (taskset -c 2-7), beside another CI run on the other two, .ci/run on a fresh clone of commit 87618bb took 19.5 minutes.
 
-At 16 units a junction with the redrawn array, the whole .ci/run on a fresh clone with an empty HOME passed three times on 2026-12-26. Commit 45aa207 took 20.1 minutes and 89.8 CPU-minutes on eight cores, while a three-core study used the same machine. Commit 11a3db4 took 19.2 minutes and 71.8 CPU-minutes pinned to cores 2 to 7, beside the next run. Commit 2c23232, pinned to cores 0 and 1, took 75.3 minutes and 92.0 CPU-minutes, because the study and other runs also used those two cores, so that run gives no two-core time. Commit dfa9f8e, pinned to cores 0 and 1 with nothing else running, took 37.3 minutes and 70.8 CPU-minutes and ended with exit status 0. The CPU-minutes rise with the load on the machine, as above, and only an unloaded run shows the ceiling's margin.
+At 16 units a junction with the redrawn array, the whole .ci/run on a fresh clone with an empty HOME passed three times on 2026-12-26. Commit 45aa207 took 20.1 minutes and 89.8 CPU-minutes on eight cores, while a three-core study used the same machine. Commit 11a3db4 took 19.2 minutes and 71.8 CPU-minutes pinned to cores 2 to 7, beside the next run. Commit 2c23232, pinned to cores 0 and 1, took 75.3 minutes and 92.0 CPU-minutes, because the study and other runs also used those two cores, so that run gives no two-core time. Commit dfa9f8e, pinned to cores 0 and 1 with nothing else running, took 37.3 minutes and 70.8 CPU-minutes and ended with exit status 0. The CPU-minutes rise with the load on the machine, as above, and only an unloaded run shows the ceiling's margin. At 784 units a junction the whole .ci/run on a fresh clone of commit 263e435, pinned to cores 0 and 1 with nothing else running, took 54.0 minutes and 90.7 CPU-minutes and ended with exit status 0; 6.0 minutes and 5.3 CPU-minutes are left of the limits, a thin margin for a slower two-core machine.
 
 .. list-table::
    :header-rows: 1
@@ -215,3 +235,11 @@ At 16 units a junction with the redrawn array, the whole .ci/run on a fresh clon
      - 8
      - 15.8
      - 76.4
+   * - 013bdfc (784 units)
+     - 2, with studies on the other six
+     - 57.5
+     - 99.0 (ledger failed)
+   * - 263e435 (784 units)
+     - 2
+     - 54.0
+     - 90.7
