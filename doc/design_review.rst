@@ -139,3 +139,17 @@ The plan to run every bench and the Monte Carlo on a merged copy of the extracte
    * - The kit's hv MOS switch their mismatch with the same mm_ok as npn13G2, so mm_ok = 0 on every line would drop the mirror mismatch, which at 16 units the spread of the HBTs hides.
      - mm_ok = 0 goes on merged HBT instances alone, and the F-test is repeated with the HBT draws off in both copies.
      - tests/test_merge.py checks that the mismatch form puts mm_ok only on the merged instances and that every other line, MOS lines with their parameters included, passes byte for byte. ``make merge-study`` compares 200 merged and 200 unmerged samples with every draw on and with the HBT draws off (doc/muldiv.rst, Merged junctions).
+
+Findings after the reviews
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - minor finding
+     - fix
+     - test or run
+   * - Capacitance from IX, IY or IU to VSS shifts the mean Iz under supply ripple, which the ripple bench's ideal sinks do not show.
+     - The manual names the input sinks under which the ripple row holds.
+     - None (doc/muldiv.rst, Ports).

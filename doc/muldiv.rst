@@ -25,6 +25,8 @@ Ports
      - output
      - Iz sourced into the load, which holds the pin near 1.5 V
 
+The ripple row is met with input sinks that add no capacitance at IX, IY and IU, as the ripple bench draws them. Capacitance from these pins to VSS adds to the shift of the mean Iz under supply ripple, and enough of it makes the block miss the row.
+
 Loop
 ----
 
@@ -905,6 +907,7 @@ Known limits
 - The whole run needs rshunt = 1e12 and itl1 = 1000 for the fully shorted dummy HBTs, and reltol = 1e-4 on the extracted netlist (Results). Every operating point still goes through dynamic gmin stepping.
 - The bias and cascode groups have no end dummies, unlike the signal mirrors. Their currents set bias points and the follower operating points, which the loops correct, and the Monte Carlo run covers their mismatch. The end devices of the ten-device sinks SA and SC may carry a different current from the inner ones, which no figure isolates.
 - tests/test_sizing_muldiv.py compares the sizing lines with an operating point of the schematic, not yet of the extracted netlist.
+- The ripple row is met with input sinks that add no capacitance at IX, IY and IU. Enough capacitance at those pins makes the block miss it (Ports).
 - Magic gives the wires to the HBTs no resistance, so the star and the symmetric feeds of the array are not judged by any simulation. ``make check-returns`` measures their drops on the layout instead (doc/layout_checks.rst, turlix:emitter_drop in signoff/pending).
 
 Run time
