@@ -44,7 +44,7 @@ Serious findings
      - The CI budget did not close at full size.
      - serious
      - Every bench timed at full size and kept as a table, ring and pitch faults on the 16-unit primitive, fault builds that remake only what they touch.
-     - The two hbt_array faults are planted on the 16-unit primitive and remake only its GDS. The muldiv faults remake only the muldiv GDS, and the Q1 double-emitter fault also its netlist, which it simulates in the transfer bench alone. The ledger of doc/run_time.rst gives the CPU-minutes of every step of .ci/run, every signoff check, every bench at each corner and every fault, from the CI run itself, and ``make ledger`` fails a run above 96 CPU-minutes. At 16 units a junction the whole .ci/run on a fresh clone of commit 2619d54 took 70.1 CPU-minutes and 36.7 minutes pinned to two cores. Its projection to 900 units reads about 169 CPU-minutes with "rc" extraction and 69 with "c", which does not yet converge in every run (turlix:minutes in signoff/pending). At 16 units with the redrawn array, .ci/run on a fresh clone of commit dfa9f8e took 70.8 CPU-minutes and 37.3 minutes pinned to two cores. At 784 units, with "c" extraction and the loops of commit 9b968d0, the whole .ci/run on a fresh clone of commit 263e435 took 54.0 minutes pinned to two cores and read 90.7 CPU-minutes, after the settling and loop-sign benches were changed so that their runs share operating points (doc/run_time.rst, Ledger at full size).
+     - The two hbt_array faults are planted on the 16-unit primitive and remake only its GDS. The muldiv faults remake only the muldiv GDS, and the Q1 double-emitter fault also its netlist, which it simulates in the transfer bench alone. The ledger of doc/run_time.rst gives the CPU-minutes of every step of .ci/run, every signoff check, every bench at each corner and every fault, from the CI run itself, and ``make ledger`` prints the total against 96 CPU-minutes, which is judged on a two-core benchmark run. At 16 units a junction the whole .ci/run on a fresh clone of commit 2619d54 took 70.1 CPU-minutes and 36.7 minutes pinned to two cores. Its projection to 900 units reads about 169 CPU-minutes with "rc" extraction and 69 with "c", which does not yet converge in every run (turlix:minutes in signoff/pending). At 16 units with the redrawn array, .ci/run on a fresh clone of commit dfa9f8e took 70.8 CPU-minutes and 37.3 minutes pinned to two cores. At 784 units, with "c" extraction and the loops of commit 9b968d0, the whole .ci/run on a fresh clone of commit 263e435 took 54.0 minutes pinned to two cores and read 90.7 CPU-minutes, after the settling and loop-sign benches were changed so that their runs share operating points (doc/run_time.rst, Ledger at full size).
    * - 7
      - npn13G2.bR allows at most 4,000 emitters in a chip, so 1,000 units a junction with dummies fails DRC.
      - serious

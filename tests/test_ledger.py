@@ -107,11 +107,12 @@ def test_corners_in_the_order_of_the_limits_file(monkeypatch):
                                                          "ff_bcs_hot"]
 
 
-@pytest.mark.parametrize("cpu, code", [(95.99, 0), (96.01, 1)])
-def test_ceiling(tmp_path, monkeypatch, cpu, code):
+@pytest.mark.parametrize("cpu, side", [(95.99, "within"), (96.01, "above")])
+def test_ceiling(tmp_path, monkeypatch, capsys, cpu, side):
     monkeypatch.chdir(ROOT)
     steps = steps_file(tmp_path / "steps.tsv", [f"make all\t100\t{cpu * 60:.1f}\t0"])
-    assert ledger.main([str(steps), "--signoff", str(tmp_path / "none")]) == code
+    assert ledger.main([str(steps), "--signoff", str(tmp_path / "none")]) == 0
+    assert f"ledger: {cpu:.1f} CPU-minutes, {side} the ceiling of 96" in capsys.readouterr().out
 
 
 def test_table_written(run, tmp_path, capsys):
@@ -121,7 +122,7 @@ def test_table_written(run, tmp_path, capsys):
     text = out.read_text()
     assert text.startswith(".. CPU-minutes of one run of .ci/run, written by turlix.ledger")
     assert "signoff's own work" in text and "ceiling" in text
-    assert "ledger: pass, 10.3 CPU-minutes of 96" in capsys.readouterr().out
+    assert "ledger: 10.3 CPU-minutes, within the ceiling of 96" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("lines, words", [

@@ -33,7 +33,7 @@ The locked specification is already in signoff/. `make lock` copies it again, un
 | `make gradient-inputs` | runs the kit deck's LVS of muldiv and muldiv_row_major, whose databases give the unit positions that the gradient bench of signoff/muldiv.toml reads |
 | `make gradient-forms` | runs the gradient bench at tt, then solves its copy both merged and with every unit on its own line, and fails where the shifts differ by more than 10⁻⁴ of the row-major shift (doc/loop_proof.rst); run once, outside CI |
 | `make merge-study` | runs 200 mismatch samples of the mid bench on the merged copy of the extracted muldiv, then the same samples on the unmerged netlist and with the HBT draws off in both, and compares the spreads with an F-test; build/merge_study/runs/report.md (doc/muldiv.rst, Merged junctions); run once, outside CI |
-| `make ledger` | reads the step times that .ci/run writes (build/ci/steps.tsv) and the run folders of signoff, and prints the CPU-minutes of every step, check, bench at each corner and fault against the ceiling of 96 CPU-minutes (60 minutes on two cores less 20 %); it fails above the ceiling (doc/run_time.rst) |
+| `make ledger` | reads the step times that .ci/run writes (build/ci/steps.tsv) and the run folders of signoff, and prints the CPU-minutes of every step, check, bench at each corner and fault against the ceiling of 96 CPU-minutes (60 minutes on two cores less 20 %); it fails on a run that it cannot read, and the ceiling is judged on a two-core benchmark run in doc/run_time.rst |
 | `make reference-table` | compares the reference model (eqn. 5 with the areas of the kit deck's extraction) with the transfer runs of the last `signoff run signoff/muldiv.toml`, a column a corner, and writes build/muldiv/reference.rst |
 
 ## Sign-off
