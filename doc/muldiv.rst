@@ -913,7 +913,7 @@ Known limits
 Run time
 --------
 
-At full size, the whole .ci/run on a fresh clone of commit 263e435 with an empty HOME took 54.0 minutes pinned to two cores (taskset -c 0,1, otherwise idle machine) and read 90.7 CPU-minutes in its ledger, against 60 minutes and 96 CPU-minutes, and ended with exit status 0. The whole .ci/run of that commit was not timed on eight cores; on eight cores, ``make all gradient-inputs`` and ``signoff run signoff/muldiv.toml`` of commit 6be368a, which differs from it only in the loop-sign bench, took 20.7 minutes together. The CPU-minutes of every muldiv bench at each corner, with the budget of 25 % above them, are in the ledger of doc/run_time.rst, with the run that made it. To fit the ceiling at full size, the settling and loop-sign benches were changed so that their runs share operating points (doc/run_time.rst, Ledger at full size).
+At full size, the whole .ci/run on a fresh clone of commit 263e435 with an empty HOME took 54.0 minutes pinned to two cores (taskset -c 0,1, otherwise idle machine) and read 90.7 CPU-minutes in its ledger, against 60 minutes and 96 CPU-minutes, and ended with exit status 0. The whole .ci/run of that commit was not timed on eight cores; on eight cores, ``make all gradient-inputs`` and ``signoff run signoff/muldiv.toml`` of commit 6be368a, which differs from it only in the loop-sign bench, took 20.7 minutes together. On a machine with slower single steps the two-core run of the same design took 80.9 minutes (doc/run_time.rst, Two cores). The CPU-minutes of every muldiv bench at each corner, with the budget of 25 % above them, are in the ledger of doc/run_time.rst, with the run that made it. To fit the ceiling at full size, the settling and loop-sign benches were changed so that their runs share operating points (doc/run_time.rst, Ledger at full size).
 
 At 16 units a junction the start-up, settling and loop-sign benches were shortened, and the "c" extraction was tried and kept out of CI (Extraction mode).
 

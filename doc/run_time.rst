@@ -212,7 +212,7 @@ Pinned to two cores with taskset -c 0,1, the whole .ci/run on a fresh clone of c
 
 At 16 units a junction with the redrawn array, the whole .ci/run on a fresh clone with an empty HOME passed three times on 2026-12-26. Commit 45aa207 took 20.1 minutes and 89.8 CPU-minutes on eight cores, while a three-core study used the same machine. Commit 11a3db4 took 19.2 minutes and 71.8 CPU-minutes pinned to cores 2 to 7, beside the next run. Commit 2c23232, pinned to cores 0 and 1, took 75.3 minutes and 92.0 CPU-minutes, because the study and other runs also used those two cores, so that run gives no two-core time. Commit dfa9f8e, pinned to cores 0 and 1 with nothing else running, took 37.3 minutes and 70.8 CPU-minutes and ended with exit status 0. The CPU-minutes rise with the load on the machine, as above, and only an unloaded run shows the ceiling's margin. At 784 units a junction the whole .ci/run on a fresh clone of commit 263e435, pinned to cores 0 and 1 with nothing else running, took 54.0 minutes and 90.7 CPU-minutes and ended with exit status 0; 6.0 minutes and 5.3 CPU-minutes are left of the limits, a thin margin for a slower two-core machine.
 
-The whole .ci/run on a fresh clone of commit 33051a3, whose circuit, layout and benches are those of commit 263e435, took 46.1 minutes on eight cores with an empty HOME (2026-12-27) and read 169.4 CPU-minutes. Every signoff item ended as in the run of 263e435, and the ledger, which then failed a run above the ceiling, ended it with exit status 1. The steps that ran alone took about 1.6 times their CPU time in the run of 263e435 (``make all`` 1.17 against 0.72 CPU-minutes, ``make test`` 3.97 against 2.27), and the muldiv signoff run, with eight runs at a time, 1.9 times (149.9 against 77.8). The same commit thus reads 90.7 or 169.4 CPU-minutes by the machine it runs on, so since commit 33051a3 the ledger prints its total against the ceiling and decides no CI run.
+The same design later took more CPU time. The whole .ci/run on a fresh clone of commit 33051a3, whose circuit, layout and benches are those of commit 263e435, took 46.1 minutes on eight cores with an empty HOME (2026-12-27) and read 169.4 CPU-minutes. Every signoff item ended as in the run of 263e435, and the ledger, which then failed a run above the ceiling, ended it with exit status 1. The steps that ran alone took about 1.6 times their CPU time in the run of 263e435 (``make all`` 1.17 against 0.72 CPU-minutes, ``make test`` 3.97 against 2.27), and the muldiv signoff run, with eight runs at a time, 1.9 times (149.9 against 77.8). Since commit 8c4cb26 the ledger prints its total against the ceiling and decides no CI run. Fresh clones of commit 8c4cb26 with an empty HOME then ran side by side on the same machine. Pinned to cores 2 to 7, .ci/run took 47.9 minutes and 153.8 CPU-minutes. Pinned to cores 0 and 1, it took 80.9 minutes and 137.5 CPU-minutes, the first 48 of them beside the other run. Both ended with exit status 0, with primitives SIGNOFF PASS and muldiv SIGNOFF OPEN on va_match alone. The two-core run is 20.9 minutes over the 60 that the specification allows, so turlix:minutes stands in signoff/pending again.
 
 .. list-table::
    :header-rows: 1
